@@ -1,0 +1,62 @@
+bandgap core loop gain, broken at GATE with the IBN path live
+
+Vsup vdd 0 {vdd}
+Ven en0 0 {vdd}
+Ren en0 en 1k
+Venb enb0 0 0
+Renb enb0 enb 1k
+Vpre pre0 0 0
+Rpre pre0 pre 1k
+
+xcore vdd 0 enb gate va vb vbg ibn bgr_core
+xamp vdd 0 enb pre vb va out ibn bgr_opamp
+xstart vdd 0 en pre gate va bgr_startup
+
+* LOOP BREAK
+* Zero-valued probe sources keep the operating point. The start-up stays on the core side.
+Vinj out gate dc 0 ac 0
+Iinj 0 gate dc 0 ac 0
+
+* WIRE AND NEXT-STAGE LOADS
+Cgate gate 0 10f
+Cout out 0 5f
+Cva va 0 8f
+Cvb vb 0 8f
+Cvbg vbg 0 50f
+Cibn ibn 0 30f
+
+* The HBT self-heating stalls a plain operating point, so GATE is seeded near its working level.
+.nodeset v(gate)={vdd-0.45} v(out)={vdd-0.45}
+
+.control
+op
+let vbg_op = v(vbg)
+echo "vbg_op_v = $&vbg_op"
+
+alter @vinj[acmag]=1
+alter @iinj[acmag]=0
+ac dec 40 100 1g
+alter @vinj[acmag]=0
+alter @iinj[acmag]=1
+ac dec 40 100 1g
+
+* TIAN
+let vgate = ac1.v(gate)
+let icur = ac2.i(vinj)
+let tvolt = -(vgate+1)/vgate
+let tcur = -icur/(1+icur)
+let loop = (tvolt*tcur-1)/(tvolt+tcur+2)
+let loop_db = db(loop)
+let loop_ph = 180/pi*cph(loop)
+meas ac ugf when loop_db=0 fall=1
+meas ac phase_ugf find loop_ph at=ugf
+
+let pm = 180 + phase_ugf
+let ugf_mhz = ugf/1e6
+let dc_db = loop_db[0]
+echo "dc_gain_db = $&dc_db"
+echo "ugf_mhz = $&ugf_mhz"
+echo "pm_deg = $&pm"
+.endc
+
+.end

@@ -1,0 +1,43 @@
+strobe-ref output noise at the DAC output, estimated by .noise
+
+.include spice/strobe_ref.spice
+
+* The figure is an estimate from the small-signal .noise analysis at the awake operating point.
+
+* SUPPLIES AND PINS
+Vdd vdd 0 {vdd}
+Vddc vddc 0 {vdd}
+Vhigh high 0 {vdd}
+Ren high en 1k
+Rpre 0 pre 1k
+Rrange high range 1k
+
+* MID CODE
+Rb7 high b7 1k
+Rb6 0 b6 1k
+Rb5 0 b5 1k
+Rb4 0 b4 1k
+Rb3 0 b3 1k
+Rb2 0 b2 1k
+Rb1 0 b1 1k
+Rb0 0 b0 1k
+
+Xdut vdd 0 en pre range b0 b1 b2 b3 b4 b5 b6 b7 vth vbg vref strobe_ref
+Xload vddc 0 vth vinn outp outn ibias cmp_pair
+Ibias vddc ibias 10u
+Vinn vinn_s 0 0.4
+Rinn vinn_s vinn 10k
+
+* The HBT self-heating stalls a plain operating point, so GATE is seeded near its working level.
+.nodeset v(vbg)=0.4 v(vref)=0.8 v(vth)=0.4 v(xdut.xbandgap.gate)={vdd-0.45}
+
+.control
+op
+let vth_op = v(vth)
+echo "vth_v = $&vth_op"
+noise v(vth) Vdd dec 20 1k 1meg
+setplot noise2
+let vn = onoise_total * 1e3
+echo "vn_mvrms = $&vn"
+.endc
+.end

@@ -1,0 +1,266 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=ENB}
+C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=GATE}
+C {devices/opin.sym} -400 -240 0 0 {name=p5 lab=VA}
+C {devices/opin.sym} -400 -200 0 0 {name=p6 lab=VB}
+C {devices/opin.sym} -400 -160 0 0 {name=p7 lab=VBG}
+C {devices/opin.sym} -400 -120 0 0 {name=p8 lab=IBN}
+T {L 0.13u sleep switch, W 8u for 10 mV drop} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MSW l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ENB}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=VDDC}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
+T {L 2u: matching, VDS,sat 0.1 V at 6 uA} 340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP1 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=VDDC}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=GATE}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=VA}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VDD}
+T {matched to MP1} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP2 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDDC}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=GATE}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=VB}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
+T {matched to MP1} 940 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP3 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=VDDC}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=GATE}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=D3}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VDD}
+T {matched to MP1} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP4 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDDC}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=GATE}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=D4}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
+T {well at source, VSG near VGS of MNF: D3 at VA} 1540 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MC3 l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=D3}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=VC}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=VBG}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=D3}
+T {matched to MC3} 1840 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MC4 l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l25 lab=D4}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l26 lab=VC}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l27 lab=IBN}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l28 lab=D4}
+T {W 1u L 4u: VC = VA - VGS} 2140 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MNF l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -30 0 0 {name=l29 lab=VDDC}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l30 lab=VA}
+C {devices/lab_pin.sym} 2120 30 0 0 {name=l31 lab=VC}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l32 lab=VSS}
+T {W 0.35u L 2u: IBN mirror, 1 uA} 40 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNS l=2u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 220 0 0 {name=l33 lab=VC}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l34 lab=IBN}
+C {devices/lab_pin.sym} 20 280 0 0 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 20 250 0 0 {name=l36 lab=VSS}
+T {IBN diode, W 2u L 2u by convention} 340 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=MNI l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 220 0 0 {name=l37 lab=IBN}
+C {devices/lab_pin.sym} 280 250 0 0 {name=l38 lab=IBN}
+C {devices/lab_pin.sym} 320 280 0 0 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 320 250 0 0 {name=l40 lab=VSS}
+T {L 0.13u: sleep clamp} 640 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MNIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 220 0 0 {name=l41 lab=IBN}
+C {devices/lab_pin.sym} 580 250 0 0 {name=l42 lab=ENB}
+C {devices/lab_pin.sym} 620 280 0 0 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 620 250 0 0 {name=l44 lab=VSS}
+T {L 0.13u: sleep clamp} 940 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=MNCP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 220 0 0 {name=l45 lab=VC}
+C {devices/lab_pin.sym} 880 250 0 0 {name=l46 lab=ENB}
+C {devices/lab_pin.sym} 920 280 0 0 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 920 250 0 0 {name=l48 lab=VSS}
+T {L 0.13u: sleep clamp} 1240 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=MNBP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 220 0 0 {name=l49 lab=VBG}
+C {devices/lab_pin.sym} 1180 250 0 0 {name=l50 lab=ENB}
+C {devices/lab_pin.sym} 1220 280 0 0 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 1220 250 0 0 {name=l52 lab=VSS}
+T {Q1: unit npn13G2} 1540 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1500 250 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1520 220 0 0 {name=l53 lab=VA}
+C {devices/lab_pin.sym} 1480 250 0 0 {name=l54 lab=VA}
+C {devices/lab_pin.sym} 1520 280 0 0 {name=l55 lab=VSS}
+C {devices/lab_pin.sym} 1520 250 0 0 {name=l56 lab=VSS}
+T {N = 8, separate units} 1840 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1800 250 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1820 220 0 0 {name=l57 lab=VE2}
+C {devices/lab_pin.sym} 1780 250 0 0 {name=l58 lab=VE2}
+C {devices/lab_pin.sym} 1820 280 0 0 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} 1820 250 0 0 {name=l60 lab=VSS}
+T {unit, as Q2a} 2140 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2100 250 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2120 220 0 0 {name=l61 lab=VE2}
+C {devices/lab_pin.sym} 2080 250 0 0 {name=l62 lab=VE2}
+C {devices/lab_pin.sym} 2120 280 0 0 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} 2120 250 0 0 {name=l64 lab=VSS}
+T {unit, as Q2a} 40 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 500 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 470 0 0 {name=l65 lab=VE2}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l66 lab=VE2}
+C {devices/lab_pin.sym} 20 530 0 0 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 20 500 0 0 {name=l68 lab=VSS}
+T {unit, as Q2a} 340 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 300 500 0 0 {name=Q2d model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 320 470 0 0 {name=l69 lab=VE2}
+C {devices/lab_pin.sym} 280 500 0 0 {name=l70 lab=VE2}
+C {devices/lab_pin.sym} 320 530 0 0 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} 320 500 0 0 {name=l72 lab=VSS}
+T {unit, as Q2a} 640 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 600 500 0 0 {name=Q2e model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 620 470 0 0 {name=l73 lab=VE2}
+C {devices/lab_pin.sym} 580 500 0 0 {name=l74 lab=VE2}
+C {devices/lab_pin.sym} 620 530 0 0 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 620 500 0 0 {name=l76 lab=VSS}
+T {unit, as Q2a} 940 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 900 500 0 0 {name=Q2f model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 920 470 0 0 {name=l77 lab=VE2}
+C {devices/lab_pin.sym} 880 500 0 0 {name=l78 lab=VE2}
+C {devices/lab_pin.sym} 920 530 0 0 {name=l79 lab=VSS}
+C {devices/lab_pin.sym} 920 500 0 0 {name=l80 lab=VSS}
+T {unit, as Q2a} 1240 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1200 500 0 0 {name=Q2g model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1220 470 0 0 {name=l81 lab=VE2}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=l82 lab=VE2}
+C {devices/lab_pin.sym} 1220 530 0 0 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 1220 500 0 0 {name=l84 lab=VSS}
+T {unit, as Q2a} 1540 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1500 500 0 0 {name=Q2h model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1520 470 0 0 {name=l85 lab=VE2}
+C {devices/lab_pin.sym} 1480 500 0 0 {name=l86 lab=VE2}
+C {devices/lab_pin.sym} 1520 530 0 0 {name=l87 lab=VSS}
+C {devices/lab_pin.sym} 1520 500 0 0 {name=l88 lab=VSS}
+T {R1 l 49u: zero TC near 22 C} 1840 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=R1 w=0.5u l=49u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1800 470 0 0 {name=l89 lab=VB}
+C {devices/lab_pin.sym} 1800 530 0 0 {name=l90 lab=VE2}
+T {R2a, unit 0.5u x 40u} 2140 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 500 0 0 {name=RA1 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2100 470 0 0 {name=l91 lab=VA}
+C {devices/lab_pin.sym} 2100 530 0 0 {name=l92 lab=ra1}
+T {same unit as RA1} 40 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 750 0 0 {name=RA2 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 720 0 0 {name=l93 lab=ra1}
+C {devices/lab_pin.sym} 0 780 0 0 {name=l94 lab=ra2}
+T {same unit as RA1} 340 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 750 0 0 {name=RA3 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 720 0 0 {name=l95 lab=ra2}
+C {devices/lab_pin.sym} 300 780 0 0 {name=l96 lab=ra3}
+T {same unit as RA1} 640 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 750 0 0 {name=RA4 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 720 0 0 {name=l97 lab=ra3}
+C {devices/lab_pin.sym} 600 780 0 0 {name=l98 lab=ra4}
+T {same unit as RA1} 940 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 750 0 0 {name=RA5 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 720 0 0 {name=l99 lab=ra4}
+C {devices/lab_pin.sym} 900 780 0 0 {name=l100 lab=ra5}
+T {same unit as RA1} 1240 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 750 0 0 {name=RA6 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 720 0 0 {name=l101 lab=ra5}
+C {devices/lab_pin.sym} 1200 780 0 0 {name=l102 lab=ra6}
+T {same unit as RA1} 1540 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 750 0 0 {name=RA7 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 720 0 0 {name=l103 lab=ra6}
+C {devices/lab_pin.sym} 1500 780 0 0 {name=l104 lab=ra7}
+T {same unit as RA1} 1840 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 750 0 0 {name=RA8 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1800 720 0 0 {name=l105 lab=ra7}
+C {devices/lab_pin.sym} 1800 780 0 0 {name=l106 lab=VSS}
+T {R2b, unit 0.5u x 40u} 2140 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 750 0 0 {name=RB1 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2100 720 0 0 {name=l107 lab=VB}
+C {devices/lab_pin.sym} 2100 780 0 0 {name=l108 lab=rb1}
+T {same unit as RB1} 40 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RB2 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 970 0 0 {name=l109 lab=rb1}
+C {devices/lab_pin.sym} 0 1030 0 0 {name=l110 lab=rb2}
+T {same unit as RB1} 340 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1000 0 0 {name=RB3 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 970 0 0 {name=l111 lab=rb2}
+C {devices/lab_pin.sym} 300 1030 0 0 {name=l112 lab=rb3}
+T {same unit as RB1} 640 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RB4 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 970 0 0 {name=l113 lab=rb3}
+C {devices/lab_pin.sym} 600 1030 0 0 {name=l114 lab=rb4}
+T {same unit as RB1} 940 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1000 0 0 {name=RB5 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 970 0 0 {name=l115 lab=rb4}
+C {devices/lab_pin.sym} 900 1030 0 0 {name=l116 lab=rb5}
+T {same unit as RB1} 1240 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=RB6 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 970 0 0 {name=l117 lab=rb5}
+C {devices/lab_pin.sym} 1200 1030 0 0 {name=l118 lab=rb6}
+T {same unit as RB1} 1540 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 1000 0 0 {name=RB7 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 970 0 0 {name=l119 lab=rb6}
+C {devices/lab_pin.sym} 1500 1030 0 0 {name=l120 lab=rb7}
+T {l 30u: R2b 3% below R2a} 1840 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 1000 0 0 {name=RB8 w=0.5u l=30u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1800 970 0 0 {name=l121 lab=rb7}
+C {devices/lab_pin.sym} 1800 1030 0 0 {name=l122 lab=VSS}
+T {R4 sets VBG to 0.400 V, RC3 made short} 2140 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 1000 0 0 {name=RC1 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2100 970 0 0 {name=l123 lab=VBG}
+C {devices/lab_pin.sym} 2100 1030 0 0 {name=l124 lab=rc1}
+T {same unit as RC1} 40 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1250 0 0 {name=RC2 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 1220 0 0 {name=l125 lab=rc1}
+C {devices/lab_pin.sym} 0 1280 0 0 {name=l126 lab=rc2}
+T {same unit as RC1} 340 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1250 0 0 {name=RC3 w=0.5u l=38.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 1220 0 0 {name=l127 lab=rc2}
+C {devices/lab_pin.sym} 300 1280 0 0 {name=l128 lab=VSS}
+T {wire est} 640 1290 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 1250 0 0 {name=C1 value=3f}
+C {devices/lab_pin.sym} 600 1220 0 0 {name=l129 lab=GATE}
+C {devices/lab_pin.sym} 600 1280 0 0 {name=l130 lab=VSS}
+T {wire est} 940 1290 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 1250 0 0 {name=C2 value=3f}
+C {devices/lab_pin.sym} 900 1220 0 0 {name=l131 lab=VA}
+C {devices/lab_pin.sym} 900 1280 0 0 {name=l132 lab=VSS}
+T {wire est} 1240 1290 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 1250 0 0 {name=C3 value=3f}
+C {devices/lab_pin.sym} 1200 1220 0 0 {name=l133 lab=VB}
+C {devices/lab_pin.sym} 1200 1280 0 0 {name=l134 lab=VSS}
+T {wire est} 1540 1290 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 1250 0 0 {name=C4 value=3f}
+C {devices/lab_pin.sym} 1500 1220 0 0 {name=l135 lab=VBG}
+C {devices/lab_pin.sym} 1500 1280 0 0 {name=l136 lab=VSS}
+T {wire est} 1840 1290 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 1250 0 0 {name=C5 value=3f}
+C {devices/lab_pin.sym} 1800 1220 0 0 {name=l137 lab=IBN}
+C {devices/lab_pin.sym} 1800 1280 0 0 {name=l138 lab=VSS}
+T {wire est} 2140 1290 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2100 1250 0 0 {name=C6 value=3f}
+C {devices/lab_pin.sym} 2100 1220 0 0 {name=l139 lab=VC}
+C {devices/lab_pin.sym} 2100 1280 0 0 {name=l140 lab=VSS}
+T {wire est} 40 1540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1500 0 0 {name=C7 value=3f}
+C {devices/lab_pin.sym} 0 1470 0 0 {name=l141 lab=VE2}
+C {devices/lab_pin.sym} 0 1530 0 0 {name=l142 lab=VSS}
+T {wire est} 340 1540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 1500 0 0 {name=C8 value=3f}
+C {devices/lab_pin.sym} 300 1470 0 0 {name=l143 lab=D3}
+C {devices/lab_pin.sym} 300 1530 0 0 {name=l144 lab=VSS}
+T {wire est} 640 1540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 1500 0 0 {name=C9 value=3f}
+C {devices/lab_pin.sym} 600 1470 0 0 {name=l145 lab=D4}
+C {devices/lab_pin.sym} 600 1530 0 0 {name=l146 lab=VSS}
+T {wire est} 940 1540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 1500 0 0 {name=C10 value=3f}
+C {devices/lab_pin.sym} 900 1470 0 0 {name=l147 lab=ENB}
+C {devices/lab_pin.sym} 900 1530 0 0 {name=l148 lab=VSS}

@@ -1,0 +1,140 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=ENB}
+C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=PRE}
+C {devices/ipin.sym} -400 -240 0 0 {name=p5 lab=INP}
+C {devices/ipin.sym} -400 -200 0 0 {name=p6 lab=INN}
+C {devices/opin.sym} -400 -160 0 0 {name=p7 lab=OUT}
+C {devices/ipin.sym} -400 -120 0 0 {name=p8 lab=IBN}
+T {L 0.13u: local enable inverter} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ENB}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=EN}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
+T {L 0.13u: local enable inverter} 340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=EN}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=ENB}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
+T {W 4u L 1u: weak inversion, inputs at VBE} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=ND}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=INN}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=TAIL}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
+T {matched to MN1} 940 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MN2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=N1}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=INP}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=TAIL}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
+T {W 4u L 1u: mirror load} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=ND}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=ND}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
+T {matched to MP1} 1540 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MP2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VDD}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=ND}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=N1}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
+T {W 1u L 2u: IBN mirror, 3 uA} 1840 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNT l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l25 lab=TAIL}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l26 lab=IBN}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l27 lab=TS}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l28 lab=VSS}
+T {L 0.13u: sleep switch, low leakage} 2140 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MNTS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -30 0 0 {name=l29 lab=TS}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l30 lab=EN}
+C {devices/lab_pin.sym} 2120 30 0 0 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l32 lab=VSS}
+T {W 12u: current density of MP2} 40 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MP3 l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 220 0 0 {name=l33 lab=VDD}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l34 lab=N1}
+C {devices/lab_pin.sym} 20 280 0 0 {name=l35 lab=OUT}
+C {devices/lab_pin.sym} 20 250 0 0 {name=l36 lab=VDD}
+T {L 0.13u: sleep pull-up} 340 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 250 0 0 {name=MPU1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 220 0 0 {name=l37 lab=VDD}
+C {devices/lab_pin.sym} 280 250 0 0 {name=l38 lab=EN}
+C {devices/lab_pin.sym} 320 280 0 0 {name=l39 lab=N1}
+C {devices/lab_pin.sym} 320 250 0 0 {name=l40 lab=VDD}
+T {L 0.13u: sleep pull-up} 640 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=MPU2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 220 0 0 {name=l41 lab=VDD}
+C {devices/lab_pin.sym} 580 250 0 0 {name=l42 lab=EN}
+C {devices/lab_pin.sym} 620 280 0 0 {name=l43 lab=OUT}
+C {devices/lab_pin.sym} 620 250 0 0 {name=l44 lab=VDD}
+T {RZ near 1/gm of MP3: zero to the left} 940 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 250 0 0 {name=RZ w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 220 0 0 {name=l45 lab=N1}
+C {devices/lab_pin.sym} 900 280 0 0 {name=l46 lab=NZ}
+T {CC 30u x 30u: ugf 5 MHz} 1240 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 250 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 220 0 0 {name=l47 lab=NZ}
+C {devices/lab_pin.sym} 1200 280 0 0 {name=l48 lab=OUT}
+T {RL1-RL3: 62k sets the 5 uA sink} 1540 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 250 0 0 {name=RL1 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 220 0 0 {name=l49 lab=CS}
+C {devices/lab_pin.sym} 1500 280 0 0 {name=l50 lab=rl1}
+T {same unit as RL1} 1840 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 250 0 0 {name=RL2 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1800 220 0 0 {name=l51 lab=rl1}
+C {devices/lab_pin.sym} 1800 280 0 0 {name=l52 lab=rl2}
+T {same unit as RL1} 2140 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 250 0 0 {name=RL3 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2100 220 0 0 {name=l53 lab=rl2}
+C {devices/lab_pin.sym} 2100 280 0 0 {name=l54 lab=LS}
+T {L 0.13u: sleep switch, low leakage} 1240 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MNLS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 470 0 0 {name=l63 lab=LS}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=l64 lab=EN}
+C {devices/lab_pin.sym} 1220 530 0 0 {name=l65 lab=VSS}
+C {devices/lab_pin.sym} 1220 500 0 0 {name=l66 lab=VSS}
+T {wire est} 1540 540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 500 0 0 {name=C1 value=3f}
+C {devices/lab_pin.sym} 1500 470 0 0 {name=l67 lab=N1}
+C {devices/lab_pin.sym} 1500 530 0 0 {name=l68 lab=VSS}
+T {wire est} 1840 540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 500 0 0 {name=C2 value=3f}
+C {devices/lab_pin.sym} 1800 470 0 0 {name=l69 lab=ND}
+C {devices/lab_pin.sym} 1800 530 0 0 {name=l70 lab=VSS}
+T {wire est} 2140 540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2100 500 0 0 {name=C3 value=3f}
+C {devices/lab_pin.sym} 2100 470 0 0 {name=l71 lab=TAIL}
+C {devices/lab_pin.sym} 2100 530 0 0 {name=l72 lab=VSS}
+T {wire est} 40 790 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 750 0 0 {name=C4 value=3f}
+C {devices/lab_pin.sym} 0 720 0 0 {name=l73 lab=NZ}
+C {devices/lab_pin.sym} 0 780 0 0 {name=l74 lab=VSS}
+T {wire est} 340 790 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 750 0 0 {name=C5 value=3f}
+C {devices/lab_pin.sym} 300 720 0 0 {name=l75 lab=OUT}
+C {devices/lab_pin.sym} 300 780 0 0 {name=l76 lab=VSS}
+T {wire est} 640 790 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 750 0 0 {name=C6 value=3f}
+C {devices/lab_pin.sym} 600 720 0 0 {name=l77 lab=EN}
+C {devices/lab_pin.sym} 600 780 0 0 {name=l78 lab=VSS}
+T {W 1u L 1u: cascode on VA, sink from VA - VGS, not from GATE or VDD} 2340 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 250 0 0 {name=MNC l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 220 0 0 {name=l90 lab=OUT}
+C {devices/lab_pin.sym} 2380 250 0 0 {name=l91 lab=INN}
+C {devices/lab_pin.sym} 2420 280 0 0 {name=l92 lab=CS}
+C {devices/lab_pin.sym} 2420 250 0 0 {name=l93 lab=VSS}
+T {wire est} 2640 290 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2700 250 0 0 {name=C7 value=3f}
+C {devices/lab_pin.sym} 2700 220 0 0 {name=l94 lab=CS}
+C {devices/lab_pin.sym} 2700 280 0 0 {name=l95 lab=VSS}

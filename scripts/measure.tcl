@@ -1,0 +1,121 @@
+# Settling, drift and worst-case measurements on sampled waveforms.
+
+namespace eval measure {}
+
+# Value of a piecewise-linear waveform at time t.
+proc measure::sample_at {times values t} {
+    set count [llength $times]
+    if {$count == 0 || $count != [llength $values]} {
+        error "sample_at: empty or unequal vectors"
+    }
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "sample_at: time $t outside [lindex $times 0] .. [lindex $times end]"
+    }
+    for {set k 1} {$k < $count} {incr k} {
+        set t1 [lindex $times $k]
+        if {$t1 >= $t} {
+            set t0 [lindex $times [expr {$k - 1}]]
+            set v0 [lindex $values [expr {$k - 1}]]
+            set v1 [lindex $values $k]
+            if {$t1 == $t0} {return $v1}
+            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $values 0]
+}
+
+# Time-weighted mean over [from, to].
+proc measure::window_mean {times values from to} {
+    if {$to <= $from} {
+        error "window_mean: empty window $from .. $to"
+    }
+    set area 0.0
+    set previous_t $from
+    set previous_v [sample_at $times $values $from]
+    foreach t $times v $values {
+        if {$t <= $from} continue
+        if {$t >= $to} break
+        set area [expr {$area + 0.5 * ($v + $previous_v) * ($t - $previous_t)}]
+        set previous_t $t
+        set previous_v $v
+    }
+    set last [sample_at $times $values $to]
+    set area [expr {$area + 0.5 * ($last + $previous_v) * ($to - $previous_t)}]
+    return [expr {$area / ($to - $from)}]
+}
+
+# First rising crossing of level after time from.
+proc measure::rising_edge {times values level {from -1e99}} {
+    set previous_t {}
+    foreach t $times v $values {
+        if {$t < $from} {
+            set previous_t {}
+            continue
+        }
+        if {$previous_t ne {} && $previous_v < $level && $v >= $level} {
+            return [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    error "rising_edge: no rising crossing of $level"
+}
+
+# Time from start until the waveform enters, for good, the band of +-tolerance (relative) around final.
+# The crossing into the band is interpolated between the last sample outside and the next one.
+proc measure::settle_time {times values start final tolerance} {
+    if {$tolerance <= 0 || $final == 0} {
+        error "settle_time: tolerance and final value must be non-zero"
+    }
+    set band [expr {abs($final) * $tolerance}]
+    set last_out -1
+    set k 0
+    foreach t $times v $values {
+        if {$t >= $start && abs($v - $final) > $band} {
+            set last_out $k
+        }
+        incr k
+    }
+    if {$last_out < 0} {
+        return 0.0
+    }
+    if {$last_out == [llength $times] - 1} {
+        error "settle_time: never settled within [expr {$tolerance * 100}]% of $final"
+    }
+    set t0 [lindex $times $last_out]
+    set v0 [lindex $values $last_out]
+    set t1 [lindex $times [expr {$last_out + 1}]]
+    set v1 [lindex $values [expr {$last_out + 1}]]
+    set edge [expr {$v0 > $final ? $final + $band : $final - $band}]
+    set crossing [expr {$t0 + ($edge - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+    return [expr {max(0.0, $crossing - $start)}]
+}
+
+# Box-method drift in ppm/C: (max - min) / (mean * temperature span).
+proc measure::box_drift {temperatures values} {
+    if {[llength $temperatures] < 2 || [llength $temperatures] != [llength $values]} {
+        error "box_drift: need two or more points in equal vectors"
+    }
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    set span [expr {[tcl::mathfunc::max {*}$temperatures] - [tcl::mathfunc::min {*}$temperatures]}]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    if {$span <= 0 || $mean == 0} {
+        error "box_drift: no temperature span or zero mean"
+    }
+    return [expr {($high - $low) / ($mean * $span) * 1e6}]
+}
+
+# The value of largest magnitude, with its sign.
+proc measure::worst {values} {
+    if {[llength $values] == 0} {
+        error "worst: no values"
+    }
+    set result [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($result)} {
+            set result $value
+        }
+    }
+    return $result
+}

@@ -1,0 +1,14 @@
+# Box-method drift of the 0.8 V output and of the bandgap voltage over the tc bench's sweep.
+
+source [file join [file dirname [info script]] rawfile.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+set raw [rawfile::read [file join $folder tc.raw]]
+set temperatures [rawfile::column $raw temp-sweep]
+if {[tcl::mathfunc::min {*}$temperatures] > -40 || [tcl::mathfunc::max {*}$temperatures] < 85} {
+    error "tc sweep does not reach -40 and 85 C"
+}
+
+puts [format "tc_ppm = %.3f" [measure::box_drift $temperatures [rawfile::column $raw v(vref)]]]
+puts [format "tc_vbg_ppm = %.3f" [measure::box_drift $temperatures [rawfile::column $raw v(vbg)]]]

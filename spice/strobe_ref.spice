@@ -1,0 +1,24 @@
+* strobe-ref threshold channel: bandgap, buffer and threshold DAC
+
+.include spice/bandgap.spice
+
+.subckt strobe_ref VDD VSS EN PRE RANGE B0 B1 B2 B3 B4 B5 B6 B7 VTH VBG VREF
+
+* ENABLE INVERTER
+* minimum-size inverter, short channel for low leakage
+XMenp ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMenn ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+
+* BLOCKS
+Xbandgap VDD VSS EN PRE VBG IBN bandgap
+Xbuffer VDD VSS ENB PRE RANGE VBG VREF IBN refbuf
+Xdac VDD VSS ENB VREF B0 B1 B2 B3 B4 B5 B6 B7 VTH dac_r2r
+
+* WIRE ESTIMATES
+* routes between blocks, about 0.2 fF/um of Metal2 over 50 to 150 um
+Cw_vbg VBG VSS 15f
+Cw_ibn IBN VSS 30f
+Cw_vref VREF VSS 30f
+Cw_vth VTH VSS 20f
+Cw_enb ENB VSS 20f
+.ends strobe_ref
