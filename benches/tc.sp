@@ -2,12 +2,17 @@ strobe-ref temperature coefficient of the 0.8 V output
 
 .include spice/strobe_ref.spice
 
+* Each temperature gets its own wake-up transient. A .dc sweep of temp was tried first and gave
+* path-dependent values (0.6% apart at one temperature for 5 C and 25 C steps), so it is not used.
+
 * SUPPLIES AND PINS
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
+Ven en_s 0 PWL(0 0 100n 0 100.1n {vdd})
+Ren en_s en 1k
+Vpre pre_s 0 PWL(0 0 100n 0 100.1n {vdd} 600n {vdd} 600.1n 0)
+Rpre pre_s pre 1k
 Vhigh high 0 {vdd}
-Ren high en 1k
-Rpre 0 pre 1k
 Rrange high range 1k
 
 * MID CODE
@@ -26,12 +31,43 @@ Ibias vddc ibias 10u
 Vinn vinn_s 0 0.4
 Rinn vinn_s vinn 10k
 
-* The HBT self-heating stalls a plain operating point, so GATE is seeded near its working level.
-.nodeset v(vbg)=0.4 v(vref)=0.8 v(vth)=0.4 v(xdut.xbandgap.gate)={vdd-0.45}
-
 .control
-dc temp -40 85 5
+setplot const
+let temps = vector(14)
+let vrefs = vector(14)
+let vbgs = vector(14)
+let cascode = vector(14)
+let k = 0
+
+* TEMPERATURE POINTS
+foreach t -40 -30 -20 -10 0 10 20 30 40 50 60 70 80 85
+  option temp=$t
+  tran 5n 4u
+  meas tran vref_t avg v(vref) from=3.5u to=4u
+  meas tran vbg_t avg v(vbg) from=3.5u to=4u
+  let gap = v(xdut.xbandgap.xcore.d3) - v(xdut.xbandgap.va)
+  meas tran gap_t avg gap from=3.5u to=4u
+  let const.temps[const.k] = $t
+  let const.vrefs[const.k] = vref_t
+  let const.vbgs[const.k] = vbg_t
+  let const.cascode[const.k] = gap_t
+  let const.k = const.k + 1
+  destroy
+end
+
+* R4 LEG DRAIN AGAINST VA
+let cold_mv = const.cascode[0] * 1e3
+let hot_mv = const.cascode[13] * 1e3
+echo "r4_drain_minus_va_cold_mv = $&cold_mv"
+echo "r4_drain_minus_va_hot_mv = $&hot_mv"
+
+setplot new
+let temp = const.temps
+let vref = const.vrefs
+let vbg = const.vbgs
+settype voltage vref vbg
+setscale temp
 set filetype=ascii
-write tc.raw v(vref) v(vbg) v(vth)
+write tc.raw vref vbg
 .endc
 .end

@@ -221,7 +221,7 @@ C {sg13g2_pr/rppd.sym} 0 1250 0 0 {name=RC2 w=0.5u l=40u model=rppd body=VSS spi
 C {devices/lab_pin.sym} 0 1220 0 0 {name=l125 lab=rc1}
 C {devices/lab_pin.sym} 0 1280 0 0 {name=l126 lab=rc2}
 T {same unit as RC1} 340 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 1250 0 0 {name=RC3 w=0.5u l=38.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 1250 0 0 {name=RC3 w=0.5u l=38.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 1220 0 0 {name=l127 lab=rc2}
 C {devices/lab_pin.sym} 300 1280 0 0 {name=l128 lab=VSS}
 T {wire est} 640 1290 0 0 0.2 0.2 {}

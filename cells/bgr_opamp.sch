@@ -48,12 +48,6 @@ C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=ND}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=N1}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
-T {W 1u L 2u: IBN mirror, 3 uA} 1840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNT l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l25 lab=TAIL}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l26 lab=IBN}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l27 lab=TS}
-C {devices/lab_pin.sym} 1820 0 0 0 {name=l28 lab=VSS}
 T {L 0.13u: sleep switch, low leakage} 2140 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MNTS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -30 0 0 {name=l29 lab=TS}
@@ -86,7 +80,7 @@ T {CC 30u x 30u: ugf 5 MHz} 1240 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 250 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 220 0 0 {name=l47 lab=NZ}
 C {devices/lab_pin.sym} 1200 280 0 0 {name=l48 lab=OUT}
-T {RL1-RL3: 62k sets the 5 uA sink} 1540 290 0 0 0.2 0.2 {}
+T {RL1-RL4: 82k, sink (VA - VGS)/R tracks the tail} 1540 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 250 0 0 {name=RL1 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 220 0 0 {name=l49 lab=CS}
 C {devices/lab_pin.sym} 1500 280 0 0 {name=l50 lab=rl1}
@@ -97,7 +91,7 @@ C {devices/lab_pin.sym} 1800 280 0 0 {name=l52 lab=rl2}
 T {same unit as RL1} 2140 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 250 0 0 {name=RL3 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2100 220 0 0 {name=l53 lab=rl2}
-C {devices/lab_pin.sym} 2100 280 0 0 {name=l54 lab=LS}
+C {devices/lab_pin.sym} 2100 280 0 0 {name=l54 lab=rl3}
 T {L 0.13u: sleep switch, low leakage} 1240 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MNLS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 470 0 0 {name=l63 lab=LS}
@@ -128,8 +122,8 @@ T {wire est} 640 790 0 0 0.2 0.2 {}
 C {devices/capa.sym} 600 750 0 0 {name=C6 value=3f}
 C {devices/lab_pin.sym} 600 720 0 0 {name=l77 lab=EN}
 C {devices/lab_pin.sym} 600 780 0 0 {name=l78 lab=VSS}
-T {W 1u L 1u: cascode on VA, sink from VA - VGS, not from GATE or VDD} 2340 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 250 0 0 {name=MNC l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 12u L 1u: cascode on VA at the pair density, sink not set by GATE or VDD} 2340 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 250 0 0 {name=MNC l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 220 0 0 {name=l90 lab=OUT}
 C {devices/lab_pin.sym} 2380 250 0 0 {name=l91 lab=INN}
 C {devices/lab_pin.sym} 2420 280 0 0 {name=l92 lab=CS}
@@ -138,3 +132,31 @@ T {wire est} 2640 290 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2700 250 0 0 {name=C7 value=3f}
 C {devices/lab_pin.sym} 2700 220 0 0 {name=l94 lab=CS}
 C {devices/lab_pin.sym} 2700 280 0 0 {name=l95 lab=VSS}
+T {RL4 as RL1} 2640 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2700 500 0 0 {name=RL4 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2700 470 0 0 {name=l96 lab=rl3}
+C {devices/lab_pin.sym} 2700 530 0 0 {name=l97 lab=LS}
+T {TAIL RESISTOR: 124k, tail (VA - VGS)/R, no bias from IBN} 0 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1050 0 0 {name=RT1 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 1020 0 0 {name=l100 lab=TAIL}
+C {devices/lab_pin.sym} 0 1080 0 0 {name=l101 lab=rt1}
+C {sg13g2_pr/rppd.sym} 300 1050 0 0 {name=RT2 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 1020 0 0 {name=l102 lab=rt1}
+C {devices/lab_pin.sym} 300 1080 0 0 {name=l103 lab=rt2}
+T {as RT1} 340 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 1050 0 0 {name=RT3 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 1020 0 0 {name=l104 lab=rt2}
+C {devices/lab_pin.sym} 600 1080 0 0 {name=l105 lab=rt3}
+T {as RT1} 640 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1050 0 0 {name=RT4 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 1020 0 0 {name=l106 lab=rt3}
+C {devices/lab_pin.sym} 900 1080 0 0 {name=l107 lab=rt4}
+T {as RT1} 940 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1050 0 0 {name=RT5 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 1020 0 0 {name=l108 lab=rt4}
+C {devices/lab_pin.sym} 1200 1080 0 0 {name=l109 lab=rt5}
+T {as RT1} 1240 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 1050 0 0 {name=RT6 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 1020 0 0 {name=l110 lab=rt5}
+C {devices/lab_pin.sym} 1500 1080 0 0 {name=l111 lab=TS}
+T {as RT1} 1540 1090 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set raw [rawfile::read [file join $folder tc.raw]]
-set temperatures [rawfile::column $raw temp-sweep]
+set temperatures [rawfile::column $raw temp]
 if {[tcl::mathfunc::min {*}$temperatures] > -40 || [tcl::mathfunc::max {*}$temperatures] < 85} {
     error "tc sweep does not reach -40 and 85 C"
 }
