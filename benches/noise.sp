@@ -3,9 +3,11 @@ strobe-ref output noise at the DAC output, estimated by .noise
 .include spice/strobe_ref.spice
 
 * The figure is an estimate from the small-signal .noise analysis at the awake operating point.
+* The rppd units do contribute (thermal and 1/f terms per unit, seen once with a per-device summary).
 
 * SUPPLIES AND PINS
-Vdd vdd 0 {vdd}
+* The AC value on Vdd only names the noise input. Without one, .noise stopped at its operating point.
+Vdd vdd 0 DC {vdd} AC 1
 Vddc vddc 0 {vdd}
 Vhigh high 0 {vdd}
 Ren high en 1k
@@ -28,16 +30,31 @@ Ibias vddc ibias 10u
 Vinn vinn_s 0 0.4
 Rinn vinn_s vinn 10k
 
-* The HBT self-heating stalls a plain operating point, so GATE is seeded near its working level.
+* The HBT self-heating stalls a plain operating point, so GATE, VA, VB and the npn thermal nodes
+* are seeded near their working levels.
 .nodeset v(vbg)=0.4 v(vref)=0.8 v(vth)=0.4 v(xdut.xbandgap.gate)={vdd-0.45}
++ v(xdut.xbandgap.va)=0.62 v(xdut.xbandgap.vb)=0.62
+.nodeset v(xdut.xbandgap.xcore.xq1.t)=0 v(xdut.xbandgap.xcore.xq2a.t)=0 v(xdut.xbandgap.xcore.xq2b.t)=0 v(xdut.xbandgap.xcore.xq2c.t)=0 v(xdut.xbandgap.xcore.xq2d.t)=0 v(xdut.xbandgap.xcore.xq2e.t)=0 v(xdut.xbandgap.xcore.xq2f.t)=0 v(xdut.xbandgap.xcore.xq2g.t)=0 v(xdut.xbandgap.xcore.xq2h.t)=0
 
 .control
+* The operating point always comes from a transient with a 100 us supply ramp, as in the startup
+* bench. Newton iteration and stepping found a second solution at the slow corner, with the same VTH,
+* whose AC response a 10 kHz transient check did not reproduce.
+optran 1 0 0 10n 120u 100u
 op
 let vth_op = v(vth)
+set awake = 0
+if abs(vth_op - 0.4) < 0.04
+  set awake = 1
+end
 echo "vth_v = $&vth_op"
 noise v(vth) Vdd dec 20 1k 1meg
 setplot noise2
 let vn = onoise_total * 1e3
-echo "vn_mvrms = $&vn"
+if $awake = 1
+  echo "vn_mvrms = $&vn"
+else
+  echo "operating point is not the awake state, no figure"
+end
 .endc
 .end

@@ -27,13 +27,24 @@ Ibias vddc ibias 10u
 Vinn vinn_s 0 0.4
 Rinn vinn_s vinn 10k
 
-* The HBT self-heating stalls a plain operating point, so GATE is seeded near its working level.
+* The HBT self-heating stalls a plain operating point, so GATE, VA, VB and the npn thermal nodes
+* are seeded near their working levels.
 .nodeset v(vbg)=0.4 v(vref)=0.8 v(vth)=0.4 v(xdut.xbandgap.gate)={vdd-0.45}
++ v(xdut.xbandgap.va)=0.62 v(xdut.xbandgap.vb)=0.62
+.nodeset v(xdut.xbandgap.xcore.xq1.t)=0 v(xdut.xbandgap.xcore.xq2a.t)=0 v(xdut.xbandgap.xcore.xq2b.t)=0 v(xdut.xbandgap.xcore.xq2c.t)=0 v(xdut.xbandgap.xcore.xq2d.t)=0 v(xdut.xbandgap.xcore.xq2e.t)=0 v(xdut.xbandgap.xcore.xq2f.t)=0 v(xdut.xbandgap.xcore.xq2g.t)=0 v(xdut.xbandgap.xcore.xq2h.t)=0
 
 .control
+* The operating point always comes from a transient with a 100 us supply ramp, as in the startup
+* bench. Newton iteration and stepping found a second solution at the slow corner, with the same VTH,
+* whose AC response a 10 kHz transient check did not reproduce.
+optran 1 0 0 10n 120u 100u
 op
 let vbg_op = v(vbg)
 let vth_op = v(vth)
+set awake = 0
+if abs(vth_op - 0.4) < 0.04
+  set awake = 1
+end
 echo "vbg_v = $&vbg_op"
 echo "vth_v = $&vth_op"
 ac lin 1 10k 10k
@@ -43,7 +54,11 @@ let vbg_rejection = -db(v(vbg))
 let psrr_10k = psrr
 let follow_10k = gate_follow
 let vbg_10k = vbg_rejection
-echo "psrr_db = $&psrr_10k"
+if $awake = 1
+  echo "psrr_db = $&psrr_10k"
+else
+  echo "operating point is not the awake state, no figure"
+end
 echo "gate_follow = $&follow_10k"
 echo "vbg_psrr_db = $&vbg_10k"
 .endc

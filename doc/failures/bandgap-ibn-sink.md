@@ -16,3 +16,5 @@ The core loop, broken at GATE with the IBN path live (loop_core bench, Tian's me
 ## Fix
 
 The sink is now a string of seven rppd units (about 144 kOhm) to VSS through a short-channel enable switch. GATE does not modulate its bias, and the margin is back above 70 degrees at all three corners. Its current follows GATE over corners (about 4 to 6 uA), which the output stage absorbs.
+
+The plain string later cost supply rejection and was replaced by a cascoded string whose current is set by VA, as written in the note on the resistor load. That version still takes no bias from GATE through IBN.
