@@ -61,15 +61,18 @@ could fail under mismatch, and low where only a bench's coverage was short.
      - With the npn devices off, VA equals VB, and a release threshold near VTn lies below the true
        VA at ss -40 C. An op-amp offset of the wrong sign can then hold VBG near 0.2 V.
      - high
-     - R2b a few per cent below R2a so the op-amp always sees a signal towards the true state. The
-       detector judges npn conduction against a VBE replica.
+     - R2b is 3% below R2a so the op-amp always sees a signal towards the true state. The
+       detector is an NMOS whose gate is on VA (release near 0.3 V at typical), not a VBE replica,
+       because an npn detector saturates and loads VA. Whether 0.3 V is enough under mismatch at
+       the slow corner is still open.
      - startup row at every corner; the 30-seed startup sweep is a later make target
    * - R8
      - After a long sleep at ff 85 C an undefined first-stage output drifts low, the output device
        holds GATE at VDD against the start-up, and wake-up takes hundreds of microseconds.
      - high
-     - Every high-impedance node has a sleep level, first-stage outputs sleep at the level that
-       turns the output device off.
+     - Every high-impedance node has a sleep level, and each first-stage output sleeps at the level
+       that turns its output device off (VDD in bgr_opamp, VSS in refbuf, whose output device is
+       NMOS).
      - wake bench, from the sleep operating point and from the opposite rail
    * - R9
      - A comparator tail on the measured supply breaks the 500 nA power-down limit, and its
@@ -104,5 +107,8 @@ could fail under mismatch, and low where only a bench's coverage was short.
        lowers the sink current and raises GATE further, a positive loop gain near the ratio of the
        two PMOS devices' gm/ID (0.7 to 1) that can use up the core loop's phase margin.
      - high
-     - See the bandgap notes below.
+     - bgr_opamp takes no bias from IBN. Its tail is an rppd string from the pair's common
+       source, and its output sink an rppd string under an NMOS cascode on VA, so both currents
+       are VA less one VGS over rppd and GATE does not set them. With an IBN-mirrored sink the
+       margin had been 30 degrees at typical and 21 at fast.
      - loop_core bench, which breaks the loop at GATE with the IBN path live

@@ -1,0 +1,86 @@
+# strobe-ref
+
+strobe-ref is the threshold reference for one comparator of a 4-bit flash converter in a spectrometer receiver, on IHP SG13G2. A current-mode (Banba) bandgap on npn13G2 makes 0.4 V, a PMOS-input two-stage Miller buffer scales it by 1 or 2, and an 8-bit voltage-mode R-2R ladder in rppd divides the buffered reference down to the comparator's threshold. The receiver sleeps between scans, so the channel is powered down between them and must give a threshold within 0.4% of its final value 2 us after enable, without trim. A precharge pulse (PRE, 0.5 us from the enable edge) forces the start-up on and runs the buffer at four times its tail current, which is how the channel wakes in well under the 2 us.
+
+Supply is 1.08 to 1.32 V on sg13_lv devices, and temperature runs from -40 to 85 C.
+
+```
+             EN  PRE                               RANGE        B[7:0]
+              |   |                                  |             |
+        +-----+---+------------------------+    +----+-----+   +---+----------+
+ VDD ---| bgr_startup       bgr_opamp      |    | refbuf   |   | dac_r2r      |
+        |       \             |   ^  ^     |VBG |          |VREF| 8-bit R-2R  |VTH   +----------+
+        |        +---> GATE   |   VA VB   -+--->| PMOS in  +--->| rppd, 40 k  +----->| cmp_pair |
+        |           bgr_core (Q1 1x, Q2 8x)|    | Miller   |   | TG switches  |      | (bench)  |
+ VSS ---|           IBN -------------------+--->| x1 / x2  |   |              |      +----------+
+        +------------ bandgap -------------+    +----------+   +--------------+
+                                    strobe_ref (one channel)
+```
+
+## Blocks
+
+| Block | Source | Ports |
+|---|---|---|
+| bgr_core | cells/bgr_core.sch | VDD VSS ENB GATE VA VB VBG IBN |
+| bgr_opamp | cells/bgr_opamp.sch | VDD VSS ENB PRE INP INN OUT IBN |
+| bgr_startup | cells/bgr_startup.sch | VDD VSS EN PRE GATE VA |
+| refbuf | cells/refbuf.sch | VDD VSS ENB PRE RANGE VIN VOUT IBN |
+| dac_r2r | cells/dac_r2r.sch | VDD VSS ENB VREF B0..B7 VOUT |
+| cmp_pair (bench load) | cells/cmp_pair.sch | VDDC VSS VINP VINN OUTP OUTN IBIAS |
+| bandgap | spice/bandgap.spice | VDD VSS EN PRE VBG IBN |
+| strobe_ref | spice/strobe_ref.spice | VDD VSS EN PRE RANGE B0..B7 VTH VBG VREF |
+
+EN high enables the channel, RANGE high selects the 0.8 V range and B7 is the MSB. bgr_opamp takes no bias from IBN (its tail and output sink are set by VA through rppd), so IBN biases refbuf and the cascode follower inside bgr_core. cmp_pair is the input stage of one flash preamplifier, on its own supply VDDC. It loads the DAC output in every bench and is not part of the IP.
+
+## Results
+
+All figures come from one run of `signoff run signoff/strobe_ref.toml` on the schematic netlists, with estimated wire loads. Nothing is drawn or extracted yet. The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs.
+
+| Row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| Wake-up to 0.4%, mid code, both ranges (us) | at most 2 | 0.67 | 1.28 | 0.74 |
+| Drift of the 0.8 V output, box method (ppm/C) | at most 60 | 11.6 | 24.1 | 21.2 |
+| Supply rejection at 10 kHz, VTH (dB) | at least 40 | 57.2 | 35.2 (missed) | 62.6 |
+| Active current, code 85, 0.8 V range (uA) | at most 150 | 127.7 | | |
+| Power-down current (nA) | at most 500 | | | 64.5 |
+| Major carry 127 to 128, 30 mismatch samples (LSB) | within 0.5 | -0.13 to +0.16 | | |
+| Worst threshold error, 5 codes, both ranges (%FS) | within 2 (typical), 5 | 0.10 | -0.15 | -0.27 |
+| Core loop phase margin (deg) | at least 45 | 62.5 | 71.7 | 56.1 |
+| Buffer loop phase margin, gain 1 / 2 (deg) | at least 45 | 93.5 / 80.9 | 101.8 / 84.8 | 84.9 / 76.5 |
+| VBG 20 us after a 100 us supply ramp (V) | 0.36 to 0.44 | 0.399 | 0.399 | 0.398 |
+| Output noise, 1 kHz to 1 MHz, .noise estimate (mVrms, stretch) | at most 0.5 | 0.28 | 0.26 | 0.29 |
+| Drift under mismatch, 20 samples (ppm/C, stretch) | at most 100 | 10 to 118 (missed) | | |
+
+Notes on the figures:
+- The wake-up figure is the worse of two starts: from the sleep operating point, and from every high-impedance node at the rail opposite its sleep level.
+- The buffer's phase margin is read from closed-loop probes at the pair's inputs, because the feedback network is inside the cell. A double-injection probe on a copy of the netlist read 12 to 15 degrees less (64 to 80 degrees), still well above 45.
+- The noise figure is a small-signal estimate from .noise at the awake operating point.
+- The AC and noise benches take their operating point from a transient with a supply ramp, because stepping found a false solution at the slow corner (doc/failures/bench-operating-point.md).
+
+Supply rejection at the slow corner is the one binding row missed so far. Every open item, with its figure and reason, is in `signoff/pending`.
+
+## Use
+
+Tools: ngspice, xschem, tclsh with tcltest, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command installed on this machine. signoff is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the leaf netlists and runs the wake bench at the typical corner, printing the wake-up time |
+| `make test` | runs the Tcl measurement tests, then `signoff run` on each configuration in `signoff/` |
+| `make pending` | prints the open items |
+
+`.ci/run` installs what is missing, runs `make test` and prints `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells | xschem leaf schematics, with the reason for each size beside the device |
+| spice | hand-written levels above the leaves (bandgap, strobe_ref) |
+| benches | plain ngspice decks, one per figure |
+| scripts | Tcl measurements: raw-file reader, settling time, box-method drift, worst case |
+| tests | tcltest cases for the measurements, with generated inputs in tests/cases |
+| signoff | the configuration, the locked limits and the pending list |
+| doc | design review, design failures and recorded attempts |
+
+Netlists, simulation runs and reports are written under `build/` and never committed.
