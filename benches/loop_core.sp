@@ -25,13 +25,9 @@ Cvb vb 0 8f
 Cvbg vbg 0 50f
 Cibn ibn 0 30f
 
-* The HBT self-heating stalls a plain operating point, so GATE is seeded near its working level.
-.nodeset v(gate)={vdd-0.45} v(out)={vdd-0.45} v(va)=0.7 v(vb)=0.7
-.nodeset v(xcore.xq1.t)=0 v(xcore.xq2a.t)=0 v(xcore.xq2b.t)=0 v(xcore.xq2c.t)=0 v(xcore.xq2d.t)=0 v(xcore.xq2e.t)=0 v(xcore.xq2f.t)=0 v(xcore.xq2g.t)=0 v(xcore.xq2h.t)=0
-
 .control
-* The operating point comes from a transient with a 100 us supply ramp, as in the startup bench. Plain Newton
-* and stepping land in the zero-current state at the slow corner.
+* The operating point comes from a transient with a 100 us supply ramp, as in the startup bench.
+* Plain Newton iteration and stepping land in the zero-current state at the slow corner.
 optran 1 0 0 10n 120u 100u
 op
 let vbg_op = v(vbg)

@@ -30,12 +30,6 @@ Ibias vddc ibias 10u
 Vinn vinn_s 0 0.4
 Rinn vinn_s vinn 10k
 
-* The HBT self-heating stalls a plain operating point, so GATE, VA, VB and the npn thermal nodes
-* are seeded near their working levels.
-.nodeset v(vbg)=0.4 v(vref)=0.8 v(vth)=0.4 v(xdut.xbandgap.gate)={vdd-0.45}
-+ v(xdut.xbandgap.va)=0.62 v(xdut.xbandgap.vb)=0.62
-.nodeset v(xdut.xbandgap.xcore.xq1.t)=0 v(xdut.xbandgap.xcore.xq2a.t)=0 v(xdut.xbandgap.xcore.xq2b.t)=0 v(xdut.xbandgap.xcore.xq2c.t)=0 v(xdut.xbandgap.xcore.xq2d.t)=0 v(xdut.xbandgap.xcore.xq2e.t)=0 v(xdut.xbandgap.xcore.xq2f.t)=0 v(xdut.xbandgap.xcore.xq2g.t)=0 v(xdut.xbandgap.xcore.xq2h.t)=0
-
 .control
 * The operating point always comes from a transient with a 100 us supply ramp, as in the startup
 * bench. Newton iteration and stepping found a second solution at the slow corner, with the same VTH,
