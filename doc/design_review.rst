@@ -43,7 +43,8 @@ could fail under mismatch, and low where only a bench's coverage was short.
        channel-length modulation tilts VBG by 50 to 370 ppm/C differently at each corner.
      - high
      - R4 and IBN legs cascoded so that their mirror drains track VA.
-     - tc bench at every corner
+     - tc bench at every corner, which prints the R4 leg's mirror drain less VA at -40 and 85 C
+       (39 and 10 mV at typical) in place of the current ratio
    * - R5
      - An NMOS-only comparator pair is cut off at the 0.2 V threshold, so the DAC would be loaded by
        overlap capacitance alone.
