@@ -34,7 +34,7 @@ EN high enables the channel, RANGE high selects the 0.8 V range and B7 is the MS
 
 ## Results
 
-All figures come from one run of `signoff run signoff/strobe_ref.toml` on the schematic netlists, with estimated wire loads. Nothing is drawn or extracted yet. The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs.
+All figures come from the `signoff run signoff/strobe_ref.toml` that `.ci/run` made on a clean clone, on the schematic netlists with estimated wire loads. Nothing is drawn or extracted yet. The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ All figures come from one run of `signoff run signoff/strobe_ref.toml` on the sc
 | Power-down current (nA) | at most 500 | | | 64.5 |
 | Major carry 127 to 128, 30 mismatch samples (LSB) | within 0.5 | -0.13 to +0.16 | | |
 | Worst threshold error, 5 codes, both ranges (%FS) | within 2 (typical), 5 | 0.10 | -0.15 | -0.27 |
-| Core loop phase margin (deg) | at least 45 | 62.5 | 71.7 | 56.1 |
+| Core loop phase margin (deg) | at least 45 | 62.5 | 71.7 | 56.5 |
 | Buffer loop phase margin, gain 1 / 2 (deg) | at least 45 | 93.5 / 80.9 | 101.8 / 84.8 | 84.9 / 76.5 |
 | VBG 20 us after a 100 us supply ramp (V) | 0.36 to 0.44 | 0.399 | 0.399 | 0.398 |
 | Output noise, 1 kHz to 1 MHz, .noise estimate (mVrms, stretch) | at most 0.5 | 0.28 | 0.26 | 0.29 |
