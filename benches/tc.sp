@@ -57,7 +57,7 @@ end
 
 * R4 LEG DRAIN AGAINST VA
 let cold_mv = const.cascode[0] * 1e3
-let hot_mv = const.cascode[13] * 1e3
+let hot_mv = const.cascode[length(const.cascode) - 1] * 1e3
 echo "r4_drain_minus_va_cold_mv = $&cold_mv"
 echo "r4_drain_minus_va_hot_mv = $&hot_mv"
 

@@ -53,7 +53,7 @@ All figures come from the `signoff run signoff/strobe_ref.toml` that `.ci/run` m
 
 Notes on the figures:
 - The wake-up figure is the worse of two starts: from the sleep operating point, and from every high-impedance node at the rail opposite its sleep level.
-- The buffer's phase margin is read from closed-loop probes at the pair's inputs, because the feedback network is inside the cell. A double-injection probe on a copy of the netlist read 12 to 15 degrees less (64 to 80 degrees), still well above 45.
+- The buffer's phase margin is read from closed-loop probes at the pair's inputs, because the feedback network is inside the cell. A double-injection probe on a scratch copy of the netlist, outside the project benches and run once at each corner while the buffer was designed, read 12 to 15 degrees less (64 to 80 degrees), still well above 45.
 - The noise figure is a small-signal estimate from .noise at the awake operating point.
 - The AC and noise benches take their operating point from a transient with a supply ramp, because stepping found a false solution at the slow corner (doc/failures/bench-operating-point.md).
 
