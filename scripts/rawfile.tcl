@@ -24,9 +24,6 @@ proc rawfile::read {path} {
         set line [lindex $lines $index]
         incr index
         if {[string match "Variables:*" $line]} break
-        if {[string match "Binary:*" $line]} {
-            error "binary raw file not supported: $path"
-        }
         if {[regexp {^([^:]+):\s*(.*)$} $line -> key value]} {
             dict set header [string trim $key] [string trim $value]
         }
@@ -55,7 +52,11 @@ proc rawfile::read {path} {
         }
         lappend names [string tolower [lindex $line 1]]
     }
-    if {[string trim [lindex $lines $index]] ne "Values:"} {
+    set section [string trim [lindex $lines $index]]
+    if {$section eq "Binary:"} {
+        error "binary raw file not supported: $path"
+    }
+    if {$section ne "Values:"} {
         error "raw file has no Values section: $path"
     }
     incr index

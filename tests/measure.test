@@ -80,6 +80,10 @@ test raw-garbled {a garbled value must fail} -body {
     rawfile::read [file join $cases garbled.raw]
 } -returnCodes error -match glob -result {*not a number*}
 
+test raw-binary {a binary raw file is refused as binary} -body {
+    rawfile::read [file join $cases binary.raw]
+} -returnCodes error -match glob -result {binary raw file not supported*}
+
 test raw-missing {a missing raw file must fail} -body {
     rawfile::read [file join $cases no_such_file.raw]
 } -returnCodes error -match glob -result {*missing*}

@@ -3,20 +3,24 @@
 
 set folder [file dirname [file normalize [info script]]]
 
-proc write_raw {path plotname names rows} {
-    set handle [open $path w]
+proc write_header {handle plotname names count} {
     puts $handle "Title: synthetic test waveform"
     puts $handle "Date: none"
     puts $handle "Plotname: $plotname"
     puts $handle "Flags: real"
     puts $handle "No. Variables: [llength $names]"
-    puts $handle "No. Points: [llength $rows]"
+    puts $handle "No. Points: $count"
     puts $handle "Variables:"
     set k 0
     foreach name $names {
         puts $handle "\t$k\t$name\t[expr {$k == 0 ? {time} : {voltage}}]"
         incr k
     }
+}
+
+proc write_raw {path plotname names rows} {
+    set handle [open $path w]
+    write_header $handle $plotname $names [llength $rows]
     puts $handle "Values:"
     set point 0
     foreach row $rows {
@@ -59,6 +63,15 @@ for {set temperature -40} {$temperature <= 85} {incr temperature 5} {
     lappend rows [list $temperature [expr {0.8 * (1.0 - 1e-6 * ($temperature - 20) ** 2)}]]
 }
 write_raw [file join $folder parabola_drift.raw] "DC transfer characteristic" {temp-sweep v(vref)} $rows
+
+# BINARY FILE
+# ngspice's default format: the same header, then "Binary:" and little-endian doubles.
+set handle [open [file join $folder binary.raw] w]
+write_header $handle "Transient Analysis" {time v(vth)} 3
+puts $handle "Binary:"
+fconfigure $handle -translation binary
+puts -nonewline $handle [binary format q* {0.0 0.0 1e-9 0.2 2e-9 0.4}]
+close $handle
 
 # BROKEN FILES
 set handle [open [file join $folder exp_settle.raw] r]
