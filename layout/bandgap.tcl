@@ -1,0 +1,442 @@
+# Magic script that draws the bandgap block. Run from build/layout with the kit's magicrc:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc bandgap.tcl
+# Devices come from the kit's generators (MOS, rppd, MIM) and from sg13g2_pr.gds (npn13G2).
+# Every pin is lifted to Metal2 and run straight up or down into the channel beside its row,
+# where each net owns one Metal3 track. Tracks of one net in different channels meet on a
+# Metal4 trunk of that net at the right-hand side.
+
+set top [expr {[info exists ::env(LAYOUT_TOP)] ? $::env(LAYOUT_TOP) : "bandgap"}]
+set pdk $::env(PDK_ROOT)/ihp-sg13g2
+
+# GRID AND PITCHES
+set grid 0.005
+set gap 1.2
+set track_pitch 0.6
+set trunk_pitch 0.8
+set channel_margin 0.8
+
+proc snap {value} {
+    return [expr {round($value / $::grid) * $::grid}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+# VIAS
+# Pads follow the wiring rules: 5 nm on one pair of sides and 45 nm on the other around the
+# 0.2 um contact. Metal1 pads lie across a Via1 and Metal2 pads along it, so that the pad on a
+# gate contact keeps its distance to the drain and source stripes of short devices.
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    rect m3 [expr {$x - 0.145}] [expr {$y - 0.15}] [expr {$x + 0.145}] [expr {$y + 0.15}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m3 [expr {$x - 0.145}] [expr {$y - 0.15}] [expr {$x + 0.145}] [expr {$y + 0.15}]
+    rect m4 [expr {$x - 0.15}] [expr {$y - 0.145}] [expr {$x + 0.15}] [expr {$y + 0.145}]
+}
+
+# GENERATED DEVICES
+# One cell is generated for each distinct parameter set and read back from its .mag file.
+proc generate {kind params} {
+    set key "$kind $params"
+    if {[info exists ::generated($key)]} {
+        return $::generated($key)
+    }
+    box 0 0 0 0
+    magic::gencell sg13g2::$kind scratch {*}$params
+    set cell [instance list celldef scratch]
+    select cell scratch
+    delete
+    writeall force $cell
+    set ::generated($key) $cell
+    set ::shapes($cell) [read_shapes $cell.mag]
+    return $cell
+}
+
+# Rectangles of a .mag file in um, as a dict of layer -> {x1 y1 x2 y2} list.
+proc read_shapes {path} {
+    set handle [open $path r]
+    set scale 0.01
+    set layer ""
+    set shapes [dict create]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^magscale 1 2} $line]} {set scale 0.005}
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {$layer in {checkpaint properties labels end}} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend shapes $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    close $handle
+    return $shapes
+}
+
+proc bounds {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc place {cell x y} {
+    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    getcell $cell child 0 0
+    if {[info exists ::extra($cell)]} {
+        foreach {layer rects} $::extra($cell) {
+            foreach r $rects {
+                lassign $r x1 y1 x2 y2
+                rect $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+            }
+        }
+    }
+}
+
+# Rectangles of a cell, its own and the wiring drawn around it.
+proc outline {cell} {
+    set rects [concat {*}[dict values $::shapes($cell)]]
+    if {[info exists ::extra($cell)]} {
+        lappend rects {*}[concat {*}[dict values $::extra($cell)]]
+    }
+    return [bounds $rects]
+}
+
+# DEVICE KINDS
+# Each returns {cell pins}, where a pin is {net x y direction layer} in the cell's own
+# coordinates: layer m1 pins get a Via1, m2 pins are already on Metal2.
+proc mos {kind w l nf nets} {
+    lassign $nets drain gate source body
+    set cell [generate $kind [list w $w l $l nf $nf guard 1 conn_gates 1 topc 1 botc 1 \
+        viasrc 0 viadrn 0 viagate 0]]
+    set shapes $::shapes($cell)
+    set diff [expr {$kind eq "sg13_lv_pmos" ? "pdiffc" : "ndiffc"}]
+    set tap [expr {$kind eq "sg13_lv_pmos" ? "nsubdiffcont" : "psubdiffcont"}]
+    set pins {}
+
+    # drain and source stripes alternate from the left, drain first
+    # Their vias sit as high as the upper gate contact allows, away from the lower one.
+    set k 0
+    set lift [expr {max(0.0, $w / 2 - 0.145)}]
+    foreach stripe [lsort -real -index 0 [dict get $shapes $diff]] {
+        lassign $stripe x1 y1 x2 y2
+        set net [expr {$k % 2 == 0 ? $drain : $source}]
+        lappend pins [list $net [expr {($x1 + $x2) / 2}] $lift up m1]
+        incr k
+    }
+
+    # upper gate contacts get Metal1 to the minimum area
+    set contacts [lsort -real -index 1 [dict get $shapes polycont]]
+    set extra {}
+    foreach contact $contacts {
+        lassign $contact x1 y1 x2 y2
+        if {$y1 > 0} {lappend extra [list [expr {$x1 - 0.23}] $y1 [expr {$x2 + 0.23}] $y2]}
+    }
+    set ::extra($cell) [list m1 $extra]
+
+    # gate from its lower contact
+    set lower [lindex $contacts 0]
+    lassign $lower x1 y1 x2 y2
+    lappend pins [list $gate [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] down m1]
+
+    # body from the lower left corner of the guard ring
+    lassign [bounds [dict get $shapes $tap]] x1 y1 x2 y2
+    lappend pins [list $body [expr {$x1 + 0.08}] [expr {$y1 + 0.02}] down m1]
+    return [list $cell $pins]
+}
+
+proc rppd {l nets} {
+    lassign $nets plus minus
+    set cell [generate rppd [list w 0.5 l $l guard 0 bar 0]]
+    set pads [lsort -real -index 1 [dict get $::shapes($cell) metal2]]
+    lassign [lindex $pads end] x1 y1 x2 y2
+    set pins [list [list $plus [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] up m2]]
+    lassign [lindex $pads 0] x1 y1 x2 y2
+    lappend pins [list $minus [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] down m2]
+    lappend ::extblocks [list $cell [bounds [concat {*}[dict values $::shapes($cell)]]]]
+    return [list $cell $pins]
+}
+
+# The npn13G2 cell of the kit: collector bar above the emitter, base bar below, emitter on Metal2.
+proc npn {nets} {
+    lassign $nets collector base emitter
+    set pins [list [list $collector 0.6 1.16 up m1] [list $emitter -0.6 0.0 up m2] \
+        [list $base 0.0 -1.18 down m1]]
+    return [list npn13G2 $pins]
+}
+set shapes(npn13G2) {boundary {{-3.35 -3.33 3.35 3.78}}}
+
+# MIM capacitor: the bottom plate (Metal5) and the top plate (TopMetal1) each leave by a tab
+# below the cell and drop to Metal2 through a via stack.
+proc mim {w l nets} {
+    lassign $nets top bottom
+    set cell [generate cap_cmim [list w $w l $l]]
+    lassign [bounds [dict get $::shapes($cell) metal5]] x1 y1 x2 y2
+    set bx [expr {$x1 + 2.0}]
+    set by [expr {$y1 - 1.2}]
+    set tx [expr {$x2 - 3.0}]
+    set ty [expr {$y1 - 3.2}]
+    set extra [dict create]
+    dict lappend extra m5 [list [expr {$bx - 0.6}] [expr {$by - 0.6}] [expr {$bx + 0.6}] [expr {$y1 + 0.2}]]
+    dict lappend extra m6 [list [expr {$tx - 1.0}] [expr {$ty - 1.0}] [expr {$tx + 1.0}] [expr {$y1 + 2.0}]]
+    dict lappend extra m5 [list [expr {$tx - 0.6}] [expr {$ty - 0.6}] [expr {$tx + 0.6}] [expr {$ty + 0.6}]]
+    dict lappend extra via5 [list [expr {$tx - 0.31}] [expr {$ty - 0.31}] [expr {$tx + 0.31}] [expr {$ty + 0.31}]]
+    foreach {x y} [list $bx $by $tx $ty] {
+        foreach layer {via4 via3 via2} {
+            dict lappend extra $layer [list [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]]
+        }
+        foreach layer {m4 m3 m2} {
+            dict lappend extra $layer [list [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]]
+        }
+    }
+    set ::extra($cell) $extra
+    return [list $cell [list [list $top $tx $ty down m2] [list $bottom $bx $by down m2]]]
+}
+
+# PLACEMENT AND WIRING
+# rows: top to bottom, each {name {{instance command} ...}}. Devices sit on the row's floor,
+# left to right, and the channel above a row takes its up pins, the one below its down pins.
+proc draw {rows ports} {
+    global gap track_pitch trunk_pitch channel_margin
+    set channels [dict create]
+    foreach row $rows {
+        lassign $row name devices
+        foreach device $devices {
+            lassign $device instance command
+            set ::device($instance) [{*}$command]
+            foreach pin [lindex $::device($instance) 1] {
+                dict set channels $name:[lindex $pin 3] [lindex $pin 0] {}
+            }
+        }
+    }
+
+    # ROWS AND TRACKS
+    set y 0.0
+    set right 0.0
+    set tracks [dict create]
+    foreach row $rows {
+        lassign $row name devices
+        set nets [expr {[dict exists $channels $name:up] ? [lsort [dict keys [dict get $channels $name:up]]] : {}}]
+        set k 0
+        foreach net $nets {
+            dict set tracks $name:up $net [expr {$y - $channel_margin - $k * $track_pitch}]
+            incr k
+        }
+        set y [expr {$y - 2 * $channel_margin - max(0, $k - 1) * $track_pitch}]
+
+        set height 0.0
+        foreach device $devices {
+            lassign [outline [lindex $::device([lindex $device 0]) 0]] x1 y1 x2 y2
+            set height [expr {max($height, $y2 - $y1)}]
+        }
+        set floor [expr {$y - $height}]
+        set x 0.0
+        foreach device $devices {
+            set instance [lindex $device 0]
+            lassign $::device($instance) cell pins
+            lassign [outline $cell] x1 y1 x2 y2
+            set ox [snap [expr {$x - $x1}]]
+            set oy [snap [expr {$floor - $y1}]]
+            place $cell $ox $oy
+            lappend ::placed [list $instance $cell $ox $oy]
+            foreach pin $pins {
+                lassign $pin net px py direction layer
+                lappend ::pins [list $name:$direction $net [snap [expr {$ox + $px}]] [snap [expr {$oy + $py}]] $layer]
+            }
+            set x [expr {$x + $x2 - $x1 + $gap}]
+        }
+        set right [expr {max($right, $x)}]
+        set y $floor
+
+        set nets [expr {[dict exists $channels $name:down] ? [lsort [dict keys [dict get $channels $name:down]]] : {}}]
+        set k 0
+        foreach net $nets {
+            dict set tracks $name:down $net [expr {$y - $channel_margin - $k * $track_pitch}]
+            incr k
+        }
+        set y [expr {$y - 2 * $channel_margin - max(0, $k - 1) * $track_pitch}]
+    }
+
+    # STUBS
+    set spans [dict create]
+    foreach pin $::pins {
+        lassign $pin channel net px py layer
+        set ty [dict get $tracks $channel $net]
+        if {$layer eq "m1"} {via1 $px $py}
+        rect m2 [expr {$px - 0.1}] [expr {min($py, $ty) - 0.145}] [expr {$px + 0.1}] [expr {max($py, $ty) + 0.145}]
+        via2 $px $ty
+        dict lappend spans $channel|$net $px
+    }
+
+    # TRUNKS
+    set trunks [dict create]
+    set count [dict create]
+    dict for {channel nets} $tracks {
+        dict for {net ty} $nets {dict incr count $net}
+    }
+    set tx [expr {$right + 2.0}]
+    foreach net [lsort [dict keys $count]] {
+        if {[dict get $count $net] > 1 || $net in $ports} {
+            dict set trunks $net $tx
+            set tx [expr {$tx + $trunk_pitch}]
+        }
+    }
+
+    # TRACKS
+    dict for {channel nets} $tracks {
+        dict for {net ty} $nets {
+            set xs [dict get $spans $channel|$net]
+            if {[dict exists $trunks $net]} {
+                lappend xs [dict get $trunks $net]
+                via3 [dict get $trunks $net] $ty
+                dict lappend ::trunk_ys $net $ty
+            }
+            rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$ty - 0.15}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$ty + 0.15}]
+        }
+    }
+    dict for {net tx} $trunks {
+        set ys [dict get $::trunk_ys $net]
+        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+        rect m4 [expr {$tx - 0.15}] $low [expr {$tx + 0.15}] $high
+        if {$net in $ports} {
+            box [snap [expr {$tx - 0.15}]]um [snap $low]um [snap [expr {$tx + 0.15}]]um [snap $high]um
+            label $net c metal4
+        }
+    }
+}
+
+# EXTBLOCK
+# Magic writes rppd without EXTBlock (111/0), without which the resistor is no device. One
+# small GDS cell per resistor size carries the layer, read back with gds readonly so that it
+# survives into the written GDS, and is placed over each resistor.
+proc gds_record {type data} {
+    return [binary format SS [expr {[string length $data] + 4}] $type]$data
+}
+
+proc gds_text {type text} {
+    if {[string length $text] % 2} {append text \0}
+    return [gds_record $type $text]
+}
+
+proc write_extblocks {path} {
+    set dates [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
+    # user unit 1e-3 um per database unit, 1e-9 m per database unit
+    set units [binary format H16H16 3E4189374BC6A7EF 3944B82FA09B5A51]
+    set data [gds_record 0x0002 [binary format S 600]]
+    append data [gds_record 0x0102 $dates] [gds_text 0x0206 extblock] [gds_record 0x0305 $units]
+    foreach block [lsort -unique $::extblocks] {
+        lassign $block cell box
+        lassign $box x1 y1 x2 y2
+        set points {}
+        foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
+            lappend points [expr {round($x * 1000)}] [expr {round($y * 1000)}]
+        }
+        append data [gds_record 0x0502 $dates] [gds_text 0x0606 extblock_$cell]
+        append data [gds_record 0x0800 ""] [gds_record 0x0D02 [binary format S 111]]
+        append data [gds_record 0x0E02 [binary format S 0]] [gds_record 0x1003 [binary format I* $points]]
+        append data [gds_record 0x1100 ""] [gds_record 0x0700 ""]
+    }
+    append data [gds_record 0x0400 ""]
+    set handle [open $path wb]
+    puts -nonewline $handle $data
+    close $handle
+}
+
+# KIT CELLS
+gds readonly true
+gds read $pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+load $top -quiet
+
+# DEVICES
+set P sg13_lv_pmos
+set N sg13_lv_nmos
+set rows [list \
+    [list pmos [list \
+        {enable_p {mos $P 0.5 0.13 1 {ENB EN VDD VDD}}} \
+        {core_msw {mos $P 8 0.13 1 {core_vddc ENB VDD VDD}}} \
+        {core_mp1 {mos $P 20 2 1 {VA GATE core_vddc VDD}}} \
+        {core_mp2 {mos $P 20 2 1 {VB GATE core_vddc VDD}}} \
+        {core_mp3 {mos $P 20 2 1 {core_d3 GATE core_vddc VDD}}} \
+        {core_mp4 {mos $P 20 2 1 {core_d4 GATE core_vddc VDD}}} \
+        {core_mc3 {mos $P 20 0.5 1 {VBG core_vc core_d3 core_d3}}} \
+        {core_mc4 {mos $P 20 0.5 1 {IBN core_vc core_d4 core_d4}}} \
+        {amp_mpe {mos $P 0.5 0.13 1 {amp_en ENB VDD VDD}}} \
+        {amp_mp1 {mos $P 4 1 1 {amp_nd amp_nd VDD VDD}}} \
+        {amp_mp2 {mos $P 4 1 1 {amp_n1 amp_nd VDD VDD}}} \
+        {amp_mp3 {mos $P 12 1 1 {GATE amp_n1 VDD VDD}}} \
+        {amp_mpu1 {mos $P 0.5 0.13 1 {amp_n1 amp_en VDD VDD}}} \
+        {amp_mpu2 {mos $P 0.5 0.13 1 {GATE amp_en VDD VDD}}} \
+        {start_mpe {mos $P 0.5 0.13 1 {start_enb EN VDD VDD}}} \
+        {start_mpw {mos $P 0.5 30 1 {start_sn start_enb VDD VDD}}} \
+    ]] \
+    [list nmos [list \
+        {enable_n {mos $N 0.5 0.13 1 {ENB EN VSS VSS}}} \
+        {core_mnf {mos $N 1 4 1 {core_vddc VA core_vc VSS}}} \
+        {core_mns {mos $N 0.5 2 1 {core_vc IBN VSS VSS}}} \
+        {core_mni {mos $N 2 2 1 {IBN IBN VSS VSS}}} \
+        {core_mnip {mos $N 0.5 0.13 1 {IBN ENB VSS VSS}}} \
+        {core_mncp {mos $N 0.5 0.13 1 {core_vc ENB VSS VSS}}} \
+        {core_mnbp {mos $N 0.5 0.13 1 {VBG ENB VSS VSS}}} \
+        {amp_mne {mos $N 0.5 0.13 1 {amp_en ENB VSS VSS}}} \
+        {amp_mn1 {mos $N 4 1 1 {amp_nd VA amp_tail VSS}}} \
+        {amp_mn2 {mos $N 4 1 1 {amp_n1 VB amp_tail VSS}}} \
+        {amp_mnts {mos $N 0.5 0.13 1 {amp_ts amp_en VSS VSS}}} \
+        {amp_mnls {mos $N 0.5 0.13 1 {amp_ls amp_en VSS VSS}}} \
+        {amp_mnc {mos $N 6 1 2 {GATE VA amp_cs VSS}}} \
+        {start_mne {mos $N 0.5 0.13 1 {start_enb EN VSS VSS}}} \
+        {start_mnp {mos $N 0.5 2 1 {VDD PRE start_sn VSS}}} \
+        {start_mnd {mos $N 0.5 1 1 {start_sn VA VSS VSS}}} \
+        {start_mnc {mos $N 0.5 0.13 1 {start_sn start_enb VSS VSS}}} \
+        {start_mnk {mos $N 0.5 1 1 {GATE start_sn start_ks VSS}}} \
+        {start_mnks {mos $N 1 0.13 1 {start_ks EN VSS VSS}}} \
+    ]] \
+    [list npn_top [list {q2a {npn {core_ve2 core_ve2 VSS}}} {q2b {npn {core_ve2 core_ve2 VSS}}} {q2c {npn {core_ve2 core_ve2 VSS}}}]] \
+    [list npn_mid [list {q2d {npn {core_ve2 core_ve2 VSS}}} {q1 {npn {VA VA VSS}}} {q2e {npn {core_ve2 core_ve2 VSS}}}]] \
+    [list npn_bot [list {q2f {npn {core_ve2 core_ve2 VSS}}} {q2g {npn {core_ve2 core_ve2 VSS}}} {q2h {npn {core_ve2 core_ve2 VSS}}}]] \
+    [list res [list \
+        {ra1 {rppd 40 {VA core_ra1}}} {rb1 {rppd 40 {VB core_rb1}}} {rc1 {rppd 40 {VBG core_rc1}}} \
+        {ra2 {rppd 40 {core_ra1 core_ra2}}} {rb2 {rppd 40 {core_rb1 core_rb2}}} {rc2 {rppd 40 {core_rc1 core_rc2}}} \
+        {ra3 {rppd 40 {core_ra2 core_ra3}}} {rb3 {rppd 40 {core_rb2 core_rb3}}} {r1 {rppd 49 {VB core_ve2}}} \
+        {ra4 {rppd 40 {core_ra3 core_ra4}}} {rb4 {rppd 40 {core_rb3 core_rb4}}} {rc3 {rppd 38.3 {core_rc2 VSS}}} \
+        {ra5 {rppd 40 {core_ra4 core_ra5}}} {rb5 {rppd 40 {core_rb4 core_rb5}}} \
+        {ra6 {rppd 40 {core_ra5 core_ra6}}} {rb6 {rppd 40 {core_rb5 core_rb6}}} \
+        {ra7 {rppd 40 {core_ra6 core_ra7}}} {rb7 {rppd 40 {core_rb6 core_rb7}}} \
+        {ra8 {rppd 40 {core_ra7 VSS}}} {rb8 {rppd 30 {core_rb7 VSS}}} \
+        {amp_rz {rppd 40 {amp_n1 amp_nz}}} \
+        {amp_rl1 {rppd 40 {amp_cs amp_rl1}}} {amp_rl2 {rppd 40 {amp_rl1 amp_rl2}}} \
+        {amp_rl3 {rppd 40 {amp_rl2 amp_rl3}}} {amp_rl4 {rppd 40 {amp_rl3 amp_ls}}} \
+        {amp_rt1 {rppd 40 {amp_tail amp_rt1}}} {amp_rt2 {rppd 40 {amp_rt1 amp_rt2}}} \
+        {amp_rt3 {rppd 40 {amp_rt2 amp_rt3}}} {amp_rt4 {rppd 40 {amp_rt3 amp_rt4}}} \
+        {amp_rt5 {rppd 40 {amp_rt4 amp_rt5}}} {amp_rt6 {rppd 40 {amp_rt5 amp_ts}}} \
+    ]] \
+    [list cap [list {amp_cc {mim 30 30 {amp_nz GATE}}}]] \
+]
+set rows [subst $rows]
+draw $rows {VDD VSS EN PRE VBG IBN}
+
+# OUTPUT
+write_extblocks extblock.gds
+gds read extblock.gds
+load $top
+foreach item $placed {
+    lassign $item instance cell x y
+    if {[string match rppd_* $cell]} {place extblock_$cell $x $y}
+}
+select top cell
+gds write $top.gds
+quit -noprompt
