@@ -208,47 +208,112 @@ proc mim {w l nets} {
 
 # PLACEMENT AND WIRING
 # rows: top to bottom, each {name {{instance command} ...}}. Devices sit on the row's floor,
-# left to right, and the channel above a row takes its up pins, the one below its down pins.
+# left to right. Up pins run into the channel above their row and down pins into the one
+# below. Each net that meets more than one channel, and each port, gets a Metal4 trunk in the
+# free slot nearest the middle of its pins. In a channel, nets whose spans do not meet share
+# a track, taken from the left edge.
 proc draw {rows ports} {
     global gap track_pitch trunk_pitch channel_margin
-    set channels [dict create]
+
+    # DEVICES AND COLUMNS
+    set right 0.0
+    set blocked {}
     foreach row $rows {
         lassign $row name devices
+        set x 0.0
         foreach device $devices {
             lassign $device instance command
             set ::device($instance) [{*}$command]
+            lassign $::device($instance) cell pins
+            lassign [outline $cell] x1 y1 x2 y2
+            set ox [snap [expr {$x - $x1}]]
+            dict set columns $instance $ox
+            if {[info exists ::extra($cell)] && [dict exists $::extra($cell) m4]} {
+                foreach r [dict get $::extra($cell) m4] {
+                    lappend blocked [expr {$ox + ([lindex $r 0] + [lindex $r 2]) / 2}]
+                }
+            }
+            foreach pin $pins {
+                lassign $pin net px py direction layer
+                dict lappend nets $net [expr {$ox + $px}]
+                dict set channels $name:$direction $net {}
+            }
+            set x [expr {$x + $x2 - $x1 + $gap}]
+        }
+        set right [expr {max($right, $x)}]
+    }
+
+    # TRUNKS
+    set count [dict create]
+    dict for {channel members} $channels {
+        foreach net [dict keys $members] {dict incr count $net}
+    }
+    set taken $blocked
+    set trunks [dict create]
+    foreach net [lsort [dict keys $count]] {
+        if {[dict get $count $net] < 2 && $net ni $ports} continue
+        set xs [lsort -real [dict get $nets $net]]
+        set want [lindex $xs [expr {[llength $xs] / 2}]]
+        set best {}
+        for {set slot 0} {$slot * $trunk_pitch < $right} {incr slot} {
+            set x [expr {$slot * $trunk_pitch + 0.4}]
+            if {$x in $taken} continue
+            set clear 1
+            foreach busy $taken {
+                if {abs($busy - $x) < $trunk_pitch - 0.01} {set clear 0; break}
+            }
+            if {$clear && ($best eq {} || abs($x - $want) < abs($best - $want))} {set best $x}
+        }
+        dict set trunks $net $best
+        lappend taken $best
+    }
+
+    # SPANS
+    foreach row $rows {
+        lassign $row name devices
+        foreach device $devices {
+            set instance [lindex $device 0]
             foreach pin [lindex $::device($instance) 1] {
-                dict set channels $name:[lindex $pin 3] [lindex $pin 0] {}
+                lassign $pin net px py direction layer
+                dict lappend spans $name:$direction|$net [expr {[dict get $columns $instance] + $px}]
             }
         }
     }
-
-    # ROWS AND TRACKS
-    set y 0.0
-    set right 0.0
     set tracks [dict create]
+    dict for {channel members} $channels {
+        set intervals {}
+        foreach net [dict keys $members] {
+            set xs [dict get $spans $channel|$net]
+            if {[dict exists $trunks $net]} {lappend xs [dict get $trunks $net]}
+            lappend intervals [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+        set ends {}
+        foreach interval [lsort -real -index 1 $intervals] {
+            lassign $interval net low high
+            set k 0
+            while {$k < [llength $ends] && [lindex $ends $k] > $low - 1.2} {incr k}
+            if {$k == [llength $ends]} {lappend ends $high} else {lset ends $k $high}
+            dict set tracks $channel $net $k
+        }
+        dict set heights $channel [llength $ends]
+    }
+
+    # ROWS
+    set y 0.0
     foreach row $rows {
         lassign $row name devices
-        set nets [expr {[dict exists $channels $name:up] ? [lsort [dict keys [dict get $channels $name:up]]] : {}}]
-        set k 0
-        foreach net $nets {
-            dict set tracks $name:up $net [expr {$y - $channel_margin - $k * $track_pitch}]
-            incr k
-        }
-        set y [expr {$y - 2 * $channel_margin - max(0, $k - 1) * $track_pitch}]
-
+        set y [channel_rows tracks $name:up $y [expr {[dict exists $heights $name:up] ? [dict get $heights $name:up] : 0}]]
         set height 0.0
         foreach device $devices {
             lassign [outline [lindex $::device([lindex $device 0]) 0]] x1 y1 x2 y2
             set height [expr {max($height, $y2 - $y1)}]
         }
         set floor [expr {$y - $height}]
-        set x 0.0
         foreach device $devices {
             set instance [lindex $device 0]
             lassign $::device($instance) cell pins
             lassign [outline $cell] x1 y1 x2 y2
-            set ox [snap [expr {$x - $x1}]]
+            set ox [dict get $columns $instance]
             set oy [snap [expr {$floor - $y1}]]
             place $cell $ox $oy
             lappend ::placed [list $instance $cell $ox $oy]
@@ -256,60 +321,34 @@ proc draw {rows ports} {
                 lassign $pin net px py direction layer
                 lappend ::pins [list $name:$direction $net [snap [expr {$ox + $px}]] [snap [expr {$oy + $py}]] $layer]
             }
-            set x [expr {$x + $x2 - $x1 + $gap}]
         }
-        set right [expr {max($right, $x)}]
-        set y $floor
-
-        set nets [expr {[dict exists $channels $name:down] ? [lsort [dict keys [dict get $channels $name:down]]] : {}}]
-        set k 0
-        foreach net $nets {
-            dict set tracks $name:down $net [expr {$y - $channel_margin - $k * $track_pitch}]
-            incr k
-        }
-        set y [expr {$y - 2 * $channel_margin - max(0, $k - 1) * $track_pitch}]
+        set y [channel_rows tracks $name:down $floor [expr {[dict exists $heights $name:down] ? [dict get $heights $name:down] : 0}]]
     }
 
     # STUBS
-    set spans [dict create]
     foreach pin $::pins {
         lassign $pin channel net px py layer
         set ty [dict get $tracks $channel $net]
         if {$layer eq "m1"} {via1 $px $py}
         rect m2 [expr {$px - 0.1}] [expr {min($py, $ty) - 0.145}] [expr {$px + 0.1}] [expr {max($py, $ty) + 0.145}]
         via2 $px $ty
-        dict lappend spans $channel|$net $px
-    }
-
-    # TRUNKS
-    set trunks [dict create]
-    set count [dict create]
-    dict for {channel nets} $tracks {
-        dict for {net ty} $nets {dict incr count $net}
-    }
-    set tx [expr {$right + 2.0}]
-    foreach net [lsort [dict keys $count]] {
-        if {[dict get $count $net] > 1 || $net in $ports} {
-            dict set trunks $net $tx
-            set tx [expr {$tx + $trunk_pitch}]
-        }
     }
 
     # TRACKS
-    dict for {channel nets} $tracks {
-        dict for {net ty} $nets {
+    dict for {channel members} $tracks {
+        dict for {net ty} $members {
             set xs [dict get $spans $channel|$net]
             if {[dict exists $trunks $net]} {
                 lappend xs [dict get $trunks $net]
                 via3 [dict get $trunks $net] $ty
-                dict lappend ::trunk_ys $net $ty
+                dict lappend levels $net $ty
             }
             rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$ty - 0.15}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$ty + 0.15}]
         }
     }
     dict for {net tx} $trunks {
-        set ys [dict get $::trunk_ys $net]
+        set ys [dict get $levels $net]
         set low [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
         set high [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
         rect m4 [expr {$tx - 0.15}] $low [expr {$tx + 0.15}] $high
@@ -318,6 +357,18 @@ proc draw {rows ports} {
             label $net c metal4
         }
     }
+}
+
+# Turns a channel's track numbers into heights below top, and returns the channel's floor.
+proc channel_rows {tracksVar channel top count} {
+    upvar $tracksVar tracks
+    global track_pitch channel_margin
+    if {[dict exists $tracks $channel]} {
+        dict for {net k} [dict get $tracks $channel] {
+            dict set tracks $channel $net [snap [expr {$top - $channel_margin - $k * $track_pitch}]]
+        }
+    }
+    return [expr {$top - 2 * $channel_margin - max(0, $count - 1) * $track_pitch}]
 }
 
 # EXTBLOCK
