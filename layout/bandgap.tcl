@@ -1,11 +1,4 @@
-# Magic script that draws the bandgap block. Run from build/layout with the kit's magicrc:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc bandgap.tcl
-# Devices come from the kit's generators (MOS, rppd, MIM) and from sg13g2_pr.gds (npn13G2).
-# Every pin is lifted to Metal2 and run straight up or down into the channel beside its row,
-# where each net owns one Metal3 track. Tracks of one net in different channels meet on a
-# Metal4 trunk of that net at the right-hand side.
-
-set top [expr {[info exists ::env(LAYOUT_TOP)] ? $::env(LAYOUT_TOP) : "bandgap"}]
+set top bandgap
 set pdk $::env(PDK_ROOT)/ihp-sg13g2
 
 # GRID AND PITCHES
