@@ -12,7 +12,9 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 LAYOUT := build/layout/bandgap.gds
 
-.PHONY: all wake netlists layout plots test unit signoff pending clean
+CROSSINGS := sf_cold,fs_cold,sf_hot,fs_hot,ff_low,ss_high,ss_bcs,ff_wcs
+
+.PHONY: all wake netlists layout plots pre_sweep crossed test unit signoff pending clean
 
 all: layout wake
 
@@ -39,6 +41,22 @@ $(LAYOUT): layout/bandgap.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/bandgap.tcl \
 	    < /dev/null > magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no GDS, see $(@D)/magic.log"; tail -20 $(@D)/magic.log; exit 1; }
+
+# RECORDED SWEEPS
+# Longer than CI allows. Each writes its figures, with the date and commit, under build/records.
+pre_sweep: netlists layout
+	@mkdir -p build/records
+	{ date -u; git rev-parse --short HEAD; \
+	  signoff sim $(CONFIG) wake --corner typical,slow,fast --at gain=1,2 --at tpre=300n,500n,1u \
+	    -j 6 --out build/pre_sweep; } 2>&1 | tee build/records/pre_sweep.txt
+
+crossed: netlists layout
+	@mkdir -p build/records
+	{ date -u; git rev-parse --short HEAD; \
+	  signoff sim signoff/crossed.toml startup_step loop_core psrr tc --corner $(CROSSINGS) \
+	    -j 6 --out build/crossed/bandgap; \
+	  signoff sim signoff/crossed.toml wake loop_buf carry --corner $(CROSSINGS) --at gain=1,2 \
+	    -j 6 --out build/crossed/channel; } 2>&1 | tee build/records/crossed.txt
 
 # PLOTS
 plots: doc/plots/bandgap_layout.png

@@ -5,6 +5,7 @@ strobe-ref wake-up from enable, mid code
 .param vrange={vdd*(gain-1)}
 .param tedge=200n
 .param trail=1n
+.param tpre=500n
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -13,7 +14,7 @@ Vddc vddc 0 {vdd}
 * CASE 1: FROM SLEEP OPERATING POINT
 Ven1 en1_s 0 PWL(0 0 {tedge} 0 {tedge+100p} {vdd})
 Ren1 en1_s en1 1k
-Vpre1 pre1_s 0 PWL(0 0 {tedge} 0 {tedge+100p} {vdd} {tedge+500n} {vdd} {tedge+500.1n} 0)
+Vpre1 pre1_s 0 PWL(0 0 {tedge} 0 {tedge+100p} {vdd} {tedge+tpre} {vdd} {tedge+tpre+100p} 0)
 Rpre1 pre1_s pre1 1k
 Xdut1 vdd 0 en1 pre1 range b0 b1 b2 b3 b4 b5 b6 b7 vth1 vbg1 vref1 strobe_ref
 Xload1 vddc 0 vth1 vinn outp1 outn1 ibias1 cmp_pair
@@ -24,7 +25,7 @@ Ibias1 vddc ibias1 10u
 * and EN rises 1 ns after release, before the sleep switches can restore them.
 Ven2 en2_s 0 PWL(0 0 {trail} 0 {trail+100p} {vdd})
 Ren2 en2_s en2 1k
-Vpre2 pre2_s 0 PWL(0 0 {trail} 0 {trail+100p} {vdd} {trail+500n} {vdd} {trail+500.1n} 0)
+Vpre2 pre2_s 0 PWL(0 0 {trail} 0 {trail+100p} {vdd} {trail+tpre} {vdd} {trail+tpre+100p} 0)
 Rpre2 pre2_s pre2 1k
 Xdut2 vdd 0 en2 pre2 range b0 b1 b2 b3 b4 b5 b6 b7 vth2 vbg2 vref2 strobe_ref
 Xload2 vddc 0 vth2 vinn outp2 outn2 ibias2 cmp_pair

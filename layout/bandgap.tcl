@@ -172,6 +172,25 @@ proc npn {nets} {
 }
 set shapes(npn13G2) {boundary {{-3.35 -3.33 3.35 3.78}}}
 
+# Substrate tie: a contacted p+ strip with its Metal1, drawn once for each length.
+proc tap {length nets} {
+    set cell tap_[string map {. p} $length]
+    if {![info exists ::shapes($cell)]} {
+        load $cell -quiet
+        rect psd -0.1 -0.25 [expr {$length + 0.1}] 0.25
+        rect psc 0 -0.08 $length 0.08
+        rect m1 -0.05 -0.13 [expr {$length + 0.05}] 0.13
+        writeall force $cell
+        load $::top
+        set ::shapes($cell) [read_shapes $cell.mag]
+    }
+    set pins {}
+    foreach x [list 0.3 [expr {$length - 0.3}]] {
+        lappend pins [list [lindex $nets 0] $x 0.0 up m1]
+    }
+    return [list $cell $pins]
+}
+
 # MIM capacitor: the bottom plate (Metal5) and the top plate (TopMetal1) each leave by a tab
 # below the cell and drop to Metal2 through a via stack.
 proc mim {w l nets} {
@@ -449,10 +468,13 @@ set rows [list \
         {start_mnk {mos $N 0.5 1 1 {GATE start_sn start_ks VSS}}} \
         {start_mnks {mos $N 1 0.13 1 {start_ks EN VSS VSS}}} \
     ]] \
+    [list tap_top [list {tap_npn_top {tap 21 VSS}}]] \
     [list npn_top [list {q2a {npn {core_ve2 core_ve2 VSS}}} {q2b {npn {core_ve2 core_ve2 VSS}}} {q2c {npn {core_ve2 core_ve2 VSS}}}]] \
     [list npn_mid [list {q2d {npn {core_ve2 core_ve2 VSS}}} {q1 {npn {VA VA VSS}}} {q2e {npn {core_ve2 core_ve2 VSS}}}]] \
     [list npn_bot [list {q2f {npn {core_ve2 core_ve2 VSS}}} {q2g {npn {core_ve2 core_ve2 VSS}}} {q2h {npn {core_ve2 core_ve2 VSS}}}]] \
+    [list tap_bot [list {tap_npn_bot {tap 21 VSS}}]] \
     [list res [list \
+        {res_dummy_left {rppd 40 {VSS VSS}}} \
         {ra1 {rppd 40 {VA core_ra1}}} {rb1 {rppd 40 {VB core_rb1}}} {rc1 {rppd 40 {VBG core_rc1}}} \
         {ra2 {rppd 40 {core_ra1 core_ra2}}} {rb2 {rppd 40 {core_rb1 core_rb2}}} {rc2 {rppd 40 {core_rc1 core_rc2}}} \
         {ra3 {rppd 40 {core_ra2 core_ra3}}} {rb3 {rppd 40 {core_rb2 core_rb3}}} {r1 {rppd 49 {VB core_ve2}}} \
@@ -467,7 +489,9 @@ set rows [list \
         {amp_rt1 {rppd 40 {amp_tail amp_rt1}}} {amp_rt2 {rppd 40 {amp_rt1 amp_rt2}}} \
         {amp_rt3 {rppd 40 {amp_rt2 amp_rt3}}} {amp_rt4 {rppd 40 {amp_rt3 amp_rt4}}} \
         {amp_rt5 {rppd 40 {amp_rt4 amp_rt5}}} {amp_rt6 {rppd 40 {amp_rt5 amp_ts}}} \
+        {res_dummy_right {rppd 40 {VSS VSS}}} \
     ]] \
+    [list tap_res [list {tap_res {tap 50 VSS}}]] \
     [list cap [list {amp_cc {mim 30 30 {amp_nz GATE}}}]] \
 ]
 set rows [subst $rows]
