@@ -111,24 +111,27 @@ proc outline {cell} {
 # DEVICE KINDS
 # Each returns {cell pins}, where a pin is {net x y direction layer} in the cell's own
 # coordinates: layer m1 pins get a Via1, m2 pins are already on Metal2.
-proc mos {kind w l nf nets} {
+proc mos {kind w l nf nets {stripes {}} {gates {}}} {
     lassign $nets drain gate source body
-    set cell [generate $kind [list w $w l $l nf $nf guard 1 conn_gates 1 topc 1 botc 1 \
+    set joined [expr {$gates eq {}}]
+    if {$stripes eq {}} {
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend stripes [expr {$k % 2 == 0 ? $drain : $source}]
+        }
+    }
+    set cell [generate $kind [list w $w l $l nf $nf guard 1 conn_gates $joined topc 1 botc 1 \
         viasrc 0 viadrn 0 viagate 0]]
     set shapes $::shapes($cell)
     set diff [expr {$kind eq "sg13_lv_pmos" ? "pdiffc" : "ndiffc"}]
     set tap [expr {$kind eq "sg13_lv_pmos" ? "nsubdiffcont" : "psubdiffcont"}]
     set pins {}
 
-    # drain and source stripes alternate from the left, drain first
+    # drain and source stripes from the left, drain first unless listed
     # Their vias sit as high as the upper gate contact allows, away from the lower one.
-    set k 0
     set lift [expr {max(0.0, $w / 2 - 0.145)}]
-    foreach stripe [lsort -real -index 0 [dict get $shapes $diff]] {
+    foreach stripe [lsort -real -index 0 [dict get $shapes $diff]] net $stripes {
         lassign $stripe x1 y1 x2 y2
-        set net [expr {$k % 2 == 0 ? $drain : $source}]
         lappend pins [list $net [expr {($x1 + $x2) / 2}] $lift up m1]
-        incr k
     }
 
     # upper gate contacts get Metal1 to the minimum area
@@ -136,14 +139,23 @@ proc mos {kind w l nf nets} {
     set extra {}
     foreach contact $contacts {
         lassign $contact x1 y1 x2 y2
-        if {$y1 > 0} {lappend extra [list [expr {$x1 - 0.23}] $y1 [expr {$x2 + 0.23}] $y2]}
+        if {$y1 > 0 && $x2 - $x1 < 0.5} {lappend extra [list [expr {$x1 - 0.23}] $y1 [expr {$x2 + 0.23}] $y2]}
     }
     set ::extra($cell) [list m1 $extra]
 
-    # gate from its lower contact
-    set lower [lindex $contacts 0]
-    lassign $lower x1 y1 x2 y2
-    lappend pins [list $gate [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] down m1]
+    # gates from their lower contacts, one for all when they are joined
+    set lower {}
+    foreach contact $contacts {
+        if {[lindex $contact 1] < 0} {lappend lower $contact}
+    }
+    if {$joined} {
+        set lower [lrange $lower 0 0]
+        set gates [list $gate]
+    }
+    foreach contact [lsort -real -index 0 $lower] net $gates {
+        lassign $contact x1 y1 x2 y2
+        lappend pins [list $net [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] down m1]
+    }
 
     # body from the lower left corner of the guard ring
     lassign [bounds [dict get $shapes $tap]] x1 y1 x2 y2
@@ -432,10 +444,7 @@ set rows [list \
     [list pmos [list \
         {enable_p {mos $P 0.5 0.13 1 {ENB EN VDD VDD}}} \
         {core_msw {mos $P 8 0.13 1 {core_vddc ENB VDD VDD}}} \
-        {core_mp1 {mos $P 20 2 1 {VA GATE core_vddc VDD}}} \
-        {core_mp2 {mos $P 20 2 1 {VB GATE core_vddc VDD}}} \
-        {core_mp3 {mos $P 20 2 1 {core_d3 GATE core_vddc VDD}}} \
-        {core_mp4 {mos $P 20 2 1 {core_d4 GATE core_vddc VDD}}} \
+        {core_mirror {mos $P 5 2 16 {VA GATE core_vddc VDD} {core_vddc VA core_vddc VB core_vddc core_d3 core_vddc core_d4 core_vddc core_d4 core_vddc core_d3 core_vddc VB core_vddc VA core_vddc}}} \
         {core_mc3 {mos $P 20 0.5 1 {VBG core_vc core_d3 core_d3}}} \
         {core_mc4 {mos $P 20 0.5 1 {IBN core_vc core_d4 core_d4}}} \
         {amp_mpe {mos $P 0.5 0.13 1 {amp_en ENB VDD VDD}}} \
@@ -456,8 +465,7 @@ set rows [list \
         {core_mncp {mos $N 0.5 0.13 1 {core_vc ENB VSS VSS}}} \
         {core_mnbp {mos $N 0.5 0.13 1 {VBG ENB VSS VSS}}} \
         {amp_mne {mos $N 0.5 0.13 1 {amp_en ENB VSS VSS}}} \
-        {amp_mn1 {mos $N 4 1 1 {amp_nd VA amp_tail VSS}}} \
-        {amp_mn2 {mos $N 4 1 1 {amp_n1 VB amp_tail VSS}}} \
+        {amp_pair {mos $N 1 1 8 {amp_nd VA amp_tail VSS} {amp_tail amp_nd amp_tail amp_n1 amp_tail amp_n1 amp_tail amp_nd amp_tail} {VA VA VB VB VB VB VA VA}}} \
         {amp_mnts {mos $N 0.5 0.13 1 {amp_ts amp_en VSS VSS}}} \
         {amp_mnls {mos $N 0.5 0.13 1 {amp_ls amp_en VSS VSS}}} \
         {amp_mnc {mos $N 6 1 2 {GATE VA amp_cs VSS}}} \
