@@ -7,6 +7,7 @@ set gap 1.2
 set track_pitch 0.6
 set trunk_pitch 0.8
 set channel_margin 0.8
+set narrow_ring 0.9
 
 proc snap {value} {
     return [expr {round($value / $::grid) * $::grid}]
@@ -114,13 +115,16 @@ proc outline {cell} {
 proc mos {kind w l nf nets {stripes {}} {gates {}}} {
     lassign $nets drain gate source body
     set joined [expr {$gates eq {}}]
+    set narrow [expr {$w < 0.5}]
     if {$stripes eq {}} {
         for {set k 0} {$k <= $nf} {incr k} {
             lappend stripes [expr {$k % 2 == 0 ? $drain : $source}]
         }
     }
-    set cell [generate $kind [list w $w l $l nf $nf guard 1 conn_gates $joined topc 1 botc 1 \
-        viasrc 0 viadrn 0 viagate 0]]
+    # A narrow device has no upper gate contact, and its ring moves up to clear the stripe pads.
+    set params [list w $w l $l nf $nf guard 1 conn_gates $joined topc 1 botc 1 viasrc 0 viadrn 0 viagate 0]
+    if {$narrow} {lappend params topc 0 set_y_to_guard $::narrow_ring}
+    set cell [generate $kind $params]
     set shapes $::shapes($cell)
     set diff [expr {$kind eq "sg13_lv_pmos" ? "pdiffc" : "ndiffc"}]
     set tap [expr {$kind eq "sg13_lv_pmos" ? "nsubdiffcont" : "psubdiffcont"}]
@@ -128,7 +132,7 @@ proc mos {kind w l nf nets {stripes {}} {gates {}}} {
 
     # drain and source stripes from the left, drain first unless listed
     # Their vias sit as high as the upper gate contact allows, away from the lower one.
-    set lift [expr {max(0.0, $w / 2 - 0.145)}]
+    set lift [expr {$narrow ? 0.25 : max(0.0, $w / 2 - 0.145)}]
     foreach stripe [lsort -real -index 0 [dict get $shapes $diff]] net $stripes {
         lassign $stripe x1 y1 x2 y2
         lappend pins [list $net [expr {($x1 + $x2) / 2}] $lift up m1]
@@ -141,6 +145,12 @@ proc mos {kind w l nf nets {stripes {}} {gates {}}} {
         lassign $contact x1 y1 x2 y2
         if {$y1 > 0 && $x2 - $x1 < 0.5} {lappend extra [list [expr {$x1 - 0.23}] $y1 [expr {$x2 + 0.23}] $y2]}
     }
+    if {$narrow} {
+        foreach stripe [dict get $shapes $diff] {
+            set x [expr {([lindex $stripe 0] + [lindex $stripe 2]) / 2}]
+            lappend extra [list [expr {$x - 0.145}] 0.0 [expr {$x + 0.145}] 0.4]
+        }
+    }
     set ::extra($cell) [list m1 $extra]
 
     # gates from their lower contacts, one for all when they are joined
@@ -152,9 +162,11 @@ proc mos {kind w l nf nets {stripes {}} {gates {}}} {
         set lower [lrange $lower 0 0]
         set gates [list $gate]
     }
+    # On a narrow device the gate via drops below its contact to clear the stripes.
+    set drop [expr {$narrow ? 0.12 : 0.0}]
     foreach contact [lsort -real -index 0 $lower] net $gates {
         lassign $contact x1 y1 x2 y2
-        lappend pins [list $net [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] down m1]
+        lappend pins [list $net [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2 - $drop}] down m1]
     }
 
     # body from the lower left corner of the guard ring
@@ -447,21 +459,21 @@ set rows [list \
         {core_mirror {mos $P 5 2 16 {VA GATE core_vddc VDD} {core_vddc VA core_vddc VB core_vddc core_d3 core_vddc core_d4 core_vddc core_d4 core_vddc core_d3 core_vddc VB core_vddc VA core_vddc}}} \
         {core_mc3 {mos $P 20 0.5 1 {VBG core_vc core_d3 core_d3}}} \
         {core_mc4 {mos $P 20 0.5 1 {IBN core_vc core_d4 core_d4}}} \
-        {amp_mpe {mos $P 0.5 0.13 1 {amp_en ENB VDD VDD}}} \
+        {amp_mpe {mos $P 0.3 0.13 1 {amp_en ENB VDD VDD}}} \
         {amp_mp1 {mos $P 4 1 1 {amp_nd amp_nd VDD VDD}}} \
         {amp_mp2 {mos $P 4 1 1 {amp_n1 amp_nd VDD VDD}}} \
         {amp_mp3 {mos $P 12 1 1 {GATE amp_n1 VDD VDD}}} \
         {amp_mpu1 {mos $P 0.5 0.13 1 {amp_n1 amp_en VDD VDD}}} \
         {amp_mpu2 {mos $P 0.5 0.13 1 {GATE amp_en VDD VDD}}} \
         {start_mpe {mos $P 0.5 0.13 1 {start_enb EN VDD VDD}}} \
-        {start_mpw {mos $P 0.5 30 1 {start_sn start_enb VDD VDD}}} \
+        {start_mpw {mos $P 0.3 30 1 {start_sn start_enb VDD VDD}}} \
     ]] \
     [list nmos [list \
-        {enable_n {mos $N 0.5 0.13 1 {ENB EN VSS VSS}}} \
+        {enable_n {mos $N 0.3 0.13 1 {ENB EN VSS VSS}}} \
         {core_mnf {mos $N 1 4 1 {core_vddc VA core_vc VSS}}} \
         {core_mns {mos $N 0.5 2 1 {core_vc IBN VSS VSS}}} \
         {core_mni {mos $N 2 2 1 {IBN IBN VSS VSS}}} \
-        {core_mnip {mos $N 0.5 0.13 1 {IBN ENB VSS VSS}}} \
+        {core_mnip {mos $N 0.3 0.13 1 {IBN ENB VSS VSS}}} \
         {core_mncp {mos $N 0.5 0.13 1 {core_vc ENB VSS VSS}}} \
         {core_mnbp {mos $N 0.5 0.13 1 {VBG ENB VSS VSS}}} \
         {amp_mne {mos $N 0.5 0.13 1 {amp_en ENB VSS VSS}}} \
@@ -471,7 +483,7 @@ set rows [list \
         {amp_mnc {mos $N 6 1 2 {GATE VA amp_cs VSS}}} \
         {start_mne {mos $N 0.5 0.13 1 {start_enb EN VSS VSS}}} \
         {start_mnp {mos $N 0.5 2 1 {VDD PRE start_sn VSS}}} \
-        {start_mnd {mos $N 0.5 1 1 {start_sn VA VSS VSS}}} \
+        {start_mnd {mos $N 0.3 1 1 {start_sn VA VSS VSS}}} \
         {start_mnc {mos $N 0.5 0.13 1 {start_sn start_enb VSS VSS}}} \
         {start_mnk {mos $N 0.5 1 1 {GATE start_sn start_ks VSS}}} \
         {start_mnks {mos $N 1 0.13 1 {start_ks EN VSS VSS}}} \
