@@ -1,4 +1,6 @@
-R-2R major carry with refbuf and the comparator load
+R-2R major carry with the bandgap, refbuf and the comparator load
+
+.include spice/bandgap.spice
 
 .csparam vhigh = {vdd}
 .csparam gainsel = {gain}
@@ -8,13 +10,9 @@ Vdd vdd 0 {vdd}
 Vssdac vssdac 0 0 ; ladder current is read on the DAC's own ground
 Vddc vddc 0 {vdd}
 
-* BANDGAP STAND-IN
-Vbg vbgsrc 0 0.4
-Rbg vbgsrc vbg 55k ; bandgap output impedance
-Ibn vdd ibn 6u
-XMibn ibn ibn 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-
 * CONTROL PINS
+Ven ensrc 0 {vdd}
+Ren ensrc en 1k
 Venb enbsrc 0 0
 Renb enbsrc enb 1k
 Vpre presrc 0 0
@@ -41,15 +39,23 @@ Vb7 b7src 0 0
 Rb7 b7src b7 1k
 
 * CHANNEL
-Xbuf vdd 0 enb pre range vbg vref ibn refbuf
+Xbandgap vdd 0 en pre vbg ibn bandgap
+Xbuf vdd 0 enb range vbg vref ibn fb fb refbuf
 Xdac vdd vssdac enb vref b0 b1 b2 b3 b4 b5 b6 b7 vth dac_r2r
+
+* WIRE ESTIMATES
+* as in strobe_ref
+Cw_vbg vbg 0 15f
+Cw_ibn ibn 0 30f
+Cw_vref vref 0 30f
+Cw_vth vth 0 20f
+Cw_enb enb 0 20f
 
 * COMPARATOR LOAD
 Ibias vddc ibias 10u
 Vinn vinn 0 0
 Xcmp vddc 0 vth vinn outp outn ibias cmp_pair
 
-.nodeset v(vref)={0.4 * gain}
 .options method=gear reltol=1e-4
 
 .control
@@ -62,8 +68,12 @@ let vrefs = vector(4)
 let iladder = vector(4)
 let icmpn = vector(4)
 let icmpp = vector(4)
+let vbgs = vector(4)
 
 * OPERATING POINT PER CODE
+* Each operating point comes from a transient with a 100 us supply ramp, because the bandgap
+* also has a zero-current solution.
+optran 1 0 0 10n 120u 100u
 let j = 0
 while j < 4
   let code = codes[j]
@@ -76,6 +86,7 @@ while j < 4
   let vexpect = 0.4 * gainsel * code / 256
   alter vinn dc = $&vexpect
   op
+  let vbgs[j] = v(vbg)
   let vout[j] = v(vth)
   let vrefs[j] = v(vref)
   let iladder[j] = i(vssdac)
@@ -83,6 +94,18 @@ while j < 4
   let icmpp[j] = (v(xcmp.tp) - v(xcmp.sp)) / 2e3
   let j = j + 1
 end
+
+* AWAKE AT EVERY CODE
+let vbg_low = vecmin(vbgs)
+let vbg_high = vecmax(vbgs)
+set awake = 0
+if vbg_low > 0.36
+  if vbg_high < 0.44
+    set awake = 1
+  end
+end
+echo "vbg_min_v = $&vbg_low"
+echo "vbg_max_v = $&vbg_high"
 
 * FIGURES
 let lsb = (vout[3] - vout[0]) / 255
@@ -100,8 +123,12 @@ echo "iladder_127_ua = $&iladder_127"
 echo "iladder_128_ua = $&iladder_128"
 echo "icmp_n_ua = $&icmp_n_ua"
 echo "icmp_p_ua = $&icmp_p_ua"
-echo "rout_ohm = $&rout"
-echo "dnl_lsb = $&dnl"
+if $awake = 1
+  echo "rout_ohm = $&rout"
+  echo "dnl_lsb = $&dnl"
+else
+  echo "an operating point is not the awake state, no figure"
+end
 .endc
 
 .end

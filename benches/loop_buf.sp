@@ -1,57 +1,94 @@
-* loop_buf: refbuf loop gain and phase margin with the DAC at code 85
+refbuf loop gain, broken between FB and INN, bandgap in front and the DAC at code 85
 
-* SUPPLIES AND BIAS
-VDD vdd 0 {vdd}
-VDDC vddc 0 {vdd}
-IBN vdd ibn 6u
-XMBN ibn ibn 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-ICMP vddc ibias 10u
+.include spice/bandgap.spice
 
-* CONTROL PINS
-VENB enb_src 0 0
-RENB enb_src enb 1k
-VPRE pre_src 0 0
-RPRE pre_src pre 1k
-VRANGE range_src 0 {vdd*(gain-1)}
-RRANGE range_src range 1k
-VHI hi_src 0 {vdd}
-VLO lo_src 0 0
-RB0 hi_src b0 1k
-RB1 lo_src b1 1k
-RB2 hi_src b2 1k
-RB3 lo_src b3 1k
-RB4 hi_src b4 1k
-RB5 lo_src b5 1k
-RB6 hi_src b6 1k
-RB7 lo_src b7 1k
+* SUPPLIES AND PINS
+Vdd vdd 0 {vdd}
+Vddc vddc 0 {vdd}
+Vhigh high 0 {vdd}
+Ren high en 1k
+Renb 0 enb 1k
+Rpre 0 pre 1k
+Vrange range_src 0 {vdd*(gain-1)}
+Rrange range_src range 1k
 
-* Source resistance of the bandgap output (R4 beside its mirror)
-VIN vin_src 0 dc 0.4 ac 1
-RVIN vin_src vin 55k
+* CODE 85
+Rb0 high b0 1k
+Rb1 0 b1 1k
+Rb2 high b2 1k
+Rb3 0 b3 1k
+Rb4 high b4 1k
+Rb5 0 b5 1k
+Rb6 high b6 1k
+Rb7 0 b7 1k
 
-* BUFFER, LADDER AND COMPARATOR LOAD
-X1 vdd 0 enb pre range vin vref ibn refbuf
-X2 vdd 0 enb vref b0 b1 b2 b3 b4 b5 b6 b7 vth dac_r2r
-VTHREF vinp 0 {0.4*gain*85/256}
-X3 vddc 0 vinp vth outp outn ibias cmp_pair
+* CHANNEL
+Xbandgap vdd 0 en pre vbg ibn bandgap
+Xbuffer vdd 0 enb range vbg vref ibn fb inn refbuf
+Xdac vdd 0 enb vref b0 b1 b2 b3 b4 b5 b6 b7 vth dac_r2r
 
-.options method=gear reltol=1e-4
-.save v(vin) v(x1.inn) v(vref)
+* WIRE ESTIMATES
+* as in strobe_ref
+Cw_vbg vbg 0 15f
+Cw_ibn ibn 0 30f
+Cw_vref vref 0 30f
+Cw_vth vth 0 20f
+Cw_enb enb 0 20f
+
+* LOOP BREAK
+* Zero-valued probe sources keep the operating point. The pair's gate is the driven side.
+Vinj fb inn dc 0 ac 0
+Iinj 0 inn dc 0 ac 0
+
+* COMPARATOR LOAD
+Vinp vinp 0 {0.4*gain*85/256}
+Xcmp vddc 0 vinp vth outp outn ibias cmp_pair
+Ibias vddc ibias 10u
 
 .control
+* The operating point comes from a transient with a 100 us supply ramp, because the bandgap
+* also has a zero-current solution.
+optran 1 0 0 10n 120u 100u
 op
+let vbg_op = v(vbg)
+let vref_op = v(vref)
+echo "vbg_v = $&vbg_op"
+echo "vref_v = $&vref_op"
+set awake = 0
+if abs(vbg_op - 0.4) < 0.04
+  set awake = 1
+end
+
+alter @vinj[acmag]=1
+alter @iinj[acmag]=0
+ac dec 50 10 1g
+alter @vinj[acmag]=0
+alter @iinj[acmag]=1
 ac dec 50 10 1g
 
-* The loop is closed inside refbuf, so the loop gain is taken from the pair's own inputs.
-let loop = v(x1.inn)/(v(vin)-v(x1.inn))
+* TIAN
+let vinn = ac1.v(inn)
+let icur = ac2.i(vinj)
+let tvolt = -(vinn+1)/vinn
+let tcur = -icur/(1+icur)
+let loop = (tvolt*tcur-1)/(tvolt+tcur+2)
 let loop_db = db(loop)
-let loop_ph = 180/PI*cph(loop)
+let loop_ph = 180/pi*cph(loop)
 meas ac ugf when loop_db=0 fall=1
 meas ac phase_ugf find loop_ph at=ugf
-let pm = 180+phase_ugf
+
+let pm = 180 + phase_ugf
 let ugf_mhz = ugf/1e6
-echo "pm_deg = $&pm"
-echo "ugf_mhz = $&ugf_mhz"
+let dc_db = loop_db[0]
+let dc_ph = loop_ph[0]
+if $awake = 1
+  echo "dc_gain_db = $&dc_db"
+  echo "dc_phase_deg = $&dc_ph"
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "pm_deg = $&pm"
+else
+  echo "operating point is not the awake state, no figure"
+end
 .endc
 
 .end

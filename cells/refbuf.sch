@@ -7,11 +7,13 @@ E {}
 C {devices/iopin.sym} -1400 -1100 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -1400 -1060 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -1400 -1020 0 0 {name=p3 lab=ENB}
-C {devices/ipin.sym} -1400 -980 0 0 {name=p4 lab=PRE}
 C {devices/ipin.sym} -1400 -940 0 0 {name=p5 lab=RANGE}
 C {devices/ipin.sym} -1400 -900 0 0 {name=p6 lab=VIN}
 C {devices/opin.sym} -1400 -860 0 0 {name=p7 lab=VOUT}
 C {devices/ipin.sym} -1400 -820 0 0 {name=p8 lab=IBN}
+C {devices/opin.sym} -1250 -1100 0 0 {name=p9 lab=FB}
+C {devices/ipin.sym} -1250 -1060 0 0 {name=p10 lab=INN}
+T {FB and INN are joined outside, so that a loop probe can sit between them.} -1250 -1020 0 0 0.2 0.2 {}
 T {CONTROL INVERTERS} -1400 -780 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -700 0 0 {name=MI1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -1380 -730 0 0 {name=l1 sig_type=std_logic lab=VDD}
@@ -25,18 +27,6 @@ C {devices/lab_pin.sym} -1380 -550 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -1420 -580 0 0 {name=l7 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} -1380 -580 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {minimum size} -1340 -590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1020 -700 0 0 {name=MI2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -1000 -730 0 0 {name=l9 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -1000 -670 0 0 {name=l10 sig_type=std_logic lab=PREB}
-C {devices/lab_pin.sym} -1040 -700 0 0 {name=l11 sig_type=std_logic lab=PRE}
-C {devices/lab_pin.sym} -1000 -700 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {L 0.13u: logic, low leakage} -960 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1020 -580 0 0 {name=MI2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -1000 -610 0 0 {name=l13 sig_type=std_logic lab=PREB}
-C {devices/lab_pin.sym} -1000 -550 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -1040 -580 0 0 {name=l15 sig_type=std_logic lab=PRE}
-C {devices/lab_pin.sym} -1000 -580 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {minimum size} -960 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -640 -700 0 0 {name=MI3P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -620 -730 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -620 -670 0 0 {name=l18 sig_type=std_logic lab=RANGEB}
@@ -86,55 +76,13 @@ C {devices/lab_pin.sym} -380 -110 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -420 -140 0 0 {name=l47 sig_type=std_logic lab=NCAS}
 C {devices/lab_pin.sym} -380 -140 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {L 4u: cascode gate near 0.35 V} -340 -150 0 0 0.2 0.2 {}
-T {TAIL AND PRECHARGE BOOST} -200 -1580 0 0 0.3 0.3 {}
+T {TAIL} -200 -1580 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -1500 0 0 {name=MTAIL l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 -1530 0 0 {name=l49 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -180 -1470 0 0 {name=l50 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -220 -1500 0 0 {name=l51 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} -180 -1500 0 0 {name=l52 sig_type=std_logic lab=VDDA}
 T {two units: 12 uA tail} -140 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -1500 0 0 {name=MBOOST l=1u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 -1530 0 0 {name=l53 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 320 -1470 0 0 {name=l54 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 280 -1500 0 0 {name=l55 sig_type=std_logic lab=BOOST}
-C {devices/lab_pin.sym} 320 -1500 0 0 {name=l56 sig_type=std_logic lab=VDDA}
-T {six units: tail x4 with PRE} 360 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -1500 0 0 {name=MBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -1530 0 0 {name=l57 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 820 -1470 0 0 {name=l58 sig_type=std_logic lab=BOOST}
-C {devices/lab_pin.sym} 780 -1500 0 0 {name=l59 sig_type=std_logic lab=PREB}
-C {devices/lab_pin.sym} 820 -1500 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {PMOS half of pass gate} 860 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -1360 0 0 {name=MBN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 -1390 0 0 {name=l61 sig_type=std_logic lab=BOOST}
-C {devices/lab_pin.sym} 820 -1330 0 0 {name=l62 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 780 -1360 0 0 {name=l63 sig_type=std_logic lab=PRE}
-C {devices/lab_pin.sym} 820 -1360 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {pass gate: fast boost on} 860 -1370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -1500 0 0 {name=MBU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -1530 0 0 {name=l65 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1320 -1470 0 0 {name=l66 sig_type=std_logic lab=BOOSTX}
-C {devices/lab_pin.sym} 1280 -1500 0 0 {name=l67 sig_type=std_logic lab=PRE}
-C {devices/lab_pin.sym} 1320 -1500 0 0 {name=l68 sig_type=std_logic lab=VDD}
-T {pull-up, no DC load} 1360 -1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -1340 0 0 {name=RB1 w=0.5e-6 l=192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1300 -1370 0 0 {name=l69 sig_type=std_logic lab=BOOSTX}
-C {devices/lab_pin.sym} 1300 -1310 0 0 {name=l70 sig_type=std_logic lab=BR1}
-T {100 k unit} 1340 -1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -1240 0 0 {name=RB2 w=0.5e-6 l=192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1300 -1270 0 0 {name=l71 sig_type=std_logic lab=BR1}
-C {devices/lab_pin.sym} 1300 -1210 0 0 {name=l72 sig_type=std_logic lab=BR2}
-T {3 x 100k with CB: 300 ns} 1340 -1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -1140 0 0 {name=RB3 w=0.5e-6 l=192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1300 -1170 0 0 {name=l73 sig_type=std_logic lab=BR2}
-C {devices/lab_pin.sym} 1300 -1110 0 0 {name=l74 sig_type=std_logic lab=BOOST}
-T {100 k unit} 1340 -1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 -1340 0 0 {name=CB model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 -1370 0 0 {name=l75 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1800 -1310 0 0 {name=l76 sig_type=std_logic lab=BOOST}
-T {1 pF to VDD: slow boost release} 1840 -1350 0 0 0.2 0.2 {}
-T {Boost is released through RB and CB so that its VSG falls over about 150 ns.} 1300 -1060 0 0 0.2 0.2 {}
-T {A fast step couples through the pair into the high-impedance VBG net.} 1300 -1030 0 0 0.2 0.2 {}
 T {INPUT PAIR AND CASCODED MIRROR} -200 -680 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -600 0 0 {name=M1 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 -630 0 0 {name=l77 sig_type=std_logic lab=TAIL}
@@ -172,7 +120,7 @@ C {devices/lab_pin.sym} 320 -250 0 0 {name=l98 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 -280 0 0 {name=l99 sig_type=std_logic lab=MIR}
 C {devices/lab_pin.sym} 320 -280 0 0 {name=l100 sig_type=std_logic lab=VSS}
 T {matched to M3} 360 -290 0 0 0.2 0.2 {}
-T {Pair bulks sit at VDDA, not TAIL, so the tail step at boost release does not reach VIN through the gate-bulk capacitance.} -200 -180 0 0 0.2 0.2 {}
+T {Pair bulks sit at VDDA, not TAIL, so a move of the tail does not reach VIN through the gate-bulk capacitance.} -200 -180 0 0 0.2 0.2 {}
 T {OUTPUT STAGE AND COMPENSATION} 1100 -680 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=ML l=1u w=80u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -630 0 0 {name=l101 sig_type=std_logic lab=VDDA}
@@ -228,13 +176,13 @@ C {devices/lab_pin.sym} 1850 70 0 0 {name=l127 sig_type=std_logic lab=DIV7}
 C {devices/lab_pin.sym} 1850 130 0 0 {name=l128 sig_type=std_logic lab=VSS}
 T {matched 25 k unit} 1890 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2250 -100 0 0 {name=MS1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2270 -130 0 0 {name=l129 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 2270 -130 0 0 {name=l129 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 2270 -70 0 0 {name=l130 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 2230 -100 0 0 {name=l131 sig_type=std_logic lab=RANGEB}
 C {devices/lab_pin.sym} 2270 -100 0 0 {name=l132 sig_type=std_logic lab=VSS}
 T {no DC current: gain set by RD alone} 2310 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2250 100 0 0 {name=MS2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2270 70 0 0 {name=l133 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 2270 70 0 0 {name=l133 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 2270 130 0 0 {name=l134 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 2230 100 0 0 {name=l135 sig_type=std_logic lab=RANGE}
 C {devices/lab_pin.sym} 2270 100 0 0 {name=l136 sig_type=std_logic lab=VSS}
@@ -276,7 +224,7 @@ C {devices/lab_pin.sym} 120 330 0 0 {name=l158 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 80 300 0 0 {name=l159 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 120 300 0 0 {name=l160 sig_type=std_logic lab=VDD}
 T {L 0.13u: sleep clamp} 160 290 0 0 0.2 0.2 {}
-T {OUT1 sleeps at VSS, so MO is off. PBIAS and BOOST sleep at VDD.} -1400 360 0 0 0.2 0.2 {}
+T {OUT1 sleeps at VSS, so MO is off. PBIAS sleeps at VDD.} -1400 360 0 0 0.2 0.2 {}
 T {WIRE LOADS} -1400 520 0 0 0.3 0.3 {}
 C {devices/capa.sym} -1400 600 0 0 {name=CW1 m=1 value=3f}
 C {devices/lab_pin.sym} -1400 570 0 0 {name=l161 sig_type=std_logic lab=OUT1}
@@ -302,10 +250,6 @@ C {devices/capa.sym} -600 600 0 0 {name=CW6 m=1 value=3f}
 C {devices/lab_pin.sym} -600 570 0 0 {name=l171 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} -600 630 0 0 {name=l172 sig_type=std_logic lab=VSS}
 T {wire est} -580 590 0 0 0.2 0.2 {}
-C {devices/capa.sym} -440 600 0 0 {name=CW7 m=1 value=3f}
-C {devices/lab_pin.sym} -440 570 0 0 {name=l173 sig_type=std_logic lab=BOOST}
-C {devices/lab_pin.sym} -440 630 0 0 {name=l174 sig_type=std_logic lab=VSS}
-T {wire est} -420 590 0 0 0.2 0.2 {}
 C {devices/capa.sym} -280 600 0 0 {name=CW8 m=1 value=3f}
 C {devices/lab_pin.sym} -280 570 0 0 {name=l175 sig_type=std_logic lab=NCAS}
 C {devices/lab_pin.sym} -280 630 0 0 {name=l176 sig_type=std_logic lab=VSS}
@@ -338,11 +282,11 @@ C {devices/capa.sym} -440 750 0 0 {name=CW15 m=1 value=3f}
 C {devices/lab_pin.sym} -440 720 0 0 {name=l189 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} -440 780 0 0 {name=l190 sig_type=std_logic lab=VSS}
 T {wire est} -420 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} -280 750 0 0 {name=CW16 m=1 value=3f}
-C {devices/lab_pin.sym} -280 720 0 0 {name=l191 sig_type=std_logic lab=PRE}
-C {devices/lab_pin.sym} -280 780 0 0 {name=l192 sig_type=std_logic lab=VSS}
-T {wire est} -260 740 0 0 0.2 0.2 {}
 C {devices/capa.sym} -1400 900 0 0 {name=CW17 m=1 value=3f}
 C {devices/lab_pin.sym} -1400 870 0 0 {name=l193 sig_type=std_logic lab=RANGE}
 C {devices/lab_pin.sym} -1400 930 0 0 {name=l194 sig_type=std_logic lab=VSS}
 T {wire est} -1380 890 0 0 0.2 0.2 {}
+C {devices/capa.sym} -1240 900 0 0 {name=CW18 m=1 value=3f}
+C {devices/lab_pin.sym} -1240 870 0 0 {name=l195 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} -1240 930 0 0 {name=l196 sig_type=std_logic lab=VSS}
+T {wire est} -1220 890 0 0 0.2 0.2 {}

@@ -11,7 +11,7 @@ XMenn ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 * BLOCKS
 Xbandgap VDD VSS EN PRE VBG IBN bandgap
-Xbuffer VDD VSS ENB PRE RANGE VBG VREF IBN refbuf
+Xbuffer VDD VSS ENB RANGE VBG VREF IBN BFB BFB refbuf
 Xdac VDD VSS ENB VREF B0 B1 B2 B3 B4 B5 B6 B7 VTH dac_r2r
 
 * WIRE ESTIMATES
