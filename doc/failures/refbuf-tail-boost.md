@@ -8,6 +8,8 @@ The first cut ran refbuf's tail at four times its current while PRE was high. A 
 
 We tried to keep the boost. A PMOS on the boost gate raised NCAS with the tail, which brought the error during the boost to 0.0%, but the buffer's offset moved by 0.2% when the boost was released. A 4-unit copy of the bias reference joined to PBIAS during PRE made PBIAS settle with the bandgap, but the switch on its IBN copy kicked IBN when PRE fell, and PBIAS rose by 8 mV. The tail's own step still moved VBG by 8 mV (0.3993 V to 0.3911 V). This step comes from the change of the pair's VSG with its current, so no release ramp short enough for the wake-up can remove it.
 
-Without the boost the buffer is fast enough. In the same scratch deck VTH was within 0.4% of its final value by 0.55 µs after the start of the transient (0.35 µs after EN), and the fall of PRE moved VREF against 2 x VBG by less than 0.1%. At slow, gain 2, in the wake bench, VREF is within 0.09% of 2 x VBG (relative to its final ratio) from 100 ns after VBG settles, in both wake cases.
+Without the boost the buffer is fast enough. The wake bench at typical settles in 0.57 µs at gain 1 and 0.30 µs at gain 2 (0.67 µs for the worse range with the boost). At slow, gain 2, VREF is within 0.09% of 2 x VBG (against its final ratio) from 100 ns after VBG is within 1%, in both wake cases. The second case, which starts with every node at the opposite rail and sees PRE fall after VBG has settled, now settles in 0.14 µs at slow against 0.61 µs with the boost.
+
+The fall of PRE still moves VTH, through the bandgap alone. At typical VBG dips by 0.59% at its own release, and VREF follows it with the buffer's delay, so VREF is off 2 x VBG by more than 0.1% for about 100 ns after the fall. At gain 1 VTH leaves the 0.4% band there (0.45%), which sets the 0.57 µs.
 
 The boost, its release network and its PRE port were removed. PBIAS now carries only its own mirror gates, and refbuf has no function tied to PRE.
