@@ -22,51 +22,179 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=ENB}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=EN}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-T {L 30u: weak pull-up, below 0.5 uA after release} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPW l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L 0.13u: PRE inverter} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=ENB}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=SN}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=PRE}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=PREB}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
-T {L 2u: PRE pull-up, weaker than MND} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MNP l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=VDD}
+T {L 0.13u: PRE inverter} 940 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MNI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=PREB}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=PRE}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=SN}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-T {W 0.3u L 1u: trips near VA 0.3 V} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MND l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=SN}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=VA}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=VSS}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=VSS}
-T {L 0.13u: sleep clamp} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MNC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=SN}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=ENB}
+T {W/L 1/160 of a core leg} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPR l=4.8u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=GATE}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=VR}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
+T {VBE replica, unit npn13G2 as Q1} 1540 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VR}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=VR}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=VSS}
-T {L 1u: start-up sink, about 55 uA} 1840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNK l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l25 lab=GATE}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l26 lab=SN}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l27 lab=KS}
-C {devices/lab_pin.sym} 1820 0 0 0 {name=l28 lab=VSS}
-T {L 0.13u: sleep switch, low leakage} 2140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MNKS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -30 0 0 {name=l29 lab=KS}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l30 lab=EN}
-C {devices/lab_pin.sym} 2120 30 0 0 {name=l31 lab=VSS}
-C {devices/lab_pin.sym} 2120 0 0 0 {name=l32 lab=VSS}
-T {wire est} 40 290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 250 0 0 {name=C1 value=3f}
-C {devices/lab_pin.sym} 0 220 0 0 {name=l33 lab=SN}
-C {devices/lab_pin.sym} 0 280 0 0 {name=l34 lab=VSS}
-T {wire est} 340 290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 250 0 0 {name=C2 value=3f}
-C {devices/lab_pin.sym} 300 220 0 0 {name=l35 lab=KS}
-C {devices/lab_pin.sym} 300 280 0 0 {name=l36 lab=VSS}
-T {wire est} 640 290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 250 0 0 {name=C3 value=3f}
-C {devices/lab_pin.sym} 600 220 0 0 {name=l37 lab=ENB}
-C {devices/lab_pin.sym} 600 280 0 0 {name=l38 lab=VSS}
+T {W/L 1/130 of a core leg} 1840 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPT l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l25 lab=VDD}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l26 lab=GATE}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l27 lab=NT}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l28 lab=VDD}
+T {L 30u: floor with the core off} 2140 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MPT1 l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -30 0 0 {name=l29 lab=VDD}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l30 lab=ENB}
+C {devices/lab_pin.sym} 2120 30 0 0 {name=l31 lab=TT}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l32 lab=VDD}
+T {as MPT1, in series} 40 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MPT2 l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 220 0 0 {name=l33 lab=TT}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l34 lab=ENB}
+C {devices/lab_pin.sym} 20 280 0 0 {name=l35 lab=TU}
+C {devices/lab_pin.sym} 20 250 0 0 {name=l36 lab=VDD}
+T {as MPT1, in series} 340 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 250 0 0 {name=MPT3 l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 220 0 0 {name=l37 lab=TU}
+C {devices/lab_pin.sym} 280 250 0 0 {name=l38 lab=ENB}
+C {devices/lab_pin.sym} 320 280 0 0 {name=l39 lab=NT}
+C {devices/lab_pin.sym} 320 250 0 0 {name=l40 lab=VDD}
+T {bias diode} 640 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MNTD l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 220 0 0 {name=l41 lab=NT}
+C {devices/lab_pin.sym} 580 250 0 0 {name=l42 lab=NT}
+C {devices/lab_pin.sym} 620 280 0 0 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 620 250 0 0 {name=l44 lab=VSS}
+T {comparator tail, half of MNTD} 940 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=MNT l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 220 0 0 {name=l45 lab=CS}
+C {devices/lab_pin.sym} 880 250 0 0 {name=l46 lab=NT}
+C {devices/lab_pin.sym} 920 280 0 0 {name=l47 lab=TS}
+C {devices/lab_pin.sym} 920 250 0 0 {name=l48 lab=VSS}
+T {L 0.13u: sleep switch, tail leaks at 85 C} 1240 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=MNTS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 220 0 0 {name=l49 lab=TS}
+C {devices/lab_pin.sym} 1180 250 0 0 {name=l50 lab=EN}
+C {devices/lab_pin.sym} 1220 280 0 0 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 1220 250 0 0 {name=l52 lab=VSS}
+T {comparator input, VA} 1540 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 250 0 0 {name=MNA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 220 0 0 {name=l53 lab=DM}
+C {devices/lab_pin.sym} 1480 250 0 0 {name=l54 lab=VA}
+C {devices/lab_pin.sym} 1520 280 0 0 {name=l55 lab=CS}
+C {devices/lab_pin.sym} 1520 250 0 0 {name=l56 lab=VSS}
+T {comparator input, replica, as MNA} 1840 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 250 0 0 {name=MNB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 220 0 0 {name=l57 lab=X}
+C {devices/lab_pin.sym} 1780 250 0 0 {name=l58 lab=VR}
+C {devices/lab_pin.sym} 1820 280 0 0 {name=l59 lab=CS}
+C {devices/lab_pin.sym} 1820 250 0 0 {name=l60 lab=VSS}
+T {L 0.13u: sleep switch of the load} 2140 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 250 0 0 {name=MPLS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 220 0 0 {name=l61 lab=VDD}
+C {devices/lab_pin.sym} 2080 250 0 0 {name=l62 lab=ENB}
+C {devices/lab_pin.sym} 2120 280 0 0 {name=l63 lab=VL}
+C {devices/lab_pin.sym} 2120 250 0 0 {name=l64 lab=VDD}
+T {mirror load diode} 40 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPLD l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 470 0 0 {name=l65 lab=VL}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l66 lab=DM}
+C {devices/lab_pin.sym} 20 530 0 0 {name=l67 lab=DM}
+C {devices/lab_pin.sym} 20 500 0 0 {name=l68 lab=VDD}
+T {mirror load, as MPLD} 340 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MPLX l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 470 0 0 {name=l69 lab=VL}
+C {devices/lab_pin.sym} 280 500 0 0 {name=l70 lab=DM}
+C {devices/lab_pin.sym} 320 530 0 0 {name=l71 lab=X}
+C {devices/lab_pin.sym} 320 500 0 0 {name=l72 lab=VDD}
+T {L 0.13u: sleep clamp, not detected} 640 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MNXC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 470 0 0 {name=l73 lab=X}
+C {devices/lab_pin.sym} 580 500 0 0 {name=l74 lab=ENB}
+C {devices/lab_pin.sym} 620 530 0 0 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 620 500 0 0 {name=l76 lab=VSS}
+T {detector cuts every arm path} 940 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=MPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 470 0 0 {name=l77 lab=VDD}
+C {devices/lab_pin.sym} 880 500 0 0 {name=l78 lab=X}
+C {devices/lab_pin.sym} 920 530 0 0 {name=l79 lab=SA}
+C {devices/lab_pin.sym} 920 500 0 0 {name=l80 lab=VDD}
+T {L 0.13u: no arm in sleep} 1240 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MPEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 470 0 0 {name=l81 lab=SA}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=l82 lab=ENB}
+C {devices/lab_pin.sym} 1220 530 0 0 {name=l83 lab=SP}
+C {devices/lab_pin.sym} 1220 500 0 0 {name=l84 lab=VDD}
+T {PRE arms at once} 1540 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 500 0 0 {name=MPP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 470 0 0 {name=l85 lab=SP}
+C {devices/lab_pin.sym} 1480 500 0 0 {name=l86 lab=PREB}
+C {devices/lab_pin.sym} 1520 530 0 0 {name=l87 lab=SN}
+C {devices/lab_pin.sym} 1520 500 0 0 {name=l88 lab=VDD}
+T {L 10u: slow arm without PRE} 1840 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MPW l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 470 0 0 {name=l89 lab=SP}
+C {devices/lab_pin.sym} 1780 500 0 0 {name=l90 lab=VSS}
+C {devices/lab_pin.sym} 1820 530 0 0 {name=l91 lab=SN}
+C {devices/lab_pin.sym} 1820 500 0 0 {name=l92 lab=VDD}
+T {detector ends the sink} 2140 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 500 0 0 {name=MND l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 470 0 0 {name=l93 lab=SD}
+C {devices/lab_pin.sym} 2080 500 0 0 {name=l94 lab=X}
+C {devices/lab_pin.sym} 2120 530 0 0 {name=l95 lab=VSS}
+C {devices/lab_pin.sym} 2120 500 0 0 {name=l96 lab=VSS}
+T {twice MNTD: sink ramps down over about 200 ns} 40 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MNDL l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 720 0 0 {name=l97 lab=SN}
+C {devices/lab_pin.sym} -20 750 0 0 {name=l98 lab=NT}
+C {devices/lab_pin.sym} 20 780 0 0 {name=l99 lab=SD}
+C {devices/lab_pin.sym} 20 750 0 0 {name=l100 lab=VSS}
+T {L 0.13u: sleep clamp} 340 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 750 0 0 {name=MNC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 720 0 0 {name=l101 lab=SN}
+C {devices/lab_pin.sym} 280 750 0 0 {name=l102 lab=ENB}
+C {devices/lab_pin.sym} 320 780 0 0 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 320 750 0 0 {name=l104 lab=VSS}
+T {W/L 1/8: sink 10 to 20 uA} 640 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=MNK l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 720 0 0 {name=l105 lab=GATE}
+C {devices/lab_pin.sym} 580 750 0 0 {name=l106 lab=SN}
+C {devices/lab_pin.sym} 620 780 0 0 {name=l107 lab=KS}
+C {devices/lab_pin.sym} 620 750 0 0 {name=l108 lab=VSS}
+T {L 0.13u: sleep switch, low leakage} 940 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 750 0 0 {name=MNKS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 720 0 0 {name=l109 lab=KS}
+C {devices/lab_pin.sym} 880 750 0 0 {name=l110 lab=EN}
+C {devices/lab_pin.sym} 920 780 0 0 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 920 750 0 0 {name=l112 lab=VSS}
+T {wire est} 1240 790 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 750 0 0 {name=C1 value=3f}
+C {devices/lab_pin.sym} 1200 720 0 0 {name=l113 lab=SN}
+C {devices/lab_pin.sym} 1200 780 0 0 {name=l114 lab=VSS}
+T {wire est} 1540 790 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 750 0 0 {name=C2 value=3f}
+C {devices/lab_pin.sym} 1500 720 0 0 {name=l115 lab=KS}
+C {devices/lab_pin.sym} 1500 780 0 0 {name=l116 lab=VSS}
+T {wire est} 1840 790 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 750 0 0 {name=C3 value=3f}
+C {devices/lab_pin.sym} 1800 720 0 0 {name=l117 lab=ENB}
+C {devices/lab_pin.sym} 1800 780 0 0 {name=l118 lab=VSS}
+T {wire est} 2140 790 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2100 750 0 0 {name=C4 value=3f}
+C {devices/lab_pin.sym} 2100 720 0 0 {name=l119 lab=X}
+C {devices/lab_pin.sym} 2100 780 0 0 {name=l120 lab=VSS}
+T {wire est} 40 1040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1000 0 0 {name=C5 value=3f}
+C {devices/lab_pin.sym} 0 970 0 0 {name=l121 lab=VR}
+C {devices/lab_pin.sym} 0 1030 0 0 {name=l122 lab=VSS}
