@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=PREB}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=PRE}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-T {W/L 1/160 of a core leg} 1240 40 0 0 0.2 0.2 {}
+T {W/L 1/160 of a core leg: VR 65 to 115 mV below VA when awake} 1240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPR l=4.8u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=GATE}
@@ -46,13 +46,13 @@ C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VR}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=VR}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=VSS}
-T {W/L 1/130 of a core leg} 1840 40 0 0 0.2 0.2 {}
+T {W/L 1/130 of a core leg: fast tail while GATE is low} 1840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPT l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l26 lab=GATE}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l27 lab=NT}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l28 lab=VDD}
-T {L 30u: floor with the core off} 2140 40 0 0 0.2 0.2 {}
+T {L 30u: tail floor with the core off, about 80 nA} 2140 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MPT1 l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -30 0 0 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l30 lab=ENB}
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 320 220 0 0 {name=l37 lab=TU}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l38 lab=ENB}
 C {devices/lab_pin.sym} 320 280 0 0 {name=l39 lab=NT}
 C {devices/lab_pin.sym} 320 250 0 0 {name=l40 lab=VDD}
-T {bias diode} 640 290 0 0 0.2 0.2 {}
+T {L 2u: bias diode} 640 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MNTD l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l41 lab=NT}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l42 lab=NT}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 1220 220 0 0 {name=l49 lab=TS}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l50 lab=EN}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l52 lab=VSS}
-T {comparator input, VA} 1540 290 0 0 0.2 0.2 {}
+T {W 2u L 1u: offset far below the VA - VR margin} 1540 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 250 0 0 {name=MNA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 220 0 0 {name=l53 lab=DM}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l54 lab=VA}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 2120 220 0 0 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 2080 250 0 0 {name=l62 lab=ENB}
 C {devices/lab_pin.sym} 2120 280 0 0 {name=l63 lab=VL}
 C {devices/lab_pin.sym} 2120 250 0 0 {name=l64 lab=VDD}
-T {mirror load diode} 40 540 0 0 0.2 0.2 {}
+T {L 1u: mirror load} 40 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPLD l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l65 lab=VL}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l66 lab=DM}
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 620 470 0 0 {name=l73 lab=X}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l74 lab=ENB}
 C {devices/lab_pin.sym} 620 530 0 0 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 620 500 0 0 {name=l76 lab=VSS}
-T {detector cuts every arm path} 940 540 0 0 0.2 0.2 {}
+T {L 0.13u: detector cuts every arm path} 940 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=MPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 470 0 0 {name=l77 lab=VDD}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l78 lab=X}
@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 1220 470 0 0 {name=l81 lab=SA}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l82 lab=ENB}
 C {devices/lab_pin.sym} 1220 530 0 0 {name=l83 lab=SP}
 C {devices/lab_pin.sym} 1220 500 0 0 {name=l84 lab=VDD}
-T {PRE arms at once} 1540 540 0 0 0.2 0.2 {}
+T {L 0.13u: PRE arms within a nanosecond} 1540 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 500 0 0 {name=MPP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 470 0 0 {name=l85 lab=SP}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l86 lab=PREB}
@@ -148,13 +148,13 @@ C {devices/lab_pin.sym} 1820 470 0 0 {name=l89 lab=SP}
 C {devices/lab_pin.sym} 1780 500 0 0 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 1820 530 0 0 {name=l91 lab=SN}
 C {devices/lab_pin.sym} 1820 500 0 0 {name=l92 lab=VDD}
-T {detector ends the sink} 2140 540 0 0 0.2 0.2 {}
+T {L 0.13u: detector ends the sink} 2140 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 500 0 0 {name=MND l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 470 0 0 {name=l93 lab=SD}
 C {devices/lab_pin.sym} 2080 500 0 0 {name=l94 lab=X}
 C {devices/lab_pin.sym} 2120 530 0 0 {name=l95 lab=VSS}
 C {devices/lab_pin.sym} 2120 500 0 0 {name=l96 lab=VSS}
-T {twice MNTD: sink ramps down over about 200 ns} 40 790 0 0 0.2 0.2 {}
+T {twice MNTD: sink ramps down over about 200 ns, so the op-amp keeps GATE} 40 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MNDL l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 720 0 0 {name=l97 lab=SN}
 C {devices/lab_pin.sym} -20 750 0 0 {name=l98 lab=NT}
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 320 720 0 0 {name=l101 lab=SN}
 C {devices/lab_pin.sym} 280 750 0 0 {name=l102 lab=ENB}
 C {devices/lab_pin.sym} 320 780 0 0 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l104 lab=VSS}
-T {W/L 1/8: sink 10 to 20 uA} 640 790 0 0 0.2 0.2 {}
+T {W/L 1/8: sink 16 to 20 uA} 640 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=MNK l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 720 0 0 {name=l105 lab=GATE}
 C {devices/lab_pin.sym} 580 750 0 0 {name=l106 lab=SN}
