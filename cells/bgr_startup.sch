@@ -94,14 +94,14 @@ C {devices/lab_pin.sym} 1520 220 0 0 {name=l53 lab=TU}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l54 lab=ENB}
 C {devices/lab_pin.sym} 1520 280 0 0 {name=l55 lab=NT}
 C {devices/lab_pin.sym} 1520 250 0 0 {name=l56 lab=VDD}
-T {L 2u: bias diode} 1840 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 250 0 0 {name=MNTD l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {small gates on NT: it charges from 40 nA at EN} 1840 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 250 0 0 {name=MNTD l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 220 0 0 {name=l57 lab=NT}
 C {devices/lab_pin.sym} 1780 250 0 0 {name=l58 lab=NT}
 C {devices/lab_pin.sym} 1820 280 0 0 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 1820 250 0 0 {name=l60 lab=VSS}
-T {comparator tail, half of MNTD} 2140 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 250 0 0 {name=MNT l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {comparator tail, as MNTD} 2140 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 250 0 0 {name=MNT l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 220 0 0 {name=l61 lab=CS}
 C {devices/lab_pin.sym} 2080 250 0 0 {name=l62 lab=NT}
 C {devices/lab_pin.sym} 2120 280 0 0 {name=l63 lab=TS}
@@ -112,141 +112,153 @@ C {devices/lab_pin.sym} 20 470 0 0 {name=l65 lab=TS}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l66 lab=EN}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l68 lab=VSS}
-T {W 2u L 1u: offset far below the VA - VR margin} 340 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=MNA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 470 0 0 {name=l69 lab=DM}
-C {devices/lab_pin.sym} 280 500 0 0 {name=l70 lab=VA}
-C {devices/lab_pin.sym} 320 530 0 0 {name=l71 lab=CS}
+T {three times MNT while armed, so X moves within 50 ns} 340 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=MNTB l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 470 0 0 {name=l69 lab=CS}
+C {devices/lab_pin.sym} 280 500 0 0 {name=l70 lab=NT}
+C {devices/lab_pin.sym} 320 530 0 0 {name=l71 lab=BS}
 C {devices/lab_pin.sym} 320 500 0 0 {name=l72 lab=VSS}
-T {comparator input, replica, as MNA} 640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MNB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 470 0 0 {name=l73 lab=X}
-C {devices/lab_pin.sym} 580 500 0 0 {name=l74 lab=VR}
-C {devices/lab_pin.sym} 620 530 0 0 {name=l75 lab=CS}
+T {L 0.13u: boost off once detected} 640 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=MNTBS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 470 0 0 {name=l73 lab=BS}
+C {devices/lab_pin.sym} 580 500 0 0 {name=l74 lab=Y}
+C {devices/lab_pin.sym} 620 530 0 0 {name=l75 lab=TS}
 C {devices/lab_pin.sym} 620 500 0 0 {name=l76 lab=VSS}
-T {L 0.13u: sleep switch of the load} 940 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=MPLS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 470 0 0 {name=l77 lab=VDD}
-C {devices/lab_pin.sym} 880 500 0 0 {name=l78 lab=ENB}
-C {devices/lab_pin.sym} 920 530 0 0 {name=l79 lab=VL}
-C {devices/lab_pin.sym} 920 500 0 0 {name=l80 lab=VDD}
-T {L 1u: mirror load} 1240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MPLD l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 470 0 0 {name=l81 lab=VL}
-C {devices/lab_pin.sym} 1180 500 0 0 {name=l82 lab=DM}
-C {devices/lab_pin.sym} 1220 530 0 0 {name=l83 lab=DM}
-C {devices/lab_pin.sym} 1220 500 0 0 {name=l84 lab=VDD}
-T {mirror load, as MPLD} 1540 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 500 0 0 {name=MPLX l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 470 0 0 {name=l85 lab=VL}
-C {devices/lab_pin.sym} 1480 500 0 0 {name=l86 lab=DM}
-C {devices/lab_pin.sym} 1520 530 0 0 {name=l87 lab=X}
+T {W 2u L 1u: offset far below the VA - VR margin} 940 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=MNA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 470 0 0 {name=l77 lab=DM}
+C {devices/lab_pin.sym} 880 500 0 0 {name=l78 lab=VA}
+C {devices/lab_pin.sym} 920 530 0 0 {name=l79 lab=CS}
+C {devices/lab_pin.sym} 920 500 0 0 {name=l80 lab=VSS}
+T {comparator input, replica, as MNA} 1240 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MNB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 470 0 0 {name=l81 lab=X}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=l82 lab=VR}
+C {devices/lab_pin.sym} 1220 530 0 0 {name=l83 lab=CS}
+C {devices/lab_pin.sym} 1220 500 0 0 {name=l84 lab=VSS}
+T {L 0.13u: sleep switch of the load} 1540 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 500 0 0 {name=MPLS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 470 0 0 {name=l85 lab=VDD}
+C {devices/lab_pin.sym} 1480 500 0 0 {name=l86 lab=ENB}
+C {devices/lab_pin.sym} 1520 530 0 0 {name=l87 lab=VL}
 C {devices/lab_pin.sym} 1520 500 0 0 {name=l88 lab=VDD}
-T {L 0.13u: sleep clamp, not detected} 1840 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=MNXC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 470 0 0 {name=l89 lab=X}
-C {devices/lab_pin.sym} 1780 500 0 0 {name=l90 lab=ENB}
-C {devices/lab_pin.sym} 1820 530 0 0 {name=l91 lab=VSS}
-C {devices/lab_pin.sym} 1820 500 0 0 {name=l92 lab=VSS}
-T {L 1u: second stage, X swings only down to the tail node} 2140 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 500 0 0 {name=MPY l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 470 0 0 {name=l93 lab=VDD}
-C {devices/lab_pin.sym} 2080 500 0 0 {name=l94 lab=X}
-C {devices/lab_pin.sym} 2120 530 0 0 {name=l95 lab=Y}
+T {L 1u: mirror load} 1840 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MPLD l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 470 0 0 {name=l89 lab=VL}
+C {devices/lab_pin.sym} 1780 500 0 0 {name=l90 lab=DM}
+C {devices/lab_pin.sym} 1820 530 0 0 {name=l91 lab=DM}
+C {devices/lab_pin.sym} 1820 500 0 0 {name=l92 lab=VDD}
+T {mirror load, as MPLD} 2140 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 500 0 0 {name=MPLX l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 470 0 0 {name=l93 lab=VL}
+C {devices/lab_pin.sym} 2080 500 0 0 {name=l94 lab=DM}
+C {devices/lab_pin.sym} 2120 530 0 0 {name=l95 lab=X}
 C {devices/lab_pin.sym} 2120 500 0 0 {name=l96 lab=VDD}
-T {second-stage sink, as MNT} 40 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MNY l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 720 0 0 {name=l97 lab=Y}
-C {devices/lab_pin.sym} -20 750 0 0 {name=l98 lab=NT}
-C {devices/lab_pin.sym} 20 780 0 0 {name=l99 lab=TS}
+T {L 0.13u: sleep clamp, not detected} 40 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MNXC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 720 0 0 {name=l97 lab=X}
+C {devices/lab_pin.sym} -20 750 0 0 {name=l98 lab=ENB}
+C {devices/lab_pin.sym} 20 780 0 0 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l100 lab=VSS}
-T {L 0.13u: detector output inverter} 340 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 750 0 0 {name=MPYI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 1/13: off once X is 0.4 V below VDD, X low is only the tail node} 340 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 750 0 0 {name=MPY l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 720 0 0 {name=l101 lab=VDD}
-C {devices/lab_pin.sym} 280 750 0 0 {name=l102 lab=Y}
-C {devices/lab_pin.sym} 320 780 0 0 {name=l103 lab=DN}
+C {devices/lab_pin.sym} 280 750 0 0 {name=l102 lab=X}
+C {devices/lab_pin.sym} 320 780 0 0 {name=l103 lab=Y}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l104 lab=VDD}
-T {L 0.13u: detector output inverter} 640 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=MNYI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 720 0 0 {name=l105 lab=DN}
-C {devices/lab_pin.sym} 580 750 0 0 {name=l106 lab=Y}
-C {devices/lab_pin.sym} 620 780 0 0 {name=l107 lab=VSS}
+T {twice MNTD: Y falls within 50 ns, draws only while armed} 640 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=MNY l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 720 0 0 {name=l105 lab=Y}
+C {devices/lab_pin.sym} 580 750 0 0 {name=l106 lab=NT}
+C {devices/lab_pin.sym} 620 780 0 0 {name=l107 lab=TS}
 C {devices/lab_pin.sym} 620 750 0 0 {name=l108 lab=VSS}
-T {L 0.13u: detector cuts every arm path} 940 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 750 0 0 {name=MPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L 0.13u: detector output inverter} 940 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 750 0 0 {name=MPYI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 720 0 0 {name=l109 lab=VDD}
-C {devices/lab_pin.sym} 880 750 0 0 {name=l110 lab=DN}
-C {devices/lab_pin.sym} 920 780 0 0 {name=l111 lab=SA}
+C {devices/lab_pin.sym} 880 750 0 0 {name=l110 lab=Y}
+C {devices/lab_pin.sym} 920 780 0 0 {name=l111 lab=DN}
 C {devices/lab_pin.sym} 920 750 0 0 {name=l112 lab=VDD}
-T {L 0.13u: no arm in sleep} 1240 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 750 0 0 {name=MPEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 720 0 0 {name=l113 lab=SA}
-C {devices/lab_pin.sym} 1180 750 0 0 {name=l114 lab=ENB}
-C {devices/lab_pin.sym} 1220 780 0 0 {name=l115 lab=SP}
-C {devices/lab_pin.sym} 1220 750 0 0 {name=l116 lab=VDD}
-T {L 0.13u: PRE arms within a nanosecond} 1540 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 750 0 0 {name=MPP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 720 0 0 {name=l117 lab=SP}
-C {devices/lab_pin.sym} 1480 750 0 0 {name=l118 lab=PREB}
-C {devices/lab_pin.sym} 1520 780 0 0 {name=l119 lab=SN}
+T {L 0.13u: detector output inverter} 1240 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=MNYI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 720 0 0 {name=l113 lab=DN}
+C {devices/lab_pin.sym} 1180 750 0 0 {name=l114 lab=Y}
+C {devices/lab_pin.sym} 1220 780 0 0 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 1220 750 0 0 {name=l116 lab=VSS}
+T {L 0.13u: detector cuts every arm path} 1540 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 750 0 0 {name=MPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 720 0 0 {name=l117 lab=VDD}
+C {devices/lab_pin.sym} 1480 750 0 0 {name=l118 lab=DN}
+C {devices/lab_pin.sym} 1520 780 0 0 {name=l119 lab=SA}
 C {devices/lab_pin.sym} 1520 750 0 0 {name=l120 lab=VDD}
-T {L 10u: slow arm without PRE} 1840 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 750 0 0 {name=MPW l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 720 0 0 {name=l121 lab=SP}
-C {devices/lab_pin.sym} 1780 750 0 0 {name=l122 lab=VSS}
-C {devices/lab_pin.sym} 1820 780 0 0 {name=l123 lab=SN}
+T {L 0.13u: no arm in sleep} 1840 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 750 0 0 {name=MPEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 720 0 0 {name=l121 lab=SA}
+C {devices/lab_pin.sym} 1780 750 0 0 {name=l122 lab=ENB}
+C {devices/lab_pin.sym} 1820 780 0 0 {name=l123 lab=SP}
 C {devices/lab_pin.sym} 1820 750 0 0 {name=l124 lab=VDD}
-T {L 0.13u: detector ends the sink} 2140 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 750 0 0 {name=MND l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 720 0 0 {name=l125 lab=SD}
-C {devices/lab_pin.sym} 2080 750 0 0 {name=l126 lab=DN}
-C {devices/lab_pin.sym} 2120 780 0 0 {name=l127 lab=VSS}
-C {devices/lab_pin.sym} 2120 750 0 0 {name=l128 lab=VSS}
-T {twice MNTD: sink ramps down over about 200 ns, so the op-amp keeps GATE} 40 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNDL l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 970 0 0 {name=l129 lab=SN}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l130 lab=NT}
-C {devices/lab_pin.sym} 20 1030 0 0 {name=l131 lab=SD}
-C {devices/lab_pin.sym} 20 1000 0 0 {name=l132 lab=VSS}
-T {L 0.13u: sleep clamp} 340 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=MNC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 970 0 0 {name=l133 lab=SN}
-C {devices/lab_pin.sym} 280 1000 0 0 {name=l134 lab=ENB}
+T {L 0.13u: PRE arms within a nanosecond} 2140 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 750 0 0 {name=MPP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 720 0 0 {name=l125 lab=SP}
+C {devices/lab_pin.sym} 2080 750 0 0 {name=l126 lab=PREB}
+C {devices/lab_pin.sym} 2120 780 0 0 {name=l127 lab=SN}
+C {devices/lab_pin.sym} 2120 750 0 0 {name=l128 lab=VDD}
+T {L 10u: slow arm without PRE} 40 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPW l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l129 lab=SP}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l130 lab=VSS}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l131 lab=SN}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l132 lab=VDD}
+T {L 0.13u: detector ends the sink} 340 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=MND l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 970 0 0 {name=l133 lab=SD}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l134 lab=DN}
 C {devices/lab_pin.sym} 320 1030 0 0 {name=l135 lab=VSS}
 C {devices/lab_pin.sym} 320 1000 0 0 {name=l136 lab=VSS}
-T {W/L 1/8: sink 16 to 20 uA} 640 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MNK l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 970 0 0 {name=l137 lab=GATE}
-C {devices/lab_pin.sym} 580 1000 0 0 {name=l138 lab=SN}
-C {devices/lab_pin.sym} 620 1030 0 0 {name=l139 lab=KS}
+T {as MNTD: sink ramps down over about 300 ns, so the op-amp keeps GATE} 640 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MNDL l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 970 0 0 {name=l137 lab=SN}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l138 lab=NT}
+C {devices/lab_pin.sym} 620 1030 0 0 {name=l139 lab=SD}
 C {devices/lab_pin.sym} 620 1000 0 0 {name=l140 lab=VSS}
-T {L 0.13u: sleep switch, low leakage} 940 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MNKS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 970 0 0 {name=l141 lab=KS}
-C {devices/lab_pin.sym} 880 1000 0 0 {name=l142 lab=EN}
+T {L 0.13u: sleep clamp} 940 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MNC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 970 0 0 {name=l141 lab=SN}
+C {devices/lab_pin.sym} 880 1000 0 0 {name=l142 lab=ENB}
 C {devices/lab_pin.sym} 920 1030 0 0 {name=l143 lab=VSS}
 C {devices/lab_pin.sym} 920 1000 0 0 {name=l144 lab=VSS}
-T {wire est} 1240 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1000 0 0 {name=C1 value=3f}
-C {devices/lab_pin.sym} 1200 970 0 0 {name=l145 lab=SN}
-C {devices/lab_pin.sym} 1200 1030 0 0 {name=l146 lab=VSS}
-T {wire est} 1540 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 1000 0 0 {name=C2 value=3f}
-C {devices/lab_pin.sym} 1500 970 0 0 {name=l147 lab=KS}
-C {devices/lab_pin.sym} 1500 1030 0 0 {name=l148 lab=VSS}
+T {W/L 1/8: sink 16 to 20 uA} 1240 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MNK l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 970 0 0 {name=l145 lab=GATE}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l146 lab=SN}
+C {devices/lab_pin.sym} 1220 1030 0 0 {name=l147 lab=KS}
+C {devices/lab_pin.sym} 1220 1000 0 0 {name=l148 lab=VSS}
+T {L 0.13u: sleep switch, low leakage} 1540 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MNKS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 970 0 0 {name=l149 lab=KS}
+C {devices/lab_pin.sym} 1480 1000 0 0 {name=l150 lab=EN}
+C {devices/lab_pin.sym} 1520 1030 0 0 {name=l151 lab=VSS}
+C {devices/lab_pin.sym} 1520 1000 0 0 {name=l152 lab=VSS}
 T {wire est} 1840 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 1000 0 0 {name=C3 value=3f}
-C {devices/lab_pin.sym} 1800 970 0 0 {name=l149 lab=ENB}
-C {devices/lab_pin.sym} 1800 1030 0 0 {name=l150 lab=VSS}
+C {devices/capa.sym} 1800 1000 0 0 {name=C1 value=3f}
+C {devices/lab_pin.sym} 1800 970 0 0 {name=l153 lab=SN}
+C {devices/lab_pin.sym} 1800 1030 0 0 {name=l154 lab=VSS}
 T {wire est} 2140 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 1000 0 0 {name=C4 value=3f}
-C {devices/lab_pin.sym} 2100 970 0 0 {name=l151 lab=X}
-C {devices/lab_pin.sym} 2100 1030 0 0 {name=l152 lab=VSS}
+C {devices/capa.sym} 2100 1000 0 0 {name=C2 value=3f}
+C {devices/lab_pin.sym} 2100 970 0 0 {name=l155 lab=KS}
+C {devices/lab_pin.sym} 2100 1030 0 0 {name=l156 lab=VSS}
 T {wire est} 40 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1250 0 0 {name=C5 value=3f}
-C {devices/lab_pin.sym} 0 1220 0 0 {name=l153 lab=VR}
-C {devices/lab_pin.sym} 0 1280 0 0 {name=l154 lab=VSS}
+C {devices/capa.sym} 0 1250 0 0 {name=C3 value=3f}
+C {devices/lab_pin.sym} 0 1220 0 0 {name=l157 lab=ENB}
+C {devices/lab_pin.sym} 0 1280 0 0 {name=l158 lab=VSS}
 T {wire est} 340 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1250 0 0 {name=C6 value=3f}
-C {devices/lab_pin.sym} 300 1220 0 0 {name=l155 lab=DN}
-C {devices/lab_pin.sym} 300 1280 0 0 {name=l156 lab=VSS}
+C {devices/capa.sym} 300 1250 0 0 {name=C4 value=3f}
+C {devices/lab_pin.sym} 300 1220 0 0 {name=l159 lab=X}
+C {devices/lab_pin.sym} 300 1280 0 0 {name=l160 lab=VSS}
+T {wire est} 640 1290 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 1250 0 0 {name=C5 value=3f}
+C {devices/lab_pin.sym} 600 1220 0 0 {name=l161 lab=VR}
+C {devices/lab_pin.sym} 600 1280 0 0 {name=l162 lab=VSS}
+T {wire est} 940 1290 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 1250 0 0 {name=C6 value=3f}
+C {devices/lab_pin.sym} 900 1220 0 0 {name=l163 lab=DN}
+C {devices/lab_pin.sym} 900 1280 0 0 {name=l164 lab=VSS}
