@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=PREB}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=PRE}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-T {W/L 1/160 of a core leg: VR 65 to 115 mV below VA when awake} 1240 40 0 0 0.2 0.2 {}
+T {W/L 1/160 of a core leg: VR 58 to 98 mV below VA when awake} 1240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPR l=4.8u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=GATE}
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 20 470 0 0 {name=l65 lab=TS}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l66 lab=EN}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l68 lab=VSS}
-T {three times MNT while armed, so X moves within 50 ns} 340 540 0 0 0.2 0.2 {}
+T {three times MNT while armed, so X switches within 0.1 us} 340 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=MNTB l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 470 0 0 {name=l69 lab=CS}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l70 lab=NT}
@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 320 970 0 0 {name=l133 lab=SD}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l134 lab=DN}
 C {devices/lab_pin.sym} 320 1030 0 0 {name=l135 lab=VSS}
 C {devices/lab_pin.sym} 320 1000 0 0 {name=l136 lab=VSS}
-T {as MNTD: sink ramps down over about 300 ns, so the op-amp keeps GATE} 640 1040 0 0 0.2 0.2 {}
+T {as MNTD: sink ramps down over about 0.4 us, so the op-amp keeps GATE} 640 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MNDL l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 970 0 0 {name=l137 lab=SN}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l138 lab=NT}

@@ -8,4 +8,4 @@ A slow release alone was not enough either. With a 38 uA sink the op-amp had to 
 
 ## Fix
 
-The detector now ends the sink through a current-limited pull-down (MNDL, twice the bias diode), so the sink gate ramps down over about 200 ns and the op-amp takes GATE over while it is still running. The sink was halved to W/L 1/8 (16 uA at slow, 20 uA at fast), which still moves GATE off VDD within 10 ns of EN. If VA falls back below the replica during the ramp, the detector re-arms the sink.
+The detector now ends the sink through a current-limited pull-down (MNDL, as large as the bias diode), so the sink gate ramps down over about 0.4 us and the op-amp takes GATE over while it is still running. A ramp of about 150 ns, which the pull-down gave once the detector output swung from rail to rail, again let the core collapse and restart at slow, and VTH had not settled 6 us after EN. The sink was halved to W/L 1/8 (16 uA at slow, 20 uA at fast), which still moves GATE off VDD within 10 ns of EN. If VA falls back below the replica during the ramp, the detector re-arms the sink.
