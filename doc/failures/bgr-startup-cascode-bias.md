@@ -8,4 +8,4 @@ Their gate VC is driven up by the follower MNF from VA and pulled down only by M
 
 ## What it takes
 
-bgr_startup cannot reach VC, because its ports are GATE and VA. In a scratch copy of bgr_core, 1 MOhm from VC to VSS (a diagnostic, not a fix) gave 0.400 V in startup_step and a wake-up of 0.61 us at slow, gain 2. The cascode bias in bgr_core needs a pull-down that does not depend on IBN, or a bias that is not a loop through the IBN leg.
+bgr_startup cannot reach VC, because its ports are GATE and VA. In a scratch copy of bgr_core, 1 MOhm from VC to VSS (a diagnostic, not a fix) gave 0.400 V in startup_step and a wake-up of 0.61 us at slow, gain 2, with an earlier cut of this start-up. The cascode bias in bgr_core needs a pull-down that does not depend on IBN, or a bias that is not a loop through the IBN leg.
