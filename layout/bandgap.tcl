@@ -7,7 +7,7 @@ set gap 1.2
 set track_pitch 0.6
 set trunk_pitch 0.8
 set channel_margin 0.8
-set narrow_ring 0.9
+set narrow_ring 1.0
 
 proc snap {value} {
     return [expr {round($value / $::grid) * $::grid}]
@@ -121,9 +121,9 @@ proc mos {kind w l nf nets {stripes {}} {gates {}}} {
             lappend stripes [expr {$k % 2 == 0 ? $drain : $source}]
         }
     }
-    # A narrow device has no upper gate contact, and its ring moves up to clear the stripe pads.
+    # A narrow device takes its stripe vias out to the sides, so its ring moves out to clear them.
     set params [list w $w l $l nf $nf guard 1 conn_gates $joined topc 1 botc 1 viasrc 0 viadrn 0 viagate 0]
-    if {$narrow} {lappend params topc 0 set_y_to_guard $::narrow_ring}
+    if {$narrow} {lappend params set_x_to_guard $::narrow_ring}
     set cell [generate $kind $params]
     set shapes $::shapes($cell)
     set diff [expr {$kind eq "sg13_lv_pmos" ? "pdiffc" : "ndiffc"}]
@@ -132,10 +132,21 @@ proc mos {kind w l nf nets {stripes {}} {gates {}}} {
 
     # drain and source stripes from the left, drain first unless listed
     # Their vias sit as high as the upper gate contact allows, away from the lower one.
-    set lift [expr {$narrow ? 0.25 : max(0.0, $w / 2 - 0.145)}]
+    set lift [expr {max(0.0, $w / 2 - 0.145)}]
+    set side -1
+    set bridges {}
     foreach stripe [lsort -real -index 0 [dict get $shapes $diff]] net $stripes {
         lassign $stripe x1 y1 x2 y2
-        lappend pins [list $net [expr {($x1 + $x2) / 2}] $lift up m1]
+        set x [expr {($x1 + $x2) / 2}]
+        if {$narrow} {
+            set y [expr {($y1 + $y2) / 2}]
+            set via [expr {$x + $side * 0.45}]
+            lappend bridges [list [expr {min($x, $via)}] [expr {$y - 0.105}] [expr {max($x, $via)}] [expr {$y + 0.105}]]
+            lappend pins [list $net $via $y up m1]
+            set side 1
+        } else {
+            lappend pins [list $net $x $lift up m1]
+        }
     }
 
     # upper gate contacts get Metal1 to the minimum area
@@ -145,13 +156,6 @@ proc mos {kind w l nf nets {stripes {}} {gates {}}} {
         lassign $contact x1 y1 x2 y2
         if {$y1 > 0 && $x2 - $x1 < 0.5} {lappend extra [list [expr {$x1 - 0.23}] $y1 [expr {$x2 + 0.23}] $y2]}
     }
-    if {$narrow} {
-        foreach stripe [dict get $shapes $diff] {
-            set x [expr {([lindex $stripe 0] + [lindex $stripe 2]) / 2}]
-            lappend extra [list [expr {$x - 0.145}] 0.0 [expr {$x + 0.145}] 0.4]
-        }
-    }
-    set ::extra($cell) [list m1 $extra]
 
     # gates from their lower contacts, one for all when they are joined
     set lower {}
@@ -162,12 +166,11 @@ proc mos {kind w l nf nets {stripes {}} {gates {}}} {
         set lower [lrange $lower 0 0]
         set gates [list $gate]
     }
-    # On a narrow device the gate via drops below its contact to clear the stripes.
-    set drop [expr {$narrow ? 0.12 : 0.0}]
     foreach contact [lsort -real -index 0 $lower] net $gates {
         lassign $contact x1 y1 x2 y2
-        lappend pins [list $net [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2 - $drop}] down m1]
+        lappend pins [list $net [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] down m1]
     }
+    set ::extra($cell) [list m1 [concat $extra $bridges]]
 
     # body from the lower left corner of the guard ring
     lassign [bounds [dict get $shapes $tap]] x1 y1 x2 y2
