@@ -9,7 +9,7 @@ Vpre pre0 0 0
 Rpre pre0 pre 1k
 
 xcore vdd 0 enb gate va vb vbg ibn bgr_core
-xamp vdd 0 enb pre vb va out ibn bgr_opamp
+xamp vdd 0 enb vb va out bgr_opamp
 xstart vdd 0 en pre gate va bgr_startup
 
 * LOOP BREAK

@@ -18,52 +18,52 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ENB}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=VDDC}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {L 2u: matching, VDS,sat 0.1 V at 6 uA} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP1 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L 2u: matching, VDS,sat 0.1 V at 6 uA, four 5u units} 340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP1 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=VDDC}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=GATE}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=VA}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VDD}
 T {matched to MP1} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP2 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP2 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDDC}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=GATE}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=VB}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
 T {matched to MP1} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP3 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP3 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=VDDC}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=GATE}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=D3}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VDD}
 T {matched to MP1} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP4 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP4 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDDC}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=GATE}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=D4}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
-T {well at source, VSG near VGS of MNF: D3 at VA} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MC3 l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {well at source, VSG matched to MR: D3 at VA} 1540 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MC3 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=D3}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=VC}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=VBG}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=D3}
 T {matched to MC3} 1840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MC4 l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MC4 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l25 lab=D4}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l26 lab=VC}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l27 lab=IBN}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l28 lab=D4}
-T {W 1u L 4u: VC = VA - VGS} 2140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MNF l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -30 0 0 {name=l29 lab=VDDC}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l30 lab=VA}
+T {one 5u unit of MC3, well at source: VC = VR - VSG} 2140 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MR l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -30 0 0 {name=l29 lab=VR}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l30 lab=VC}
 C {devices/lab_pin.sym} 2120 30 0 0 {name=l31 lab=VC}
-C {devices/lab_pin.sym} 2120 0 0 0 {name=l32 lab=VSS}
-T {W 0.35u L 2u: IBN mirror, 1 uA} 40 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNS l=2u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l32 lab=VR}
+T {matched to MND: MR at the MC3 density} 40 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNS l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l33 lab=VC}
-C {devices/lab_pin.sym} -20 250 0 0 {name=l34 lab=IBN}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l34 lab=ND}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l36 lab=VSS}
 T {IBN diode, W 2u L 2u by convention} 340 290 0 0 0.2 0.2 {}
@@ -144,8 +144,8 @@ C {devices/lab_pin.sym} 1520 470 0 0 {name=l85 lab=VE2}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l86 lab=VE2}
 C {devices/lab_pin.sym} 1520 530 0 0 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} 1520 500 0 0 {name=l88 lab=VSS}
-T {R1 l 49u: zero TC near 22 C} 1840 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=R1 w=0.5u l=49u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R1 l 47u: zero TC near 22 C} 1840 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=R1 w=0.5u l=47u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 470 0 0 {name=l89 lab=VB}
 C {devices/lab_pin.sym} 1800 530 0 0 {name=l90 lab=VE2}
 T {R2a, unit 0.5u x 40u} 2140 540 0 0 0.2 0.2 {}
@@ -221,7 +221,7 @@ C {sg13g2_pr/rppd.sym} 0 1250 0 0 {name=RC2 w=0.5u l=40u model=rppd body=VSS spi
 C {devices/lab_pin.sym} 0 1220 0 0 {name=l125 lab=rc1}
 C {devices/lab_pin.sym} 0 1280 0 0 {name=l126 lab=rc2}
 T {same unit as RC1} 340 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 1250 0 0 {name=RC3 w=0.5u l=38.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 1250 0 0 {name=RC3 w=0.5u l=37u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 1220 0 0 {name=l127 lab=rc2}
 C {devices/lab_pin.sym} 300 1280 0 0 {name=l128 lab=VSS}
 T {wire est} 640 1290 0 0 0.2 0.2 {}
@@ -264,3 +264,68 @@ T {wire est} 940 1540 0 0 0.2 0.2 {}
 C {devices/capa.sym} 900 1500 0 0 {name=C10 value=3f}
 C {devices/lab_pin.sym} 900 1470 0 0 {name=l147 lab=ENB}
 C {devices/lab_pin.sym} 900 1530 0 0 {name=l148 lab=VSS}
+T {REPLICA OF VA} 2400 -160 0 0 0.3 0.3 {}
+T {five 5u units: a core leg plus the MR current} 2440 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MP5 l=2u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l200 lab=VDDC}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l201 lab=GATE}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l202 lab=VR}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l203 lab=VDD}
+T {unit npn13G2, as Q1} 2440 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2400 250 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2420 220 0 0 {name=l204 lab=VR}
+C {devices/lab_pin.sym} 2380 250 0 0 {name=l205 lab=VR}
+C {devices/lab_pin.sym} 2420 280 0 0 {name=l206 lab=VSS}
+C {devices/lab_pin.sym} 2420 250 0 0 {name=l207 lab=VSS}
+T {copy of R2a, unit 0.5u x 40u} 2440 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 500 0 0 {name=RR1 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 470 0 0 {name=l210 lab=VR}
+C {devices/lab_pin.sym} 2400 530 0 0 {name=l211 lab=rr1}
+T {same unit as RR1} 2440 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 750 0 0 {name=RR2 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 720 0 0 {name=l212 lab=rr1}
+C {devices/lab_pin.sym} 2400 780 0 0 {name=l213 lab=rr2}
+T {same unit as RR1} 2440 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 1000 0 0 {name=RR3 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 970 0 0 {name=l214 lab=rr2}
+C {devices/lab_pin.sym} 2400 1030 0 0 {name=l215 lab=rr3}
+T {same unit as RR1} 2440 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 1250 0 0 {name=RR4 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 1220 0 0 {name=l216 lab=rr3}
+C {devices/lab_pin.sym} 2400 1280 0 0 {name=l217 lab=rr4}
+T {same unit as RR1} 2440 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 1500 0 0 {name=RR5 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 1470 0 0 {name=l218 lab=rr4}
+C {devices/lab_pin.sym} 2400 1530 0 0 {name=l219 lab=rr5}
+T {same unit as RR1} 2440 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 1750 0 0 {name=RR6 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 1720 0 0 {name=l220 lab=rr5}
+C {devices/lab_pin.sym} 2400 1780 0 0 {name=l221 lab=rr6}
+T {same unit as RR1} 2440 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 2000 0 0 {name=RR7 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 1970 0 0 {name=l222 lab=rr6}
+C {devices/lab_pin.sym} 2400 2030 0 0 {name=l223 lab=rr7}
+T {same unit as RR1} 2440 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 2250 0 0 {name=RR8 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 2220 0 0 {name=l224 lab=rr7}
+C {devices/lab_pin.sym} 2400 2280 0 0 {name=l225 lab=VSS}
+T {wire est} 1240 1540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 1500 0 0 {name=C11 value=3f}
+C {devices/lab_pin.sym} 1200 1470 0 0 {name=l230 lab=VR}
+C {devices/lab_pin.sym} 1200 1530 0 0 {name=l231 lab=VSS}
+T {one 5u unit: MR current, from GATE so that no state of VC can stop it} 2740 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=MP6 l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -30 0 0 {name=l240 lab=VDDC}
+C {devices/lab_pin.sym} 2680 0 0 0 {name=l241 lab=GATE}
+C {devices/lab_pin.sym} 2720 30 0 0 {name=l242 lab=ND}
+C {devices/lab_pin.sym} 2720 0 0 0 {name=l243 lab=VDD}
+T {W 0.5u L 2u: diode for MNS} 2740 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 250 0 0 {name=MND l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 220 0 0 {name=l244 lab=ND}
+C {devices/lab_pin.sym} 2680 250 0 0 {name=l245 lab=ND}
+C {devices/lab_pin.sym} 2720 280 0 0 {name=l246 lab=VSS}
+C {devices/lab_pin.sym} 2720 250 0 0 {name=l247 lab=VSS}
+T {wire est} 1540 1540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 1500 0 0 {name=C12 value=3f}
+C {devices/lab_pin.sym} 1500 1470 0 0 {name=l248 lab=ND}
+C {devices/lab_pin.sym} 1500 1530 0 0 {name=l249 lab=VSS}

@@ -7,11 +7,9 @@ E {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=ENB}
-C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=PRE}
 C {devices/ipin.sym} -400 -240 0 0 {name=p5 lab=INP}
 C {devices/ipin.sym} -400 -200 0 0 {name=p6 lab=INN}
 C {devices/opin.sym} -400 -160 0 0 {name=p7 lab=OUT}
-C {devices/ipin.sym} -400 -120 0 0 {name=p8 lab=IBN}
 T {L 0.13u: local enable inverter} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
@@ -24,19 +22,19 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=EN}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=ENB}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-T {W 4u L 1u: weak inversion, inputs at VBE} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 12u L 3u: area for offset, W/L of 4 keeps gm and ugf} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN1 l=3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=ND}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=INN}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=TAIL}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
 T {matched to MN1} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MN2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MN2 l=3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=N1}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=INP}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=TAIL}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-T {W 4u L 1u: mirror load} 1240 40 0 0 0.2 0.2 {}
+T {W 4u L 1u: mirror load, L as MP3} 1240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=ND}
@@ -54,8 +52,8 @@ C {devices/lab_pin.sym} 2120 -30 0 0 {name=l29 lab=TS}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l30 lab=EN}
 C {devices/lab_pin.sym} 2120 30 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 2120 0 0 0 {name=l32 lab=VSS}
-T {W 12u: current density of MP2} 40 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MP3 l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 12u: current density of MP2, L 1u keeps N1 light for the RZ pole} 40 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MP3 l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l34 lab=N1}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l35 lab=OUT}
@@ -72,8 +70,8 @@ C {devices/lab_pin.sym} 620 220 0 0 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l42 lab=EN}
 C {devices/lab_pin.sym} 620 280 0 0 {name=l43 lab=OUT}
 C {devices/lab_pin.sym} 620 250 0 0 {name=l44 lab=VDD}
-T {RZ near 1/gm of MP3: zero to the left} 940 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 250 0 0 {name=RZ w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RZ l 65u, above 1/gm of MP3: zero near the ugf, balanced between slow and fast} 940 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 250 0 0 {name=RZ w=0.5u l=65u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 220 0 0 {name=l45 lab=N1}
 C {devices/lab_pin.sym} 900 280 0 0 {name=l46 lab=NZ}
 T {CC 30u x 30u: ugf 5 MHz} 1240 290 0 0 0.2 0.2 {}
@@ -122,8 +120,8 @@ T {wire est} 640 790 0 0 0.2 0.2 {}
 C {devices/capa.sym} 600 750 0 0 {name=C6 value=3f}
 C {devices/lab_pin.sym} 600 720 0 0 {name=l77 lab=EN}
 C {devices/lab_pin.sym} 600 780 0 0 {name=l78 lab=VSS}
-T {W 12u L 1u: cascode on VA at the pair density, sink not set by GATE or VDD} 2340 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 250 0 0 {name=MNC l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 4u L 1u: cascode on VA, VGS high enough for 50 mV over VDS,sat at fs -40 C} 2340 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 250 0 0 {name=MNC l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 220 0 0 {name=l90 lab=OUT}
 C {devices/lab_pin.sym} 2380 250 0 0 {name=l91 lab=INN}
 C {devices/lab_pin.sym} 2420 280 0 0 {name=l92 lab=CS}

@@ -6,7 +6,7 @@ XMNE ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 
 * BLOCKS
 xcore VDD VSS ENB GATE VA VB VBG IBN bgr_core
-xamp VDD VSS ENB PRE VB VA GATE IBN bgr_opamp
+xamp VDD VSS ENB VB VA GATE bgr_opamp
 xstart VDD VSS EN PRE GATE VA bgr_startup
 
 * WIRE LOADS
