@@ -224,46 +224,6 @@ T {same unit as RC1} 340 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 1250 0 0 {name=RC3 w=0.5u l=37u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 1220 0 0 {name=l127 lab=rc2}
 C {devices/lab_pin.sym} 300 1280 0 0 {name=l128 lab=VSS}
-T {wire est} 640 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 1250 0 0 {name=C1 value=3f}
-C {devices/lab_pin.sym} 600 1220 0 0 {name=l129 lab=GATE}
-C {devices/lab_pin.sym} 600 1280 0 0 {name=l130 lab=VSS}
-T {wire est} 940 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 1250 0 0 {name=C2 value=3f}
-C {devices/lab_pin.sym} 900 1220 0 0 {name=l131 lab=VA}
-C {devices/lab_pin.sym} 900 1280 0 0 {name=l132 lab=VSS}
-T {wire est} 1240 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1250 0 0 {name=C3 value=3f}
-C {devices/lab_pin.sym} 1200 1220 0 0 {name=l133 lab=VB}
-C {devices/lab_pin.sym} 1200 1280 0 0 {name=l134 lab=VSS}
-T {wire est} 1540 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 1250 0 0 {name=C4 value=3f}
-C {devices/lab_pin.sym} 1500 1220 0 0 {name=l135 lab=VBG}
-C {devices/lab_pin.sym} 1500 1280 0 0 {name=l136 lab=VSS}
-T {wire est} 1840 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 1250 0 0 {name=C5 value=3f}
-C {devices/lab_pin.sym} 1800 1220 0 0 {name=l137 lab=IBN}
-C {devices/lab_pin.sym} 1800 1280 0 0 {name=l138 lab=VSS}
-T {wire est} 2140 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 1250 0 0 {name=C6 value=3f}
-C {devices/lab_pin.sym} 2100 1220 0 0 {name=l139 lab=VC}
-C {devices/lab_pin.sym} 2100 1280 0 0 {name=l140 lab=VSS}
-T {wire est} 40 1540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1500 0 0 {name=C7 value=3f}
-C {devices/lab_pin.sym} 0 1470 0 0 {name=l141 lab=VE2}
-C {devices/lab_pin.sym} 0 1530 0 0 {name=l142 lab=VSS}
-T {wire est} 340 1540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1500 0 0 {name=C8 value=3f}
-C {devices/lab_pin.sym} 300 1470 0 0 {name=l143 lab=D3}
-C {devices/lab_pin.sym} 300 1530 0 0 {name=l144 lab=VSS}
-T {wire est} 640 1540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 1500 0 0 {name=C9 value=3f}
-C {devices/lab_pin.sym} 600 1470 0 0 {name=l145 lab=D4}
-C {devices/lab_pin.sym} 600 1530 0 0 {name=l146 lab=VSS}
-T {wire est} 940 1540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 1500 0 0 {name=C10 value=3f}
-C {devices/lab_pin.sym} 900 1470 0 0 {name=l147 lab=ENB}
-C {devices/lab_pin.sym} 900 1530 0 0 {name=l148 lab=VSS}
 T {REPLICA OF VA} 2400 -160 0 0 0.3 0.3 {}
 T {five 5u units: a core leg plus the MR current} 2440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MP5 l=2u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -309,10 +269,6 @@ T {same unit as RR1} 2440 2290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 2250 0 0 {name=RR8 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 2220 0 0 {name=l224 lab=rr7}
 C {devices/lab_pin.sym} 2400 2280 0 0 {name=l225 lab=VSS}
-T {wire est} 1240 1540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1500 0 0 {name=C11 value=3f}
-C {devices/lab_pin.sym} 1200 1470 0 0 {name=l230 lab=VR}
-C {devices/lab_pin.sym} 1200 1530 0 0 {name=l231 lab=VSS}
 T {one 5u unit: MR current, from GATE so that no state of VC can stop it} 2740 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=MP6 l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -30 0 0 {name=l240 lab=VDDC}
@@ -325,7 +281,3 @@ C {devices/lab_pin.sym} 2720 220 0 0 {name=l244 lab=ND}
 C {devices/lab_pin.sym} 2680 250 0 0 {name=l245 lab=ND}
 C {devices/lab_pin.sym} 2720 280 0 0 {name=l246 lab=VSS}
 C {devices/lab_pin.sym} 2720 250 0 0 {name=l247 lab=VSS}
-T {wire est} 1540 1540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 1500 0 0 {name=C12 value=3f}
-C {devices/lab_pin.sym} 1500 1470 0 0 {name=l248 lab=ND}
-C {devices/lab_pin.sym} 1500 1530 0 0 {name=l249 lab=VSS}

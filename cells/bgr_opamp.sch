@@ -17,19 +17,19 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ENB}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=EN}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 T {L 0.13u: local enable inverter} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=EN}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=ENB}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
 T {W 12u L 3u: area for offset, W/L of 4 keeps gm and ugf} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN1 l=3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN1 l=3u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=ND}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=INN}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=TAIL}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
 T {matched to MN1} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MN2 l=3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MN2 l=3u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=N1}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=INP}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=TAIL}
@@ -96,40 +96,12 @@ C {devices/lab_pin.sym} 1220 470 0 0 {name=l63 lab=LS}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l64 lab=EN}
 C {devices/lab_pin.sym} 1220 530 0 0 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 1220 500 0 0 {name=l66 lab=VSS}
-T {wire est} 1540 540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 500 0 0 {name=C1 value=3f}
-C {devices/lab_pin.sym} 1500 470 0 0 {name=l67 lab=N1}
-C {devices/lab_pin.sym} 1500 530 0 0 {name=l68 lab=VSS}
-T {wire est} 1840 540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 500 0 0 {name=C2 value=3f}
-C {devices/lab_pin.sym} 1800 470 0 0 {name=l69 lab=ND}
-C {devices/lab_pin.sym} 1800 530 0 0 {name=l70 lab=VSS}
-T {wire est} 2140 540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 500 0 0 {name=C3 value=3f}
-C {devices/lab_pin.sym} 2100 470 0 0 {name=l71 lab=TAIL}
-C {devices/lab_pin.sym} 2100 530 0 0 {name=l72 lab=VSS}
-T {wire est} 40 790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 750 0 0 {name=C4 value=3f}
-C {devices/lab_pin.sym} 0 720 0 0 {name=l73 lab=NZ}
-C {devices/lab_pin.sym} 0 780 0 0 {name=l74 lab=VSS}
-T {wire est} 340 790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 750 0 0 {name=C5 value=3f}
-C {devices/lab_pin.sym} 300 720 0 0 {name=l75 lab=OUT}
-C {devices/lab_pin.sym} 300 780 0 0 {name=l76 lab=VSS}
-T {wire est} 640 790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 750 0 0 {name=C6 value=3f}
-C {devices/lab_pin.sym} 600 720 0 0 {name=l77 lab=EN}
-C {devices/lab_pin.sym} 600 780 0 0 {name=l78 lab=VSS}
 T {W 4u L 1u: cascode on VA, VGS high enough for 50 mV over VDS,sat at fs -40 C} 2340 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 250 0 0 {name=MNC l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 220 0 0 {name=l90 lab=OUT}
 C {devices/lab_pin.sym} 2380 250 0 0 {name=l91 lab=INN}
 C {devices/lab_pin.sym} 2420 280 0 0 {name=l92 lab=CS}
 C {devices/lab_pin.sym} 2420 250 0 0 {name=l93 lab=VSS}
-T {wire est} 2640 290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2700 250 0 0 {name=C7 value=3f}
-C {devices/lab_pin.sym} 2700 220 0 0 {name=l94 lab=CS}
-C {devices/lab_pin.sym} 2700 280 0 0 {name=l95 lab=VSS}
 T {RL4 as RL1} 2640 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2700 500 0 0 {name=RL4 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2700 470 0 0 {name=l96 lab=rl3}

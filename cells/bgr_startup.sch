@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=EN}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=ENB}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 T {L 0.13u: local enable inverter} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=ENB}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=EN}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=PRE}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=PREB}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
 T {L 0.13u: PRE inverter} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MNI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MNI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=PREB}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=PRE}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=VSS}
@@ -47,25 +47,25 @@ C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=VR}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=VSS}
 T {L 30u: replica floor with the core off} 1840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPF1 l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPF1 l=30u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l26 lab=ENB}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l27 lab=FA}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l28 lab=VDD}
 T {as MPF1, in series} 2140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MPF2 l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MPF2 l=30u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -30 0 0 {name=l29 lab=FA}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l30 lab=ENB}
 C {devices/lab_pin.sym} 2120 30 0 0 {name=l31 lab=FB}
 C {devices/lab_pin.sym} 2120 0 0 0 {name=l32 lab=VDD}
 T {as MPF1, in series} 40 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MPF3 l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MPF3 l=30u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l33 lab=FB}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l34 lab=ENB}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l35 lab=FC}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l36 lab=VDD}
 T {as MPF1, in series} 340 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 250 0 0 {name=MPF4 l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 250 0 0 {name=MPF4 l=30u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 220 0 0 {name=l37 lab=FC}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l38 lab=ENB}
 C {devices/lab_pin.sym} 320 280 0 0 {name=l39 lab=VR}
@@ -77,19 +77,19 @@ C {devices/lab_pin.sym} 580 250 0 0 {name=l42 lab=GATE}
 C {devices/lab_pin.sym} 620 280 0 0 {name=l43 lab=NT}
 C {devices/lab_pin.sym} 620 250 0 0 {name=l44 lab=VDD}
 T {L 30u: tail floor with the core off, about 80 nA} 940 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 250 0 0 {name=MPT1 l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 250 0 0 {name=MPT1 l=30u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 220 0 0 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l46 lab=ENB}
 C {devices/lab_pin.sym} 920 280 0 0 {name=l47 lab=TT}
 C {devices/lab_pin.sym} 920 250 0 0 {name=l48 lab=VDD}
 T {as MPT1, in series} 1240 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 250 0 0 {name=MPT2 l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 250 0 0 {name=MPT2 l=30u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 220 0 0 {name=l49 lab=TT}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l50 lab=ENB}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l51 lab=TU}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l52 lab=VDD}
 T {as MPT1, in series} 1540 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 250 0 0 {name=MPT3 l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 250 0 0 {name=MPT3 l=30u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 220 0 0 {name=l53 lab=TU}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l54 lab=ENB}
 C {devices/lab_pin.sym} 1520 280 0 0 {name=l55 lab=NT}
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} -20 750 0 0 {name=l98 lab=ENB}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l100 lab=VSS}
 T {W/L 1/13: off once X is 0.4 V below VDD, X low is only the tail node} 340 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 750 0 0 {name=MPY l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 750 0 0 {name=MPY l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 720 0 0 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 280 750 0 0 {name=l102 lab=X}
 C {devices/lab_pin.sym} 320 780 0 0 {name=l103 lab=Y}
@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} 880 750 0 0 {name=l110 lab=Y}
 C {devices/lab_pin.sym} 920 780 0 0 {name=l111 lab=DN}
 C {devices/lab_pin.sym} 920 750 0 0 {name=l112 lab=VDD}
 T {L 0.13u: detector output inverter} 1240 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=MNYI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=MNYI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 720 0 0 {name=l113 lab=DN}
 C {devices/lab_pin.sym} 1180 750 0 0 {name=l114 lab=Y}
 C {devices/lab_pin.sym} 1220 780 0 0 {name=l115 lab=VSS}
@@ -203,7 +203,7 @@ C {devices/lab_pin.sym} 2080 750 0 0 {name=l126 lab=PREB}
 C {devices/lab_pin.sym} 2120 780 0 0 {name=l127 lab=SN}
 C {devices/lab_pin.sym} 2120 750 0 0 {name=l128 lab=VDD}
 T {L 10u: slow arm without PRE} 40 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPW l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPW l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l129 lab=SP}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l130 lab=VSS}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l131 lab=SN}
@@ -238,27 +238,3 @@ C {devices/lab_pin.sym} 1520 970 0 0 {name=l149 lab=KS}
 C {devices/lab_pin.sym} 1480 1000 0 0 {name=l150 lab=EN}
 C {devices/lab_pin.sym} 1520 1030 0 0 {name=l151 lab=VSS}
 C {devices/lab_pin.sym} 1520 1000 0 0 {name=l152 lab=VSS}
-T {wire est} 1840 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 1000 0 0 {name=C1 value=3f}
-C {devices/lab_pin.sym} 1800 970 0 0 {name=l153 lab=SN}
-C {devices/lab_pin.sym} 1800 1030 0 0 {name=l154 lab=VSS}
-T {wire est} 2140 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 1000 0 0 {name=C2 value=3f}
-C {devices/lab_pin.sym} 2100 970 0 0 {name=l155 lab=KS}
-C {devices/lab_pin.sym} 2100 1030 0 0 {name=l156 lab=VSS}
-T {wire est} 40 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1250 0 0 {name=C3 value=3f}
-C {devices/lab_pin.sym} 0 1220 0 0 {name=l157 lab=ENB}
-C {devices/lab_pin.sym} 0 1280 0 0 {name=l158 lab=VSS}
-T {wire est} 340 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1250 0 0 {name=C4 value=3f}
-C {devices/lab_pin.sym} 300 1220 0 0 {name=l159 lab=X}
-C {devices/lab_pin.sym} 300 1280 0 0 {name=l160 lab=VSS}
-T {wire est} 640 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 1250 0 0 {name=C5 value=3f}
-C {devices/lab_pin.sym} 600 1220 0 0 {name=l161 lab=VR}
-C {devices/lab_pin.sym} 600 1280 0 0 {name=l162 lab=VSS}
-T {wire est} 940 1290 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 1250 0 0 {name=C6 value=3f}
-C {devices/lab_pin.sym} 900 1220 0 0 {name=l163 lab=DN}
-C {devices/lab_pin.sym} 900 1280 0 0 {name=l164 lab=VSS}

@@ -453,67 +453,129 @@ gds read $pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 load $top -quiet
 
 # DEVICES
+# Core mirror: one array of 5 um fingers on a shared source. MP1 to MP4 (A to D) sit in common
+# centroid, MP5 (replica leg) at both ends and MP6 (cascode sink bias) at the left end.
+set mirror {core_nd core_vddc core_vr core_vddc VA core_vddc VB core_vddc core_d3 core_vddc core_d4
+    core_vddc core_d4 core_vddc core_d3 core_vddc VB core_vddc VA core_vddc core_vr core_vddc core_vr}
+
+# R2a (A), R2b (B), R4 (C) and R1 (X) interleaved about the middle of one array
+set ladder {
+    {ra1 40 VA core_ra1} {rb1 40 VB core_rb1} {ra2 40 core_ra1 core_ra2} {rb2 40 core_rb1 core_rb2}
+    {rc1 40 VBG core_rc1} {ra3 40 core_ra2 core_ra3} {rb3 40 core_rb2 core_rb3}
+    {ra4 40 core_ra3 core_ra4} {rb4 40 core_rb3 core_rb4} {r1 47 VB core_ve2}
+    {rc2 40 core_rc1 core_rc2} {rb5 40 core_rb4 core_rb5} {ra5 40 core_ra4 core_ra5}
+    {rb6 40 core_rb5 core_rb6} {ra6 40 core_ra5 core_ra6} {rc3 37 core_rc2 VSS}
+    {rb7 40 core_rb6 core_rb7} {ra7 40 core_ra6 core_ra7} {rb8 30 core_rb7 VSS} {ra8 40 core_ra7 VSS}
+}
+set auxiliary {
+    {rr1 40 core_vr core_rr1} {rr2 40 core_rr1 core_rr2} {rr3 40 core_rr2 core_rr3} {rr4 40 core_rr3 core_rr4}
+    {rr5 40 core_rr4 core_rr5} {rr6 40 core_rr5 core_rr6} {rr7 40 core_rr6 core_rr7} {rr8 40 core_rr7 VSS}
+    {amp_rz 65 amp_n1 amp_nz}
+    {amp_rl1 40 amp_cs amp_rl1} {amp_rl2 40 amp_rl1 amp_rl2} {amp_rl3 40 amp_rl2 amp_rl3} {amp_rl4 40 amp_rl3 amp_ls}
+    {amp_rt1 40 amp_tail amp_rt1} {amp_rt2 40 amp_rt1 amp_rt2} {amp_rt3 40 amp_rt2 amp_rt3}
+    {amp_rt4 40 amp_rt3 amp_rt4} {amp_rt5 40 amp_rt4 amp_rt5} {amp_rt6 40 amp_rt5 amp_ts}
+}
+
+proc resistors {name units} {
+    set row [list [list ${name}_dummy_left {rppd 40 {VSS VSS}}]]
+    foreach unit $units {
+        lassign $unit instance length plus minus
+        lappend row [list $instance [list rppd $length [list $plus $minus]]]
+    }
+    lappend row [list ${name}_dummy_right {rppd 40 {VSS VSS}}]
+    return $row
+}
+
+proc npn_row {names} {
+    set row {}
+    foreach name $names {
+        set net [expr {$name eq "q1" ? "VA" : "core_ve2"}]
+        lappend row [list $name [list npn [list $net $net VSS]]]
+    }
+    return $row
+}
+
 set P sg13_lv_pmos
 set N sg13_lv_nmos
 set rows [list \
-    [list pmos [list \
-        {enable_p {mos $P 0.5 0.13 1 {ENB EN VDD VDD}}} \
+    [list pmos_core [list \
         {core_msw {mos $P 8 0.13 1 {core_vddc ENB VDD VDD}}} \
-        {core_mirror {mos $P 5 2 16 {VA GATE core_vddc VDD} {core_vddc VA core_vddc VB core_vddc core_d3 core_vddc core_d4 core_vddc core_d4 core_vddc core_d3 core_vddc VB core_vddc VA core_vddc}}} \
-        {core_mc3 {mos $P 20 0.5 1 {VBG core_vc core_d3 core_d3}}} \
-        {core_mc4 {mos $P 20 0.5 1 {IBN core_vc core_d4 core_d4}}} \
-        {amp_mpe {mos $P 0.3 0.13 1 {amp_en ENB VDD VDD}}} \
-        {amp_mp1 {mos $P 4 1 1 {amp_nd amp_nd VDD VDD}}} \
-        {amp_mp2 {mos $P 4 1 1 {amp_n1 amp_nd VDD VDD}}} \
-        {amp_mp3 {mos $P 12 1 1 {GATE amp_n1 VDD VDD}}} \
-        {amp_mpu1 {mos $P 0.5 0.13 1 {amp_n1 amp_en VDD VDD}}} \
-        {amp_mpu2 {mos $P 0.5 0.13 1 {GATE amp_en VDD VDD}}} \
-        {start_mpe {mos $P 0.5 0.13 1 {start_enb EN VDD VDD}}} \
-        {start_mpw {mos $P 0.3 30 1 {start_sn start_enb VDD VDD}}} \
+        [list core_mirror [list mos $P 5 2 22 {VA GATE core_vddc VDD} $mirror]] \
+        {core_mc3 {mos $P 5 0.5 4 {VBG core_vc core_d3 core_d3}}} \
+        {core_mc4 {mos $P 5 0.5 4 {IBN core_vc core_d4 core_d4}}} \
+        {core_mr {mos $P 5 0.5 1 {core_vc core_vc core_vr core_vr}}} \
     ]] \
-    [list nmos [list \
+    [list pmos_amp [list \
+        {enable_p {mos $P 0.3 0.13 1 {ENB EN VDD VDD}}} \
+        {amp_mpe {mos $P 0.3 0.13 1 {amp_en ENB VDD VDD}}} \
+        {amp_load {mos $P 4 1 2 {amp_nd amp_nd VDD VDD} {amp_nd VDD amp_n1}}} \
+        {amp_mp3 {mos $P 6 1 2 {GATE amp_n1 VDD VDD}}} \
+        {amp_mpu1 {mos $P 0.3 0.13 1 {amp_n1 amp_en VDD VDD}}} \
+        {amp_mpu2 {mos $P 0.3 0.13 1 {GATE amp_en VDD VDD}}} \
+        {start_mpe {mos $P 0.3 0.13 1 {start_enb EN VDD VDD}}} \
+        {start_mpi {mos $P 0.3 0.13 1 {start_preb PRE VDD VDD}}} \
+        {start_mpr {mos $P 0.3 4.8 1 {start_vr GATE VDD VDD}}} \
+        {start_mpt {mos $P 0.3 8 1 {start_nt GATE VDD VDD}}} \
+        {start_mpls {mos $P 0.5 0.13 1 {start_vl start_enb VDD VDD}}} \
+        {start_load {mos $P 1 1 2 {start_dm start_dm start_vl VDD} {start_dm start_vl start_x}}} \
+        {start_mpy {mos $P 0.3 2 1 {start_y start_x VDD VDD}}} \
+        {start_mpyi {mos $P 0.3 0.13 1 {start_dn start_y VDD VDD}}} \
+        {start_mpd {mos $P 0.5 0.13 1 {start_sa start_dn VDD VDD}}} \
+        {start_mpen {mos $P 0.5 0.13 1 {start_sp start_enb start_sa VDD}}} \
+        {start_mpp {mos $P 0.5 0.13 1 {start_sn start_preb start_sp VDD}}} \
+        {start_mpw {mos $P 0.3 10 1 {start_sn VSS start_sp VDD}}} \
+    ]] \
+    [list pmos_floor [list \
+        {start_mpf1 {mos $P 0.3 30 1 {start_fa start_enb VDD VDD}}} \
+        {start_mpf2 {mos $P 0.3 30 1 {start_fb start_enb start_fa VDD}}} \
+        {start_mpf3 {mos $P 0.3 30 1 {start_fc start_enb start_fb VDD}}} \
+        {start_mpf4 {mos $P 0.3 30 1 {start_vr start_enb start_fc VDD}}} \
+    ]] \
+    [list pmos_tail [list \
+        {start_mpt1 {mos $P 0.3 30 1 {start_tt start_enb VDD VDD}}} \
+        {start_mpt2 {mos $P 0.3 30 1 {start_tu start_enb start_tt VDD}}} \
+        {start_mpt3 {mos $P 0.3 30 1 {start_nt start_enb start_tu VDD}}} \
+    ]] \
+    [list nmos_core [list \
         {enable_n {mos $N 0.3 0.13 1 {ENB EN VSS VSS}}} \
-        {core_mnf {mos $N 1 4 1 {core_vddc VA core_vc VSS}}} \
-        {core_mns {mos $N 0.5 2 1 {core_vc IBN VSS VSS}}} \
+        {core_mns {mos $N 0.5 2 1 {core_vc core_nd VSS VSS}}} \
+        {core_mnd {mos $N 0.5 2 1 {core_nd core_nd VSS VSS}}} \
         {core_mni {mos $N 2 2 1 {IBN IBN VSS VSS}}} \
         {core_mnip {mos $N 0.3 0.13 1 {IBN ENB VSS VSS}}} \
-        {core_mncp {mos $N 0.5 0.13 1 {core_vc ENB VSS VSS}}} \
-        {core_mnbp {mos $N 0.5 0.13 1 {VBG ENB VSS VSS}}} \
-        {amp_mne {mos $N 0.5 0.13 1 {amp_en ENB VSS VSS}}} \
-        {amp_pair {mos $N 1 1 8 {amp_nd VA amp_tail VSS} {amp_tail amp_nd amp_tail amp_n1 amp_tail amp_n1 amp_tail amp_nd amp_tail} {VA VA VB VB VB VB VA VA}}} \
-        {amp_mnts {mos $N 0.5 0.13 1 {amp_ts amp_en VSS VSS}}} \
-        {amp_mnls {mos $N 0.5 0.13 1 {amp_ls amp_en VSS VSS}}} \
-        {amp_mnc {mos $N 6 1 2 {GATE VA amp_cs VSS}}} \
-        {start_mne {mos $N 0.5 0.13 1 {start_enb EN VSS VSS}}} \
-        {start_mnp {mos $N 0.5 2 1 {VDD PRE start_sn VSS}}} \
-        {start_mnd {mos $N 0.3 1 1 {start_sn VA VSS VSS}}} \
-        {start_mnc {mos $N 0.5 0.13 1 {start_sn start_enb VSS VSS}}} \
-        {start_mnk {mos $N 0.5 1 1 {GATE start_sn start_ks VSS}}} \
+        {core_mncp {mos $N 0.3 0.13 1 {core_vc ENB VSS VSS}}} \
+        {core_mnbp {mos $N 0.3 0.13 1 {VBG ENB VSS VSS}}} \
+        {amp_mne {mos $N 0.3 0.13 1 {amp_en ENB VSS VSS}}} \
+        {amp_pair {mos $N 3 3 8 {amp_nd VA amp_tail VSS} {amp_tail amp_nd amp_tail amp_n1 amp_tail amp_n1 amp_tail amp_nd amp_tail} {VA VA VB VB VB VB VA VA}}} \
+        {amp_mnts {mos $N 0.3 0.13 1 {amp_ts amp_en VSS VSS}}} \
+        {amp_mnls {mos $N 0.3 0.13 1 {amp_ls amp_en VSS VSS}}} \
+        {amp_mnc {mos $N 4 1 1 {GATE VA amp_cs VSS}}} \
+    ]] \
+    [list nmos_start [list \
+        {start_mne {mos $N 0.3 0.13 1 {start_enb EN VSS VSS}}} \
+        {start_mni {mos $N 0.3 0.13 1 {start_preb PRE VSS VSS}}} \
+        {start_mntd {mos $N 0.5 0.5 1 {start_nt start_nt VSS VSS}}} \
+        {start_mnt {mos $N 0.5 0.5 1 {start_cs start_nt start_ts VSS}}} \
+        {start_mnts {mos $N 0.3 0.13 1 {start_ts EN VSS VSS}}} \
+        {start_mntb {mos $N 1.5 0.5 1 {start_cs start_nt start_bs VSS}}} \
+        {start_mntbs {mos $N 0.5 0.13 1 {start_bs start_y start_ts VSS}}} \
+        {start_pair {mos $N 2 1 2 {start_dm VA start_cs VSS} {start_dm start_cs start_x} {VA start_vr}}} \
+        {start_mnxc {mos $N 0.3 0.13 1 {start_x start_enb VSS VSS}}} \
+        {start_mny {mos $N 1 0.5 1 {start_y start_nt start_ts VSS}}} \
+        {start_mnyi {mos $N 0.3 0.13 1 {start_dn start_y VSS VSS}}} \
+        {start_mnd {mos $N 0.5 0.13 1 {start_sd start_dn VSS VSS}}} \
+        {start_mndl {mos $N 0.5 0.5 1 {start_sn start_nt start_sd VSS}}} \
+        {start_mnc {mos $N 0.3 0.13 1 {start_sn start_enb VSS VSS}}} \
+        {start_mnk {mos $N 0.5 4 1 {GATE start_sn start_ks VSS}}} \
         {start_mnks {mos $N 1 0.13 1 {start_ks EN VSS VSS}}} \
     ]] \
     [list tap_top [list {tap_npn_top {tap 21 VSS}}]] \
-    [list npn_top [list {q2a {npn {core_ve2 core_ve2 VSS}}} {q2b {npn {core_ve2 core_ve2 VSS}}} {q2c {npn {core_ve2 core_ve2 VSS}}}]] \
-    [list npn_mid [list {q2d {npn {core_ve2 core_ve2 VSS}}} {q1 {npn {VA VA VSS}}} {q2e {npn {core_ve2 core_ve2 VSS}}}]] \
-    [list npn_bot [list {q2f {npn {core_ve2 core_ve2 VSS}}} {q2g {npn {core_ve2 core_ve2 VSS}}} {q2h {npn {core_ve2 core_ve2 VSS}}}]] \
+    [list npn_top [npn_row {q2a q2b q2c}]] \
+    [list npn_mid [npn_row {q2d q1 q2e}]] \
+    [list npn_bot [npn_row {q2f q2g q2h}]] \
+    [list npn_replica [list {core_q5 {npn {core_vr core_vr VSS}}} {start_qr {npn {start_vr start_vr VSS}}}]] \
     [list tap_bot [list {tap_npn_bot {tap 21 VSS}}]] \
-    [list res [list \
-        {res_dummy_left {rppd 40 {VSS VSS}}} \
-        {ra1 {rppd 40 {VA core_ra1}}} {rb1 {rppd 40 {VB core_rb1}}} {rc1 {rppd 40 {VBG core_rc1}}} \
-        {ra2 {rppd 40 {core_ra1 core_ra2}}} {rb2 {rppd 40 {core_rb1 core_rb2}}} {rc2 {rppd 40 {core_rc1 core_rc2}}} \
-        {ra3 {rppd 40 {core_ra2 core_ra3}}} {rb3 {rppd 40 {core_rb2 core_rb3}}} {r1 {rppd 49 {VB core_ve2}}} \
-        {ra4 {rppd 40 {core_ra3 core_ra4}}} {rb4 {rppd 40 {core_rb3 core_rb4}}} {rc3 {rppd 38.3 {core_rc2 VSS}}} \
-        {ra5 {rppd 40 {core_ra4 core_ra5}}} {rb5 {rppd 40 {core_rb4 core_rb5}}} \
-        {ra6 {rppd 40 {core_ra5 core_ra6}}} {rb6 {rppd 40 {core_rb5 core_rb6}}} \
-        {ra7 {rppd 40 {core_ra6 core_ra7}}} {rb7 {rppd 40 {core_rb6 core_rb7}}} \
-        {ra8 {rppd 40 {core_ra7 VSS}}} {rb8 {rppd 30 {core_rb7 VSS}}} \
-        {amp_rz {rppd 40 {amp_n1 amp_nz}}} \
-        {amp_rl1 {rppd 40 {amp_cs amp_rl1}}} {amp_rl2 {rppd 40 {amp_rl1 amp_rl2}}} \
-        {amp_rl3 {rppd 40 {amp_rl2 amp_rl3}}} {amp_rl4 {rppd 40 {amp_rl3 amp_ls}}} \
-        {amp_rt1 {rppd 40 {amp_tail amp_rt1}}} {amp_rt2 {rppd 40 {amp_rt1 amp_rt2}}} \
-        {amp_rt3 {rppd 40 {amp_rt2 amp_rt3}}} {amp_rt4 {rppd 40 {amp_rt3 amp_rt4}}} \
-        {amp_rt5 {rppd 40 {amp_rt4 amp_rt5}}} {amp_rt6 {rppd 40 {amp_rt5 amp_ts}}} \
-        {res_dummy_right {rppd 40 {VSS VSS}}} \
-    ]] \
+    [list res [resistors res $ladder]] \
+    [list res_aux [resistors res_aux $auxiliary]] \
     [list tap_res [list {tap_res {tap 50 VSS}}]] \
     [list cap [list {amp_cc {mim 30 30 {amp_nz GATE}}}]] \
 ]
