@@ -30,7 +30,8 @@ Rpre2 pre2_s pre2 1k
 Xdut2 vdd 0 en2 pre2 range b0 b1 b2 b3 b4 b5 b6 b7 vth2 vbg2 vref2 strobe_ref
 Xload2 vddc 0 vth2 vinn outp2 outn2 ibias2 cmp_pair
 Ibias2 vddc ibias2 10u
-.ic v(xdut2.xbandgap.gate)=0 v(xdut2.xbandgap.xamp.n1)=0 v(xdut2.xbandgap.xstart.sn)={vdd}
+* The bandgap is simulated from its flat extraction, where an inner net x/n is named x_n.
+.ic v(xdut2.xbandgap.gate)=0 v(xdut2.xbandgap.xamp_n1)=0 v(xdut2.xbandgap.xstart_sn)={vdd}
 + v(xdut2.xbuffer.out1)={vdd} v(xdut2.ibn)={vdd} v(vbg2)={vdd} v(vref2)={vdd} v(vth2)={vdd}
 
 * STATIC PINS
