@@ -18,12 +18,15 @@ Vinj out gate dc 0 ac 0
 Iinj 0 gate dc 0 ac 0
 
 * WIRE AND NEXT-STAGE LOADS
-Cgate gate 0 10f
-Cout out 0 5f
-Cva va 0 8f
-Cvb vb 0 8f
-Cvbg vbg 0 50f
-Cibn ibn 0 30f
+* The parts are simulated from their schematics here, so the wiring capacitance of the drawn
+* bandgap's extraction is added by hand: GATE 150 fF (split across the break), VA 76 fF,
+* VB 57 fF, VBG 37 fF and IBN 47 fF, plus the buffer's input and bias on VBG and IBN.
+Cgate gate 0 75f
+Cout out 0 75f
+Cva va 0 76f
+Cvb vb 0 57f
+Cvbg vbg 0 87f
+Cibn ibn 0 77f
 
 .control
 * The operating point comes from a transient with a 100 us supply ramp, as in the startup bench.
