@@ -22,8 +22,8 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=ENB}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=EN}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-T {L 0.13u: PRE inverter} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L 30u: PREB rises over about 100 ns when PRE falls, so what it couples into GATE the loop absorbs} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPI l=30u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=PRE}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=PREB}
@@ -184,29 +184,29 @@ C {devices/lab_pin.sym} 1220 720 0 0 {name=l113 lab=DN}
 C {devices/lab_pin.sym} 1180 750 0 0 {name=l114 lab=Y}
 C {devices/lab_pin.sym} 1220 780 0 0 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 1220 750 0 0 {name=l116 lab=VSS}
-T {L 0.13u: detector cuts every arm path} 1540 790 0 0 0.2 0.2 {}
+T {L 0.13u: detector cuts the arm at SN, so SN alone sets the release ramp} 1540 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 750 0 0 {name=MPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 720 0 0 {name=l117 lab=VDD}
+C {devices/lab_pin.sym} 1520 720 0 0 {name=l117 lab=SP}
 C {devices/lab_pin.sym} 1480 750 0 0 {name=l118 lab=DN}
-C {devices/lab_pin.sym} 1520 780 0 0 {name=l119 lab=SA}
+C {devices/lab_pin.sym} 1520 780 0 0 {name=l119 lab=SN}
 C {devices/lab_pin.sym} 1520 750 0 0 {name=l120 lab=VDD}
 T {L 0.13u: no arm in sleep} 1840 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 750 0 0 {name=MPEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 720 0 0 {name=l121 lab=SA}
+C {devices/lab_pin.sym} 1820 720 0 0 {name=l121 lab=VDD}
 C {devices/lab_pin.sym} 1780 750 0 0 {name=l122 lab=ENB}
-C {devices/lab_pin.sym} 1820 780 0 0 {name=l123 lab=SP}
+C {devices/lab_pin.sym} 1820 780 0 0 {name=l123 lab=SA}
 C {devices/lab_pin.sym} 1820 750 0 0 {name=l124 lab=VDD}
 T {L 0.13u: PRE arms within a nanosecond} 2140 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 750 0 0 {name=MPP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 720 0 0 {name=l125 lab=SP}
+C {devices/lab_pin.sym} 2120 720 0 0 {name=l125 lab=SA}
 C {devices/lab_pin.sym} 2080 750 0 0 {name=l126 lab=PREB}
-C {devices/lab_pin.sym} 2120 780 0 0 {name=l127 lab=SN}
+C {devices/lab_pin.sym} 2120 780 0 0 {name=l127 lab=SP}
 C {devices/lab_pin.sym} 2120 750 0 0 {name=l128 lab=VDD}
 T {L 10u: slow arm without PRE} 40 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPW l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 970 0 0 {name=l129 lab=SP}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l129 lab=SA}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l130 lab=VSS}
-C {devices/lab_pin.sym} 20 1030 0 0 {name=l131 lab=SN}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l131 lab=SP}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l132 lab=VDD}
 T {L 0.13u: detector ends the sink} 340 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=MND l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

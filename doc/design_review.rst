@@ -55,18 +55,19 @@ could fail under mismatch, and low where only a bench's coverage was short.
      - Ending the start-up sink and a 4x op-amp boost together at the fall of PRE steps GATE by 37
        to 87 mV and drops the core current to a quarter at ss -40 C and ff 85 C.
      - high
-     - The start-up's detector alone ends the sink. bgr_opamp is never boosted. refbuf's boost ramps
-       off over about 100 ns. The core loop is sized at slow and its margin checked at fast.
-     - wake bench at every corner; the sweep of PRE width is a later make target
+     - The start-up's detector alone ends the sink. bgr_opamp is never boosted. refbuf has no boost
+       at all (see D1). The core loop is sized at slow and its margin checked at fast.
+     - wake bench at every corner, and the recorded PRE-width sweep (make pre_sweep,
+       doc/pre_sweep.md)
    * - R7
      - With the npn devices off, VA equals VB, and a release threshold near VTn lies below the true
        VA at ss -40 C. An op-amp offset of the wrong sign can then hold VBG near 0.2 V.
      - high
      - R2b is 3% below R2a so the op-amp always sees a signal towards the true state. The
-       detector is an NMOS whose gate is on VA (release near 0.3 V at typical), not a VBE replica,
-       because an npn detector saturates and loads VA. Whether 0.3 V is enough under mismatch at
-       the slow corner is still open.
-     - startup row at every corner; the 30-seed startup sweep is a later make target
+       detector compares VA with the VBE of a replica npn13G2 fed 1/160 of a core leg, so the
+       state with the npn devices off cannot release it (S3).
+     - startup row at every corner, and the project's rows startup_step (three corners) and
+       startup_step_mismatch (30 samples at slow)
    * - R8
      - After a long sleep at ff 85 C an undefined first-stage output drifts low, the output device
        holds GATE at VDD against the start-up, and wake-up takes hundreds of microseconds.
@@ -88,7 +89,8 @@ could fail under mismatch, and low where only a bench's coverage was short.
      - medium
      - The drawn bandgap gets its own configuration of kind analog, where the layout fault is
        planted against LVS.
-     - not built yet (listed in signoff/pending)
+     - signoff/bandgap.toml: DRC, LVS, extraction, the bandgap_settle row and the layout fault
+       tests/faults/q1_base_to_q2.patch
    * - R11
      - With GATE held against VSS, VDD moves the R4 leg with about 18 dB of gain, and 40 dB of loop
        gain leaves VBG at -22 dB of rejection.
@@ -113,3 +115,113 @@ could fail under mismatch, and low where only a bench's coverage was short.
        are VA less one VGS over rppd and GATE does not set them. With an IBN-mirrored sink the
        margin had been 30 degrees at typical and 21 at fast.
      - loop_core bench, which breaks the loop at GATE with the IBN path live
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed from a clean-clone CI run, the wake bench's waveforms at each corner
+and copies of the psrr and tc decks run at crossed corners. The findings and their fixes are
+below. Figures quoted for them come from the runs named in the README and in doc/pre_sweep.md
+and doc/corners.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ss, 1.08 V, -40 C from sleep: VBG stayed near zero until 1.3 us, and the wake-up took
+       1.28 us. Two faults added up. PRE reached the start-up's sense node only through an NMOS
+       follower, and the cascode gate VC had no pull-down of its own (it was mirrored from IBN,
+       which only flows once the cascodes conduct), so VBG waited for VC after VA had settled.
+     - high
+     - PRE arms the sink through PMOS switches that swing to VDD. VC is pulled down by MNS,
+       mirrored from its own leg MP6 and the diode MND, so it no longer waits for IBN.
+     - wakeup row on the extracted bandgap, bandgap_settle row in signoff/bandgap.toml
+   * - S2
+     - ff, 1.32 V, 85 C: the fall of PRE cut the sink as a step and dropped VBG from 0.40 to
+       0.32 V, and refbuf's boost release moved VTH by about 1.3%.
+     - high
+     - The detector alone ends the sink: it opens the arm path at the sense node, and the sink
+       then ramps off. refbuf's boost is removed (D1). PRE's own inverter in the start-up rises
+       slowly, so what its edge couples into GATE in the drawn block is absorbed by the loop.
+     - recorded PRE-width sweep (make pre_sweep, doc/pre_sweep.md)
+   * - S3
+     - ss, 1.08 V, -40 C, supply step, EN high, no PRE: the core had not started 60 us later.
+     - high
+     - The detector compares VA with the VBE of a replica npn13G2 fed 1/160 of a core leg plus
+       a floor current, through a two-stage comparator with a full-swing output. The state with
+       the npn devices off cannot satisfy it.
+     - project rows startup_step (three corners) and startup_step_mismatch (30 samples, slow)
+   * - S4
+     - D3 - VA was VSG(PMOS) - VGS(NMOS): 74 mV at fs, 1.08 V, -40 C (32.1 dB), 59 mV at ss
+       (35.2 dB), and 31.6 ppm/C at fs, 1.2 V.
+     - high
+     - A fifth leg rebuilds VA on a replica npn and a copy of R2a, and a PMOS diode at the
+       cascodes' current density sets VC from it, so D3 - VA is a matched VSG difference.
+       bgr_opamp's output-sink cascode MNC is 4/1 um, with 50 mV more headroom at fs.
+     - psrr row, and the project's rows psrr_fs_cold and tc_fs in signoff/crossed.toml
+   * - S5
+     - MOS fingers of 20 um, beyond the width the sg13_lv models scale to.
+     - medium
+     - Every finger is 10 um or less. The core mirror is drawn as 5 um fingers, as in the
+       schematic.
+     - every row, on the extracted bandgap
+   * - S6
+     - Drift under mismatch 117.6 ppm/C worst of 20 samples, attributed to the op-amp offset.
+     - medium
+     - The input pair is now 12/3 um, which cut the offset from 3.7 to 1.25 mV. The drift under
+       mismatch is now set by the npn area mismatch of the single Q1 unit, which the 3 by 3
+       array cannot average (doc/failures/bandgap-npn-mismatch-drift.md).
+     - tc_mismatch stretch row, still missed and listed in signoff/pending
+   * - S7
+     - The buffer's phase margin was a closed-loop estimate, 12 to 15 degrees optimistic.
+     - medium
+     - refbuf brings out FB and INN, which strobe_ref joins. loop_buf breaks the loop between
+       them with the double-injection probe.
+     - pm_buffer row
+   * - S8
+     - carry and loop_buf fed refbuf from an ideal 0.4 V source and an ideal IBN.
+     - medium
+     - Both benches run from the real bandgap, with the operating point from a ramped transient
+       and a check that it is the awake state.
+     - carry and pm_buffer rows
+   * - S9
+     - bgr_opamp had two unused ports, PRE and IBN.
+     - low
+     - Removed. Its ports are VDD VSS ENB INP INN OUT.
+     - LVS of the drawn bandgap
+   * - S10
+     - A binary raw file was refused as having no Values section.
+     - low
+     - The reader names a binary file as such.
+     - tcltest case raw-binary
+
+Departures from the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - Case
+     - Departure
+     - Reason, and the case the plan's way guarded against
+   * - D1
+     - refbuf has no precharge boost and no PRE port.
+     - The boost was meant to slew VREF within the 0.5 us budget at slow. Run at four times its
+       tail current, the buffer sat 1.1% low, PBIAS lagged VBG by about 100 ns, and the tail's
+       step at release moved VBG by 8 mV through the pair's gate capacitance, whatever the
+       ramp (doc/failures/refbuf-tail-boost.md). Without it, VREF follows 2 x VBG within 0.09%
+       at slow from 100 ns after VBG is within 1%, so the buffer is not what sets the wake-up.
+       The wakeup row at slow, in both wake cases and both ranges, is the case that covers it.
+   * - D2
+     - No MOS device in the drawn bandgap is narrower than 0.3 um, and the start-up's floor
+       and tail sources are 0.3/30 um where they were 0.15/30 um.
+     - The kit generator's own gate contact fails Metal1 spacing at 0.15 um
+       (doc/failures/layout-narrow-devices.md). The floor currents double, which the
+       startup_step rows cover.

@@ -250,8 +250,9 @@ proc mim {w l nets} {
 # left to right. Up pins run into the channel above their row and down pins into the one
 # below. Each net that meets more than one channel, and each port, gets a Metal4 trunk in the
 # free slot nearest the middle of its pins. In a channel, nets whose spans do not meet share
-# a track, taken from the left edge.
-proc draw {rows ports} {
+# a track, taken from the left edge. Loud nets (full-swing edges while the core runs) keep an
+# empty track and an empty trunk slot on each side.
+proc draw {rows ports loud} {
     global gap track_pitch trunk_pitch channel_margin
 
     # DEVICES AND COLUMNS
@@ -293,18 +294,21 @@ proc draw {rows ports} {
         if {[dict get $count $net] < 2 && $net ni $ports} continue
         set xs [lsort -real [dict get $nets $net]]
         set want [lindex $xs [expr {[llength $xs] / 2}]]
+        set room [expr {$net in $loud ? 2 : 1}]
         set best {}
         for {set slot 0} {$slot * $trunk_pitch < $right} {incr slot} {
             set x [expr {$slot * $trunk_pitch + 0.4}]
-            if {$x in $taken} continue
             set clear 1
             foreach busy $taken {
-                if {abs($busy - $x) < $trunk_pitch - 0.01} {set clear 0; break}
+                if {abs($busy - $x) < $room * $trunk_pitch - 0.01} {set clear 0; break}
             }
             if {$clear && ($best eq {} || abs($x - $want) < abs($best - $want))} {set best $x}
         }
         dict set trunks $net $best
         lappend taken $best
+        if {$net in $loud} {
+            lappend taken [expr {$best - $trunk_pitch}] [expr {$best + $trunk_pitch}]
+        }
     }
 
     # SPANS
@@ -327,14 +331,25 @@ proc draw {rows ports} {
             lappend intervals [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
         }
         set ends {}
+        set quiet {}
         foreach interval [lsort -real -index 1 $intervals] {
             lassign $interval net low high
+            if {$net in $loud} {
+                lappend quiet $net
+                continue
+            }
             set k 0
             while {$k < [llength $ends] && [lindex $ends $k] > $low - 1.2} {incr k}
             if {$k == [llength $ends]} {lappend ends $high} else {lset ends $k $high}
             dict set tracks $channel $net $k
         }
-        dict set heights $channel [llength $ends]
+        set k [llength $ends]
+        foreach net $quiet {
+            incr k
+            dict set tracks $channel $net $k
+            incr k
+        }
+        dict set heights $channel [expr {max($k, [llength $ends])}]
     }
 
     # ROWS
@@ -513,17 +528,17 @@ set rows [list \
         {amp_mpu1 {mos $P 0.3 0.13 1 {amp_n1 amp_en VDD VDD}}} \
         {amp_mpu2 {mos $P 0.3 0.13 1 {GATE amp_en VDD VDD}}} \
         {start_mpe {mos $P 0.3 0.13 1 {start_enb EN VDD VDD}}} \
-        {start_mpi {mos $P 0.3 0.13 1 {start_preb PRE VDD VDD}}} \
+        {start_mpi {mos $P 0.3 30 1 {start_preb PRE VDD VDD}}} \
         {start_mpr {mos $P 0.3 4.8 1 {start_vr GATE VDD VDD}}} \
         {start_mpt {mos $P 0.3 8 1 {start_nt GATE VDD VDD}}} \
         {start_mpls {mos $P 0.5 0.13 1 {start_vl start_enb VDD VDD}}} \
         {start_load {mos $P 1 1 2 {start_dm start_dm start_vl VDD} {start_dm start_vl start_x}}} \
         {start_mpy {mos $P 0.3 2 1 {start_y start_x VDD VDD}}} \
         {start_mpyi {mos $P 0.3 0.13 1 {start_dn start_y VDD VDD}}} \
-        {start_mpd {mos $P 0.5 0.13 1 {start_sa start_dn VDD VDD}}} \
-        {start_mpen {mos $P 0.5 0.13 1 {start_sp start_enb start_sa VDD}}} \
-        {start_mpp {mos $P 0.5 0.13 1 {start_sn start_preb start_sp VDD}}} \
-        {start_mpw {mos $P 0.3 10 1 {start_sn VSS start_sp VDD}}} \
+        {start_mpd {mos $P 0.5 0.13 1 {start_sn start_dn start_sp VDD}}} \
+        {start_mpen {mos $P 0.5 0.13 1 {start_sa start_enb VDD VDD}}} \
+        {start_mpp {mos $P 0.5 0.13 1 {start_sp start_preb start_sa VDD}}} \
+        {start_mpw {mos $P 0.3 10 1 {start_sp VSS start_sa VDD}}} \
     ]] \
     [list pmos_floor [list \
         {start_mpf1 {mos $P 0.3 30 1 {start_fa start_enb VDD VDD}}} \
@@ -580,7 +595,7 @@ set rows [list \
     [list cap [list {amp_cc {mim 30 30 {amp_nz GATE}}}]] \
 ]
 set rows [subst $rows]
-draw $rows {VDD VSS EN PRE VBG IBN}
+draw $rows {VDD VSS EN PRE VBG IBN} {PRE start_preb}
 
 # OUTPUT
 write_extblocks extblock.gds
