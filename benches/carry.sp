@@ -71,9 +71,10 @@ let icmpp = vector(4)
 let vbgs = vector(4)
 
 * OPERATING POINT PER CODE
-* Each operating point comes from a transient with a 100 us supply ramp, because the bandgap
-* also has a zero-current solution.
-optran 1 0 0 10n 120u 100u
+* Each operating point comes from a transient with a 10 us supply ramp, because the bandgap
+* also has a zero-current solution. The startup_step rows show it up within 10 us of a 1 us
+* ramp, and every point is checked to be awake below.
+optran 1 0 0 10n 20u 10u
 let j = 0
 while j < 4
   let code = codes[j]
