@@ -45,7 +45,7 @@ foreach t -40 -30 -20 -10 0 10 20 30 40 50 60 70 80 85
   tran 5n 4u
   meas tran vref_t avg v(vref) from=3.5u to=4u
   meas tran vbg_t avg v(vbg) from=3.5u to=4u
-  let gap = v(xdut.xbandgap.xcore.d3) - v(xdut.xbandgap.va)
+  let gap = v(xdut.xbandgap.xcore_d3) - v(xdut.xbandgap.va)
   meas tran gap_t avg gap from=3.5u to=4u
   let const.temps[const.k] = $t
   let const.vrefs[const.k] = vref_t
