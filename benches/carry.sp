@@ -71,10 +71,11 @@ let icmpp = vector(4)
 let vbgs = vector(4)
 
 * OPERATING POINT PER CODE
-* Each operating point comes from a transient with a 10 us supply ramp, because the bandgap
-* also has a zero-current solution. The startup_step rows show it up within 10 us of a 1 us
-* ramp, and every point is checked to be awake below.
-optran 1 0 0 10n 20u 10u
+* Each operating point comes from a transient with a 50 us supply ramp, because the bandgap
+* also has a zero-current solution, and every point is checked to be awake below. A 10 us
+* ramp left the bandgap off at fs, 1.08 V, -40 C, although the start-up bench starts it
+* from a 1 us ramp there, so the shorter transient is not used.
+optran 1 0 0 10n 60u 50u
 let j = 0
 while j < 4
   let code = codes[j]
@@ -110,8 +111,6 @@ echo "vbg_max_v = $&vbg_high"
 
 * FIGURES
 let lsb = (vout[3] - vout[0]) / 255
-let dnl = (vout[2] - vout[1]) / lsb - 1
-let rout = (vrefs[2] - vrefs[1]) / (iladder[1] - iladder[2])
 let lsb_uv = lsb * 1e6
 let vref_mv = vrefs[2] * 1e3
 let iladder_127 = iladder[1] * 1e6
@@ -125,6 +124,8 @@ echo "iladder_128_ua = $&iladder_128"
 echo "icmp_n_ua = $&icmp_n_ua"
 echo "icmp_p_ua = $&icmp_p_ua"
 if $awake = 1
+  let dnl = (vout[2] - vout[1]) / lsb - 1
+  let rout = (vrefs[2] - vrefs[1]) / (iladder[1] - iladder[2])
   echo "rout_ohm = $&rout"
   echo "dnl_lsb = $&dnl"
 else

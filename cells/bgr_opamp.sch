@@ -58,10 +58,10 @@ C {devices/lab_pin.sym} 20 220 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l34 lab=N1}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l35 lab=OUT}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l36 lab=VDD}
-T {L 0.13u: sleep pull-up} 340 290 0 0 0.2 0.2 {}
+T {L 0.13u: sleep pull-up, held about 0.1 us past enable} 340 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 250 0 0 {name=MPU1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 220 0 0 {name=l37 lab=VDD}
-C {devices/lab_pin.sym} 280 250 0 0 {name=l38 lab=EN}
+C {devices/lab_pin.sym} 280 250 0 0 {name=l38 lab=ENL}
 C {devices/lab_pin.sym} 320 280 0 0 {name=l39 lab=N1}
 C {devices/lab_pin.sym} 320 250 0 0 {name=l40 lab=VDD}
 T {L 0.13u: sleep pull-up} 640 290 0 0 0.2 0.2 {}
@@ -130,3 +130,21 @@ C {sg13g2_pr/rppd.sym} 1500 1050 0 0 {name=RT6 w=0.5u l=40u model=rppd body=VSS 
 C {devices/lab_pin.sym} 1500 1020 0 0 {name=l110 lab=rt5}
 C {devices/lab_pin.sym} 1500 1080 0 0 {name=l111 lab=TS}
 T {as RT1} 1540 1090 0 0 0.2 0.2 {}
+T {L 30u: ENL rises slowly, so N1 is pulled up even when it woke low} 0 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MPL l=30u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1270 0 0 {name=l200 lab=VDD}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l201 lab=ENB}
+C {devices/lab_pin.sym} 20 1330 0 0 {name=l202 lab=ENL}
+C {devices/lab_pin.sym} 20 1300 0 0 {name=l203 lab=VDD}
+T {L 0.13u: ENL falls at once in sleep} 300 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1300 0 0 {name=MNL l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1270 0 0 {name=l204 lab=ENL}
+C {devices/lab_pin.sym} 280 1300 0 0 {name=l205 lab=ENB}
+C {devices/lab_pin.sym} 320 1330 0 0 {name=l206 lab=VSS}
+C {devices/lab_pin.sym} 320 1300 0 0 {name=l207 lab=VSS}
+T {2u x 2u gate: about 30 fF on ENL} 600 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1300 0 0 {name=MCL l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1270 0 0 {name=l208 lab=VSS}
+C {devices/lab_pin.sym} 580 1300 0 0 {name=l209 lab=ENL}
+C {devices/lab_pin.sym} 620 1330 0 0 {name=l210 lab=VSS}
+C {devices/lab_pin.sym} 620 1300 0 0 {name=l211 lab=VSS}

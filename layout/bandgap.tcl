@@ -525,7 +525,8 @@ set rows [list \
         {amp_mpe {mos $P 0.3 0.13 1 {amp_en ENB VDD VDD}}} \
         {amp_load {mos $P 4 1 2 {amp_nd amp_nd VDD VDD} {amp_nd VDD amp_n1}}} \
         {amp_mp3 {mos $P 6 1 2 {GATE amp_n1 VDD VDD}}} \
-        {amp_mpu1 {mos $P 0.3 0.13 1 {amp_n1 amp_en VDD VDD}}} \
+        {amp_mpu1 {mos $P 0.3 0.13 1 {amp_n1 amp_enl VDD VDD}}} \
+        {amp_mpl {mos $P 0.3 30 1 {amp_enl ENB VDD VDD}}} \
         {amp_mpu2 {mos $P 0.3 0.13 1 {GATE amp_en VDD VDD}}} \
         {start_mpe {mos $P 0.3 0.13 1 {start_enb EN VDD VDD}}} \
         {start_mpi {mos $P 0.3 30 1 {start_preb PRE VDD VDD}}} \
@@ -560,6 +561,8 @@ set rows [list \
         {core_mncp {mos $N 0.3 0.13 1 {core_vc ENB VSS VSS}}} \
         {core_mnbp {mos $N 0.3 0.13 1 {VBG ENB VSS VSS}}} \
         {amp_mne {mos $N 0.3 0.13 1 {amp_en ENB VSS VSS}}} \
+        {amp_mnl {mos $N 0.3 0.13 1 {amp_enl ENB VSS VSS}}} \
+        {amp_mcl {mos $N 2 2 1 {VSS amp_enl VSS VSS}}} \
         {amp_pair {mos $N 3 3 8 {amp_nd VA amp_tail VSS} {amp_tail amp_nd amp_tail amp_n1 amp_tail amp_n1 amp_tail amp_nd amp_tail} {VA VA VB VB VB VB VA VA}}} \
         {amp_mnts {mos $N 0.3 0.13 1 {amp_ts amp_en VSS VSS}}} \
         {amp_mnls {mos $N 0.3 0.13 1 {amp_ls amp_en VSS VSS}}} \
