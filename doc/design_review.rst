@@ -140,7 +140,9 @@ and doc/corners.md.
        which only flows once the cascodes conduct), so VBG waited for VC after VA had settled.
      - high
      - PRE arms the sink through PMOS switches that swing to VDD. VC is pulled down by MNS,
-       mirrored from its own leg MP6 and the diode MND, so it no longer waits for IBN.
+       mirrored from its own leg MP6 and the diode MND, so it no longer waits for IBN. The
+       op-amp's first-stage output is held at VDD for about 0.1 us after enable, so its output
+       stage cannot hold GATE against the sink (doc/failures/bandgap-opamp-output-holds-gate.md).
      - wakeup row on the extracted bandgap, bandgap_settle row in signoff/bandgap.toml
    * - S2
      - ff, 1.32 V, 85 C: the fall of PRE cut the sink as a step and dropped VBG from 0.40 to
