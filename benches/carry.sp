@@ -2,17 +2,15 @@ R-2R major carry with the bandgap, refbuf and the comparator load
 
 .include spice/bandgap.spice
 
-.csparam vhigh = {vdd}
-.csparam gainsel = {gain}
-
 * SUPPLIES
-Vdd vdd 0 {vdd}
+* VDD ramps from 0 V with every node at 0 V, as in the startup_step bench, so that the
+* bandgap leaves its zero-current state by itself.
+Vdd vdd 0 PWL(0 0 1u {vdd})
 Vssdac vssdac 0 0 ; ladder current is read on the DAC's own ground
 Vddc vddc 0 {vdd}
 
 * CONTROL PINS
-Ven ensrc 0 {vdd}
-Ren ensrc en 1k
+Ren vdd en 1k
 Venb enbsrc 0 0
 Renb enbsrc enb 1k
 Vpre presrc 0 0
@@ -21,22 +19,18 @@ Vrange rangesrc 0 {(gain - 1) * vdd}
 Rrange rangesrc range 1k
 
 * CODE PINS
-Vb0 b0src 0 0
-Rb0 b0src b0 1k
-Vb1 b1src 0 0
-Rb1 b1src b1 1k
-Vb2 b2src 0 0
-Rb2 b2src b2 1k
-Vb3 b3src 0 0
-Rb3 b3src b3 1k
-Vb4 b4src 0 0
-Rb4 b4src b4 1k
-Vb5 b5src 0 0
-Rb5 b5src b5 1k
-Vb6 b6src 0 0
-Rb6 b6src b6 1k
-Vb7 b7src 0 0
-Rb7 b7src b7 1k
+* code 0 until 15 us, then 127, 128 and 255 for 3 us each
+.param tedge=100p
+Vlow lowsrc 0 PWL(0 0 15u 0 {15u+tedge} {vdd} 18u {vdd} {18u+tedge} 0 21u 0 {21u+tedge} {vdd})
+Vmsb msbsrc 0 PWL(0 0 18u 0 {18u+tedge} {vdd})
+Rb0 lowsrc b0 1k
+Rb1 lowsrc b1 1k
+Rb2 lowsrc b2 1k
+Rb3 lowsrc b3 1k
+Rb4 lowsrc b4 1k
+Rb5 lowsrc b5 1k
+Rb6 lowsrc b6 1k
+Rb7 msbsrc b7 1k
 
 * CHANNEL
 Xbandgap vdd 0 en pre vbg ibn bandgap
@@ -52,50 +46,47 @@ Cw_vth vth 0 20f
 Cw_enb enb 0 20f
 
 * COMPARATOR LOAD
+* the reference input follows the ideal threshold of each code, so the pair sits at its decision point
 Ibias vddc ibias 10u
-Vinn vinn 0 0
+Vinn vinnsrc 0 PWL(0 0 15u 0 {15u+tedge} {0.4*gain*127/256} 18u {0.4*gain*127/256}
++ {18u+tedge} {0.4*gain*128/256} 21u {0.4*gain*128/256} {21u+tedge} {0.4*gain*255/256})
+Rinn vinnsrc vinn 10k
 Xcmp vddc 0 vth vinn outp outn ibias cmp_pair
 
 .options method=gear reltol=1e-4
 
 .control
-let codes = vector(4)
-let codes[1] = 127
-let codes[2] = 128
-let codes[3] = 255
+tran 2n 24u uic
+
+* SETTLED VALUES
+* the last microsecond of each code
+let stops = vector(4)
+let stops[0] = 15u
+let stops[1] = 18u
+let stops[2] = 21u
+let stops[3] = 24u
 let vout = vector(4)
 let vrefs = vector(4)
 let iladder = vector(4)
-let icmpn = vector(4)
-let icmpp = vector(4)
 let vbgs = vector(4)
-
-* OPERATING POINT PER CODE
-* Each operating point comes from a transient with a 50 us supply ramp, because the bandgap
-* also has a zero-current solution, and every point is checked to be awake below. A 10 us
-* ramp left the bandgap off at fs, 1.08 V, -40 C, although the start-up bench starts it
-* from a 1 us ramp there, so the shorter transient is not used.
-optran 1 0 0 10n 60u 50u
 let j = 0
 while j < 4
-  let code = codes[j]
-  let k = 0
-  while k < 8
-    let level = vhigh * (floor(code / 2^k) - 2 * floor(code / 2^(k + 1)))
-    alter vb{$&k} dc = $&level
-    let k = k + 1
-  end
-  let vexpect = 0.4 * gainsel * code / 256
-  alter vinn dc = $&vexpect
-  op
-  let vbgs[j] = v(vbg)
-  let vout[j] = v(vth)
-  let vrefs[j] = v(vref)
-  let iladder[j] = i(vssdac)
-  let icmpn[j] = (v(xcmp.sn) - v(xcmp.tn)) / 2e3
-  let icmpp[j] = (v(xcmp.tp) - v(xcmp.sp)) / 2e3
+  let stop = stops[j]
+  let start = stop - 1u
+  meas tran vth_j avg v(vth) from=$&start to=$&stop
+  meas tran vref_j avg v(vref) from=$&start to=$&stop
+  meas tran ilad_j avg i(vssdac) from=$&start to=$&stop
+  meas tran vbg_j avg v(vbg) from=$&start to=$&stop
+  let vout[j] = vth_j
+  let vrefs[j] = vref_j
+  let iladder[j] = ilad_j
+  let vbgs[j] = vbg_j
   let j = j + 1
 end
+meas tran icmpn_j avg v(xcmp.sn) from=20u to=21u
+meas tran icmpt_j avg v(xcmp.tn) from=20u to=21u
+meas tran icmpp_j avg v(xcmp.tp) from=20u to=21u
+meas tran icmps_j avg v(xcmp.sp) from=20u to=21u
 
 * AWAKE AT EVERY CODE
 let vbg_low = vecmin(vbgs)
@@ -115,8 +106,8 @@ let lsb_uv = lsb * 1e6
 let vref_mv = vrefs[2] * 1e3
 let iladder_127 = iladder[1] * 1e6
 let iladder_128 = iladder[2] * 1e6
-let icmp_n_ua = icmpn[2] * 1e6
-let icmp_p_ua = icmpp[2] * 1e6
+let icmp_n_ua = (icmpn_j - icmpt_j) / 2e3 * 1e6
+let icmp_p_ua = (icmpp_j - icmps_j) / 2e3 * 1e6
 echo "lsb_uv = $&lsb_uv"
 echo "vref_mv = $&vref_mv"
 echo "iladder_127_ua = $&iladder_127"
@@ -129,7 +120,7 @@ if $awake = 1
   echo "rout_ohm = $&rout"
   echo "dnl_lsb = $&dnl"
 else
-  echo "an operating point is not the awake state, no figure"
+  echo "a code point is not the awake state, no figure"
 end
 .endc
 

@@ -28,7 +28,20 @@ The locked corners put slow NMOS with slow PMOS, low supply with cold and fast w
 
 The tc bench sets the supply to 1.2 V and sweeps the temperature itself, so the two sf corners give the same figure, and so do the two fs corners.
 
-CHANNEL_SECTION
+## Channel
+
+| Corner | wake, gain 1 / 2 (us) | pm_buffer, gain 1 / 2 (deg) | buffer UGF, gain 1 / 2 (MHz) | carry, gain 1 / 2 (LSB) | rout at gain 2 (Ohm) |
+|---|---|---|---|---|---|
+| sf_cold | 0.49 / 0.51 | 86.8 / 66.9 | 11.1 / 5.2 | -0.024 / +0.010 | 26.1 |
+| fs_cold | 0.55 / 0.51 | 88.8 / 67.9 | 11.3 / 5.2 | -0.003 / -0.017 | 21.2 |
+| sf_hot | 0.59 / 0.61 | 79.6 / 67.5 | 8.3 / 4.2 | +0.005 / +0.044 | 36.5 |
+| fs_hot | 0.48 / 0.60 | 80.4 / 68.0 | 8.4 / 4.2 | +0.006 / +0.025 | 30.9 |
+| ff_low | 0.53 / 0.58 | 75.2 / 65.1 | 9.3 / 4.7 | -0.077 / -0.008 | 32.7 |
+| ss_high | 0.58 / 0.58 | 93.1 / 69.6 | 10.4 / 4.8 | +0.066 / +0.025 | 24.7 |
+| ss_bcs | 0.57 / 0.52 | 86.2 / 69.5 | 10.5 / 5.0 | -0.065 / -0.075 | 24.4 |
+| ff_wcs | 0.49 / 0.60 | 79.4 / 65.1 | 8.8 / 4.4 | +0.024 / +0.058 | 32.6 |
+
+The wake-up figure is the worse of the two starts (from the sleep state, and from every node at the opposite rail). carry is without mismatch.
 
 ## What failed
 
