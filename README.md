@@ -45,30 +45,36 @@ signoff/bandgap.toml (kind analog) runs DRC, LVS and extraction of the block and
 
 ## Results
 
-All figures come from the `signoff run signoff/strobe_ref.toml` that `.ci/run` made on a clean clone, on the schematic netlists with estimated wire loads. Nothing is drawn or extracted yet. The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs.
+The figures come from the signoff runs that `.ci/run` made on a clean clone of commit f989171 on 2026-12-20 (26 minutes on 8 cores). The bandgap is simulated from its extraction in every bench but loop_core, and refbuf, dac_r2r and the comparator load from their schematics with estimated wire loads. The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs.
 
-| Row | Limit | Typical | Slow | Fast |
-|---|---|---|---|---|
-| Wake-up to 0.4%, mid code, both ranges (us) | at most 2 | 0.67 | 1.28 | 0.74 |
-| Drift of the 0.8 V output, box method (ppm/C) | at most 60 | 11.6 | 24.1 | 21.2 |
-| Supply rejection at 10 kHz, VTH (dB) | at least 40 | 57.2 | 35.2 (missed) | 62.6 |
-| Active current, code 85, 0.8 V range (uA) | at most 150 | 127.7 | | |
-| Power-down current (nA) | at most 500 | | | 64.5 |
-| Major carry 127 to 128, 30 mismatch samples (LSB) | within 0.5 | -0.13 to +0.16 | | |
-| Worst threshold error, 5 codes, both ranges (%FS) | within 2 (typical), 5 | 0.10 | -0.15 | -0.27 |
-| Core loop phase margin (deg) | at least 45 | 62.5 | 71.7 | 56.5 |
-| Buffer loop phase margin, gain 1 / 2 (deg) | at least 45 | 93.5 / 80.9 | 101.8 / 84.8 | 84.9 / 76.5 |
-| VBG 20 us after a 100 us supply ramp (V) | 0.36 to 0.44 | 0.399 | 0.399 | 0.398 |
-| Output noise, 1 kHz to 1 MHz, .noise estimate (mVrms, stretch) | at most 0.5 | 0.28 | 0.26 | 0.29 |
-| Drift under mismatch, 20 samples (ppm/C, stretch) | at most 100 | 10 to 118 (missed) | | |
+| Row | Limit | Typical | Slow | Fast | Netlist |
+|---|---|---|---|---|---|
+| Wake-up to 0.4%, mid code, both ranges, both starts (us) | at most 2 | 0.52 | 0.56 | 0.53 | extracted bandgap |
+| Drift of the 0.8 V output, box method (ppm/C) | at most 60 | 9.9 | 22.2 | 5.6 | extracted bandgap |
+| Supply rejection at 10 kHz, VTH (dB) | at least 40 | 54.5 | 62.3 | 55.9 | extracted bandgap |
+| Active current, code 85, 0.8 V range (uA) | at most 150 | 137.9 | | | extracted bandgap |
+| Power-down current (nA) | at most 500 | | | 70.0 | extracted bandgap |
+| Major carry 127 to 128, 30 mismatch samples, both ranges (LSB) | within 0.5 | -0.15 to +0.19 | | | extracted bandgap |
+| Worst threshold error, 5 codes, both ranges (%FS) | within 2 (typical), 5 | 0.24 | 0.42 | -0.07 | extracted bandgap |
+| Core loop phase margin (deg) | at least 45 | 60.3 | 54.3 | 53.5 | schematic parts, extracted wiring as loads |
+| Buffer loop phase margin, gain 1 / 2 (deg) | at least 45 | 83.4 / 67.7 | 90.1 / 70.3 | 76.2 / 64.3 | extracted bandgap |
+| VBG 20 us after a 100 us supply ramp (V) | 0.36 to 0.44 | 0.400 | 0.401 | 0.399 | extracted bandgap |
+| VBG 10 us after a 1 us supply ramp, from 0 V (V, own row) | 0.36 to 0.44 | 0.400 | 0.401 | 0.399 | extracted bandgap |
+| The same, 30 mismatch samples at slow (V, own row) | 0.36 to 0.44 | | 0.388 to 0.408 | | extracted bandgap |
+| VBG within 0.1% after EN, bandgap alone (us, signoff/bandgap.toml) | at most 1.2 | 0.62 | 0.57 | 0.65 | extracted bandgap |
+| Output noise, 1 kHz to 1 MHz, .noise estimate (mVrms, stretch) | at most 0.5 | 0.27 | 0.25 | 0.28 | extracted bandgap |
+| Drift under mismatch, 20 samples (ppm/C, stretch) | at most 100 | 8.8 to 139.5 (missed) | | | extracted bandgap |
+
+signoff/bandgap.toml passed with zero DRC errors, an LVS match, its settling row held at the three corners and its layout fault caught (SIGNOFF PASS). signoff/crossed.toml held psrr_fs_cold (64.0 dB) and tc_fs (9.9 ppm/C) at fs, 1.08 V, -40 C (SIGNOFF PASS). Everything else in doc/corners.md and doc/pre_sweep.md is a recorded make target, not CI.
 
 Notes on the figures:
-- The wake-up figure is the worse of two starts: from the sleep operating point, and from every high-impedance node at the rail opposite its sleep level.
-- The buffer's phase margin is read from closed-loop probes at the pair's inputs, because the feedback network is inside the cell. A double-injection probe on a scratch copy of the netlist, outside the project benches and run once at each corner while the buffer was designed, read 12 to 15 degrees less (64 to 80 degrees), still well above 45.
+- The wake-up figure is the worse of two starts: from the sleep operating point, and from every high-impedance node at the rail opposite its sleep level. It does not depend on the width of PRE (doc/pre_sweep.md).
+- loop_core breaks the core loop at GATE with the IBN path live, on the parts' schematics, with the wiring capacitance of the drawn bandgap's extraction added as bench loads. loop_buf breaks the buffer loop between FB and INN with the same double-injection probe.
 - The noise figure is a small-signal estimate from .noise at the awake operating point.
 - The AC and noise benches take their operating point from a transient with a supply ramp, because stepping found a false solution at the slow corner (doc/failures/bench-operating-point.md).
+- The crossed corners (sf and fs at both ends, ff at 1.08 V, ss at 1.32 V, and the MOS corners against the opposite passives) are recorded in doc/corners.md. psrr and tc at fs, 1.08 V, -40 C are rows of signoff/crossed.toml.
 
-Supply rejection at the slow corner is the one binding row missed so far. Every open item, with its figure and reason, is in `signoff/pending`.
+The planted circuit fault of this configuration is open: the Miller-capacitor slip made the core loop oscillate, so signoff counted no catch, and it was taken out (signoff/pending). Every open item, with its figure and reason, is in `signoff/pending`.
 
 ## Use
 

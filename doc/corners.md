@@ -41,7 +41,7 @@ The tc bench sets the supply to 1.2 V and sweeps the temperature itself, so the 
 | ss_bcs | 0.57 / 0.52 | 86.2 / 69.5 | 10.5 / 5.0 | -0.065 / -0.075 | 24.4 |
 | ff_wcs | 0.49 / 0.60 | 79.4 / 65.1 | 8.8 / 4.4 | +0.024 / +0.058 | 32.6 |
 
-The wake-up figure is the worse of the two starts (from the sleep state, and from every node at the opposite rail). carry is without mismatch.
+The wake-up figure is the worse of the two starts (from the sleep state, and from every node at the opposite rail). carry is without mismatch. It comes from the carry bench as it was at that commit, with four operating points from a ramped transient. The bench was then changed to one transient with the codes stepped, which is faster. The circuit did not change. The new bench gives -0.020 / -0.021 LSB at slow and -0.011 / +0.028 LSB at fast (gain 1 / 2, `signoff sim signoff/strobe_ref.toml carry --corner typical,slow,fast --at gain=1,2 --samples 0` on commit f989171), and the crossed corners were not run again with it.
 
 ## What failed
 
