@@ -59,11 +59,39 @@ crossed: netlists layout
 	    -j 6 --out build/crossed/channel; } 2>&1 | tee build/records/crossed.txt
 
 # PLOTS
-plots: doc/plots/bandgap_layout.png
+# The datasheet's curves, each from its own bench at the three corners. Data goes to build/plots.
+PLOT_DATA := build/plots
+PLOT_CORNERS := typical slow fast
+
+plots: doc/plots/bandgap_layout.png doc/plots/wake.png doc/plots/tc.png doc/plots/psrr.png
 
 doc/plots/bandgap_layout.png: $(LAYOUT) scripts/layout_png.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) $@
+
+doc/plots/wake.png: scripts/plots/wake.gp netlists layout
+	signoff sim $(CONFIG) wake --corner typical,slow,fast --at gain=2 -j 3 --out $(PLOT_DATA)/wake
+	for corner in $(PLOT_CORNERS); do \
+	    tclsh scripts/raw_columns.tcl $(PLOT_DATA)/wake/spec/wake/$${corner}_gain_2/wake.raw \
+	        $(PLOT_DATA)/wake_$$corner.dat time 'v(en1)' 'v(vth1)' 'v(vbg1)' 'v(vref1)' || exit 1; \
+	done
+	gnuplot -e "folder='$(PLOT_DATA)'; output='$@'" $<
+
+doc/plots/tc.png: scripts/plots/tc.gp netlists layout
+	signoff sim $(CONFIG) tc --corner typical,slow,fast --samples 0 -j 3 --out $(PLOT_DATA)/tc
+	for corner in $(PLOT_CORNERS); do \
+	    tclsh scripts/raw_columns.tcl $(PLOT_DATA)/tc/spec/tc/$${corner}_vdd_1.2/tc.raw \
+	        $(PLOT_DATA)/tc_$$corner.dat temp 'v(vref)' 'v(vbg)' || exit 1; \
+	done
+	gnuplot -e "folder='$(PLOT_DATA)'; output='$@'" $<
+
+doc/plots/psrr.png: scripts/plots/psrr.gp netlists layout
+	signoff sim $(CONFIG) psrr --corner typical,slow,fast -j 3 --out $(PLOT_DATA)/psrr
+	for corner in $(PLOT_CORNERS); do \
+	    tclsh scripts/raw_columns.tcl $(PLOT_DATA)/psrr/spec/psrr/$$corner/psrr.raw \
+	        $(PLOT_DATA)/psrr_$$corner.dat freq psrr_db || exit 1; \
+	done
+	gnuplot -e "folder='$(PLOT_DATA)'; output='$@'" $<
 
 # TESTS
 test: unit signoff

@@ -56,7 +56,8 @@ Xcmp vddc 0 vth vinn outp outn ibias cmp_pair
 .options method=gear reltol=1e-4
 
 .control
-tran 2n 24u uic
+* Steps of at most 10 ns: the figures are averages over 1 us windows.
+tran 10n 24u uic
 
 * SETTLED VALUES
 * the last microsecond of each code

@@ -48,7 +48,8 @@ Ibias vddc ibias 10u
 .control
 * The operating point comes from a transient with a 100 us supply ramp, because the bandgap
 * also has a zero-current solution.
-optran 1 0 0 10n 120u 100u
+* Steps of 100 ns follow the slow ramp closely enough and take a quarter of the time of 10 ns.
+optran 1 0 0 100n 120u 100u
 op
 let vbg_op = v(vbg)
 let vref_op = v(vref)

@@ -34,7 +34,8 @@ Rinn vinn_s vinn 10k
 * The operating point always comes from a transient with a 100 us supply ramp, as in the startup
 * bench. Newton iteration and stepping found a second solution at the slow corner, with the same VTH,
 * whose AC response a 10 kHz transient check did not reproduce.
-optran 1 0 0 10n 120u 100u
+* Steps of 100 ns follow the slow ramp closely enough and take a quarter of the time of 10 ns.
+optran 1 0 0 100n 120u 100u
 op
 let vth_op = v(vth)
 set awake = 0

@@ -42,7 +42,7 @@ let k = 0
 * TEMPERATURE POINTS
 foreach t -40 -30 -20 -10 0 10 20 30 40 50 60 70 80 85
   option temp=$t
-  tran 5n 4u
+  tran 20n 4u
   meas tran vref_t avg v(vref) from=3.5u to=4u
   meas tran vbg_t avg v(vbg) from=3.5u to=4u
   let gap = v(xdut.xbandgap.xcore_d3) - v(xdut.xbandgap.va)
