@@ -14,13 +14,21 @@ LAYOUT := build/layout/bandgap.gds
 
 CROSSINGS := sf_cold,fs_cold,sf_hot,fs_hot,ff_low,ss_high,ss_bcs,ff_wcs
 
-.PHONY: all wake netlists layout plots pre_sweep crossed test unit signoff pending clean
+.PHONY: all wake seq flow netlists layout plots pre_sweep crossed test unit signoff pending clean
 
 all: layout wake
 
 # MAIN JOB
 wake: netlists
 	signoff sim $(CONFIG) wake --corner typical
+
+# SEQUENCER
+# Icarus benches around the real-number model, and the stock OpenROAD flow under build/flow.
+seq:
+	signoff sim $(CONFIG) seq --corner typical
+
+flow:
+	signoff sim $(CONFIG) flow --corner typical
 
 # NETLISTS
 netlists: $(NETLISTS)
