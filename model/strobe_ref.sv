@@ -1,0 +1,210 @@
+// Real-number model of one strobe-ref channel: wake-up from EN and the threshold against RANGE, code, supply and temperature.
+`timescale 1ns / 1ps
+
+module strobe_ref #(
+    parameter string PARAMS = "model/typical.params"
+) (
+    input  logic       en,
+    input  logic       pre,
+    input  logic       range,
+    input  logic [7:0] b,
+    input  real        vdd,
+    input  real        temp,
+    output real        vbg,
+    output real        vref,
+    output real        vth
+);
+
+    localparam real STEP_NS = 1.0;  // fixed step of the settling equations
+
+    // PARAMETER FILE
+    // One "name value" pair a line, # starts a comment. Every name the model asks for must be
+    // present, and any line that is not a pair is an error, so a stale file cannot pass quietly.
+    string names[$];
+    real   values[$];
+
+    function automatic real param(input string name);
+        foreach (names[k])
+            if (names[k] == name) return values[k];
+        $fatal(1, "strobe_ref: parameter %s missing from %s", name, PARAMS);
+        return 0.0;
+    endfunction
+
+    task automatic read_params();
+        integer handle, count, line_number;
+        string  line, name, rest;
+        real    value;
+        handle = $fopen(PARAMS, "r");
+        if (handle == 0) $fatal(1, "strobe_ref: cannot open parameter file %s", PARAMS);
+        line_number = 0;
+        while ($fgets(line, handle)) begin
+            line_number++;
+            name = "";
+            count = $sscanf(line, "%s", name);
+            if (count < 1 || name.substr(0, 0) == "#") continue;
+            count = $sscanf(line, "%s %f %s", name, value, rest);
+            if (count != 2) $fatal(1, "strobe_ref: %s line %0d is not 'name value': %s", PARAMS, line_number, line);
+            names.push_back(name);
+            values.push_back(value);
+        end
+        $fclose(handle);
+    endtask
+
+    // CORE
+    real start_ns, release_ns;               // EN edge to the core leaving zero, and to the detector's release
+    real kick_drop;                          // VDD less the level the start-up sink drives VBG to
+    real core_rise, core_slew, core_tau_ns;  // V/ns, V/ns, ns
+    real vbg_t0, vbg_vdd0;
+    real vbg_c[3], vbg_d[3];                 // VBG and its supply sensitivity, polynomials in T - vbg_t0
+
+    // BUFFER, [0] for RANGE low (gain 1) and [1] for RANGE high (gain 2)
+    real gain[2];
+    real overload_drop[2];                   // VDD less VREF while the start-up holds VBG high
+    real recovery_ns[2];                     // release to the start of the fall out of overload
+    real buf_slew[2], buf_tau_ns[2];
+
+    // DAC
+    real weight[2][8];                       // VTH / VREF for each bit alone
+    real dac_tau_ns;
+
+    initial begin
+        read_params();
+        start_ns    = param("start_ns");
+        release_ns  = param("release_ns");
+        kick_drop   = param("kick_drop_v");
+        core_rise   = param("core_rise_v_per_us") * 1e-3;
+        core_slew   = param("core_slew_v_per_us") * 1e-3;
+        core_tau_ns = param("core_tau_ns");
+        vbg_t0      = param("vbg_t0_c");
+        vbg_vdd0    = param("vbg_vdd0_v");
+        for (int k = 0; k < 3; k++) begin
+            vbg_c[k] = param($sformatf("vbg_c%0d", k));
+            vbg_d[k] = param($sformatf("vbg_d%0d", k));
+        end
+        for (int r = 0; r < 2; r++) begin
+            gain[r]          = param($sformatf("buf_gain_r%0d", r));
+            overload_drop[r] = param($sformatf("buf_overload_drop_r%0d_v", r));
+            recovery_ns[r]   = param($sformatf("buf_recovery_r%0d_ns", r));
+            buf_slew[r]      = param($sformatf("buf_slew_r%0d_v_per_us", r)) * 1e-3;
+            buf_tau_ns[r]    = param($sformatf("buf_tau_r%0d_ns", r));
+            for (int k = 0; k < 8; k++)
+                weight[r][k] = param($sformatf("dac_w%0d_r%0d", k, r));
+        end
+        dac_tau_ns = param("dac_tau_ns");
+    end
+
+    // EQUATIONS
+    // Settled bandgap voltage: VBG = sum over k of (c_k + d_k (VDD - vbg_vdd0)) (T - vbg_t0)^k
+    function automatic real vbg_settled(input real supply, input real celsius);
+        real dt, power, sum;
+        dt = celsius - vbg_t0;
+        power = 1.0;
+        sum = 0.0;
+        for (int k = 0; k < 3; k++) begin
+            sum += (vbg_c[k] + vbg_d[k] * (supply - vbg_vdd0)) * power;
+            power *= dt;
+        end
+        return sum;
+    endfunction
+
+    // One step towards target: dv/dt = (target - v) / tau, limited to +-slew.
+    function automatic real approach(input real v, input real target, input real slew, input real tau);
+        real linear;
+        linear = target + (v - target) * $exp(-STEP_NS / tau);
+        if (linear - v > slew * STEP_NS) return v + slew * STEP_NS;
+        if (v - linear > slew * STEP_NS) return v - slew * STEP_NS;
+        return linear;
+    endfunction
+
+    // One step of a pure slew towards target.
+    function automatic real slew_to(input real v, input real target, input real slew);
+        if (target - v > slew * STEP_NS) return v + slew * STEP_NS;
+        if (v - target > slew * STEP_NS) return v - slew * STEP_NS;
+        return target;
+    endfunction
+
+    function automatic real code_fraction(input logic select, input logic [7:0] code);
+        real sum;
+        sum = 0.0;
+        for (int k = 0; k < 8; k++)
+            if (code[k]) sum += weight[select][k];
+        return sum;
+    endfunction
+
+    // WAKE-UP
+    // The start-up sink is armed by PRE, so the wake is timed from the first instant at which EN and
+    // PRE are both high. Without PRE the model stays asleep, which is flagged, because the
+    // detector-only start of the circuit is not in the model.
+    real    armed_at;
+    logic   armed;
+    logic   warned;
+    real    core, buffer, ladder;
+
+    initial begin
+        armed = 0;
+        warned = 0;
+        core = 0.0;
+        buffer = 0.0;
+        ladder = 0.0;
+    end
+
+    always @(negedge en) begin
+        armed = 0;
+        warned = 0;
+        core = 0.0;
+        buffer = 0.0;
+        ladder = 0.0;
+    end
+
+    always @(posedge en or posedge pre)
+        if (en && pre && !armed) begin
+            armed = 1;
+            armed_at = $realtime;
+        end
+
+    always #(STEP_NS) begin
+        real since, target, top;
+        logic select;
+        select = range;
+        if (!en) begin
+            core = 0.0;
+            buffer = 0.0;
+            ladder = 0.0;
+        end else if (!armed && pre) begin
+            armed = 1;
+            armed_at = $realtime;
+        end
+        if (en && !armed) begin
+            if (!warned) $warning("strobe_ref: EN high without PRE, the model stays asleep");
+            warned = 1;
+        end else if (en) begin
+            since = $realtime - armed_at;
+
+            // core: zero until the sink acts, driven high by the sink, then the loop takes over
+            if (since < start_ns)
+                core = 0.0;
+            else if (since < release_ns)
+                core = slew_to(core, vdd - kick_drop, core_rise);
+            else
+                core = approach(core, vbg_settled(vdd, temp), core_slew, core_tau_ns);
+
+            // buffer: overloaded while the sink holds VBG high, then recovers, slews and settles
+            top = vdd - overload_drop[select];
+            target = gain[select] * core;
+            if (target > top) target = top;
+            if (since < release_ns + recovery_ns[select])
+                buffer = target;
+            else
+                buffer = approach(buffer, target, buf_slew[select], buf_tau_ns[select]);
+
+            // ladder: weighted sum of the bits, behind its own RC
+            target = buffer * code_fraction(select, b);
+            ladder = target + (ladder - target) * $exp(-STEP_NS / dac_tau_ns);
+        end
+    end
+
+    assign vbg = en ? core : 0.0;
+    assign vref = en ? buffer : 0.0;
+    assign vth = en ? ladder : 0.0;
+
+endmodule
