@@ -90,3 +90,20 @@ set garbled [lreplace $lines $target $target "\t0.39x7e-01"]
 set handle [open [file join $folder garbled.raw] w]
 puts $handle [join $garbled \n]
 close $handle
+
+# MODEL BENCH INPUTS
+# A parameter file whose second pair has lost its value, and model output whose last line has
+# lost its last column.
+set handle [open [file join $folder garbled.params] w]
+puts $handle "# parameter file with a line that has no value"
+puts $handle "core_tau_ns 28.1"
+puts $handle "core_slew_v_per_us"
+close $handle
+
+set handle [open [file join $folder garbled_model.txt] w]
+puts $handle "# time_s en vbg vref vth"
+for {set step 0} {$step <= 120} {incr step} {
+    puts $handle [format "%.4e 1 0.4 0.8 0.4" [expr {$step * 1e-9}]]
+}
+puts $handle "1.2100e-07 1 0.4 0.8"
+close $handle
