@@ -55,6 +55,7 @@ module seq_tb;
     int         window_cycles, window_pre_cycles, window_ready_cycle;
     bit         pre_flagged, ready_flagged;
     real        vth_ready[$];
+    real        worst_error = 0.0;   // VTH against its final value while ready is high
 
     real closed_en_rise[$], closed_en_fall[$], closed_ready_rise[$];
     int  closed_cycles[$], closed_pre_cycles[$], closed_ready_cycle[$];
@@ -113,6 +114,9 @@ module seq_tb;
         real full_scale, ideal;
 
         if (window_ready_cycle != 0) begin
+            foreach (vth_ready[i])
+                if (window_vth_final != 0.0)
+                    worst_error = max(worst_error, magnitude(vth_ready[i] / window_vth_final - 1.0));
             foreach (vth_ready[i]) begin
                 if (magnitude(vth_ready[i] - window_vth_final) > TOLERANCE * magnitude(window_vth_final)) begin
                     fail($sformatf("window from %.1f ns: ready high with VTH at %.6f V, final %.6f V",
@@ -139,6 +143,10 @@ module seq_tb;
 
     function automatic real magnitude(input real value);
         return value < 0.0 ? -value : value;
+    endfunction
+
+    function automatic real max(input real a, input real b);
+        return a > b ? a : b;
     endfunction
 
     // STIMULUS
@@ -461,7 +469,8 @@ module seq_tb;
         expect_low("end");
         if (closed_cycles.size() < 20) fail($sformatf("only %0d windows seen", closed_cycles.size()));
 
-        $display("seq_tb: %0d windows, %0d failed checks", closed_cycles.size(), failures);
+        $display("seq_tb: %0d windows, %0d failed checks, VTH within %.2e%% of final while ready",
+                 closed_cycles.size(), failures, 100.0 * worst_error);
         $display("failures = %0d", failures);
         $display("seq_tb finished");
         $finish;
