@@ -1,4 +1,4 @@
-# The platform's own pitches miss the cells' grid, which slowed detailed routing.
+# Pitches on the cells' grid, which the platform's own tracks miss
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }
