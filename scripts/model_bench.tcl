@@ -9,6 +9,7 @@ namespace eval blocks {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable edge 200e-9   ;# EN edge in every wake deck
     variable pre 500e-9    ;# PRE width, as in the wake bench
+    variable tolerance 0.004
 }
 
 proc blocks::env {name} {
@@ -128,6 +129,7 @@ proc blocks::code_pins {code} {
 # The bandgap wakes from its sleep operating point with the buffer's input as its load (the stand-in
 # of the bandgap's own settling bench), then VBG is taken at three temperatures and two supplies.
 proc blocks::core {} {
+    variable tolerance
     variable edge
     variable pre
     variable vdd
@@ -181,11 +183,14 @@ end
     set vbg [rawfile::column $raw v(vbg)]
     set final [measure::window_mean $times $vbg [expr {[lindex $times end] - 0.5e-6}] [lindex $times end]]
     set startup [model_fit::startup $times $vbg $edge $final]
-    # The fall of PRE disturbs VBG by about 0.5% at 0.5 us, an event of its own that the model
-    # leaves out, so the time constant is read before it.
+    # The time constant is the one with which the model's slew and exponential reach the 0.4% band
+    # when the block does. The fall of PRE disturbs VBG by about 0.5% at 0.5 us, an event of its
+    # own that the model leaves out, so the block's settling is read before it.
     set release [expr {$edge + [dict get $startup release]}]
     lassign [model_fit::window $times $vbg 0 [expr {$edge + $pre}]] times vbg
-    set tau [model_fit::tau $times $vbg $release $final 0.04 0.004]
+    set settled [measure::settle_time $times $vbg $release $final $tolerance]
+    set tau [model_fit::equivalent_tau [expr {[dict get $startup kick] - $final}] \
+        [dict get $startup fall_rate] [expr {$tolerance * $final}] $settled]
     set points [tagged $text vbg_at 6 3]
     foreach row $points {
         lassign $row celsius supply value
@@ -232,6 +237,7 @@ proc blocks::vbg_polynomial {points} {
 # drives VBG to, as in a wake-up, then steps to VBG through a copy of R4 (the bandgap's output
 # resistance). The ladder at mid code and the comparator load the output.
 proc blocks::buffer {select kick} {
+    variable tolerance
     variable vdd
     variable dir
     variable edge
@@ -302,9 +308,12 @@ write $name.raw v(vin) v(vref) v(vth)
     set input [measure::window_mean $times $vin [expr {$stop - 0.5e-6}] $stop]
     set overload [measure::window_mean $times $vref [expr {$step - 0.2e-6}] $step]
     set fall [model_fit::slew $times $vref $overload $final $step]
-    set tau [model_fit::tau $times $vref $step $final 0.04 0.004]
+    set recovery [expr {[dict get $fall departure] - $step}]
+    set settled [measure::settle_time $times $vref $step $final $tolerance]
+    set tau [model_fit::equivalent_tau [expr {$overload - $final}] [dict get $fall rate] \
+        [expr {$tolerance * $final}] [expr {$settled - $recovery}]]
     return [dict create gain [expr {$final / $input}] overload $overload \
-        recovery [expr {[dict get $fall departure] - $step}] slew [dict get $fall rate] tau $tau]
+        recovery $recovery slew [dict get $fall rate] tau $tau]
 }
 
 # DAC
@@ -374,6 +383,7 @@ end
 }
 
 proc blocks::ladder_tau {} {
+    variable tolerance
     variable vdd
     variable dir
     write_deck ladder "model: dac_r2r settling from a VREF step at mid code" [subst {
@@ -403,7 +413,8 @@ write ladder.raw v(vref) v(vth)
     set times [rawfile::column $raw time]
     set vth [rawfile::column $raw v(vth)]
     set final [measure::window_mean $times $vth 250e-9 300e-9]
-    return [model_fit::tau $times $vth 10e-9 $final 0.04 0.004]
+    set settled [measure::settle_time $times $vth 10e-9 $final $tolerance]
+    return [expr {$settled / log(1.0 / $tolerance)}]
 }
 
 # PARAMETER FILE

@@ -75,18 +75,43 @@ proc model_fit::slew {times values start final from} {
     return [dict create rate $rate departure $departure]
 }
 
-# Time constant of the last part of a settling, from the times at which the waveform enters for good
-# the wide and the narrow band (relative to final): tau = (t_narrow - t_wide) / ln(wide / narrow).
-proc model_fit::tau {times values from final wide narrow} {
-    if {$narrow >= $wide || $narrow <= 0} {
-        error "tau: bands must satisfy 0 < narrow < wide"
+# Time a slew-limited first-order settling takes to come within epsilon of its final value, after
+# a step of delta: it slews at rate until the error is rate * tau, then decays with tau.
+proc model_fit::settle_model {delta rate tau epsilon} {
+    set delta [expr {abs($delta)}]
+    if {$delta <= $epsilon} {
+        return 0.0
     }
-    set t_wide [measure::settle_time $times $values $from $final $wide]
-    set t_narrow [measure::settle_time $times $values $from $final $narrow]
-    if {$t_narrow <= $t_wide} {
-        error "tau: no settling between the $wide and $narrow bands"
+    if {$rate * $tau >= $delta} {
+        return [expr {$tau * log($delta / $epsilon)}]
     }
-    return [expr {($t_narrow - $t_wide) / log(double($wide) / $narrow)}]
+    set knee [expr {max($rate * $tau, $epsilon)}]
+    return [expr {($delta - $knee) / $rate + $tau * log($knee / $epsilon)}]
+}
+
+# The time constant with which that settling takes exactly duration. The settling time grows with
+# tau, so it is found by bisection between 1 ps and 10 us.
+proc model_fit::equivalent_tau {delta rate epsilon duration} {
+    if {$rate <= 0 || $epsilon <= 0} {
+        error "equivalent_tau: rate and epsilon must be positive"
+    }
+    set low 1e-12
+    set high 1e-5
+    if {$duration < [settle_model $delta $rate $low $epsilon]} {
+        error "equivalent_tau: $duration s is shorter than the slew alone takes"
+    }
+    if {$duration > [settle_model $delta $rate $high $epsilon]} {
+        error "equivalent_tau: $duration s is longer than a 10 us time constant gives"
+    }
+    for {set k 0} {$k < 100} {incr k} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[settle_model $delta $rate $middle $epsilon] < $duration} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
 }
 
 # Start-up of the core after the EN edge: the time at which VBG leaves zero, the level the sink

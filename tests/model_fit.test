@@ -42,20 +42,22 @@ test slew-rise {a rise is read with a positive rate too} -body {
     list [near [dict get $rise rate] 2e6 0.01] [near [dict get $rise departure] 100e-9 0.01]
 } -result {1 1}
 
-test tau-exponential {tau of 0.4 + 0.3 exp(-t / 50 ns) from the 4% and 0.4% bands} -body {
-    lassign [sampled 1e-6 0.2e-9 {expr {0.4 + 0.3 * exp(-$t / 50e-9)}}] times values
-    near [model_fit::tau $times $values 0 0.4 0.04 0.004] 50e-9 0.01
+test settle-model {a 0.8 V step at 10 V/us with tau 30 ns reaches 1.6 mV in 50 + 30 ln(187.5) ns} -body {
+    near [model_fit::settle_model 0.8 10e6 30e-9 1.6e-3] [expr {50e-9 + 30e-9 * log(0.3 / 1.6e-3)}] 1e-9
 } -result 1
 
-test tau-undershoot {an exponential from below gives the same tau} -body {
-    lassign [sampled 1e-6 0.2e-9 {expr {0.4 - 0.3 * exp(-$t / 20e-9)}}] times values
-    near [model_fit::tau $times $values 0 0.4 0.04 0.004] 20e-9 0.01
+test settle-no-slew {a step smaller than rate * tau settles as a plain exponential} -body {
+    near [model_fit::settle_model -0.1 10e6 30e-9 1e-3] [expr {30e-9 * log(100.0)}] 1e-9
 } -result 1
 
-test tau-unsettled {a waveform outside the narrow band at the end fails} -body {
-    lassign [sampled 100e-9 1e-9 {expr {0.4 + 0.3 * exp(-$t / 50e-9)}}] times values
-    model_fit::tau $times $values 0 0.4 0.04 0.004
-} -returnCodes error -match glob -result {*never settled*}
+test tau-back {the time constant that gives 157.0 ns for that step is 30 ns} -body {
+    set duration [model_fit::settle_model 0.8 10e6 30e-9 1.6e-3]
+    near [model_fit::equivalent_tau 0.8 10e6 1.6e-3 $duration] 30e-9 1e-6
+} -result 1
+
+test tau-too-fast {a settling shorter than the slew alone fails} -body {
+    model_fit::equivalent_tau 0.8 10e6 1.6e-3 50e-9
+} -returnCodes error -match glob -result {*shorter than the slew*}
 
 # START-UP
 test startup-lines {start, kick, release and both rates of a piecewise-linear start-up} -body {
