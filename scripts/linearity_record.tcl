@@ -88,9 +88,9 @@ puts $handle "0.5 LSB. The weights come from the schematic ladder without mismat
 puts $handle "systematic part only (switch resistance against the leg units). Mismatch is covered by the"
 puts $handle "carry row."
 puts $handle ""
-puts $handle "The figures were made by `$command` at commit $commit$dirty, which runs the model_dac bench"
-puts $handle "at the three corners. The columns for the plot are in doc/plots/inl_dnl.dat, and"
-puts $handle "`make inl_dnl_plot` draws doc/plots/inl_dnl.png from them."
+puts $handle "The figures were made by `$command` at commit $commit$dirty."
+puts $handle "It runs the model_dac bench at the three corners. The columns for the plot are in"
+puts $handle "doc/plots/inl_dnl.dat, and `make inl_dnl_plot` draws doc/plots/inl_dnl.png from them."
 puts $handle ""
-puts $handle "![INL and DNL](plots/inl_dnl.png)"
+puts $handle {![INL and DNL](plots/inl_dnl.png)}
 close $handle
