@@ -133,8 +133,8 @@ module strobe_ref #(
 
     // WAKE-UP
     // The start-up sink is armed by PRE, so the wake is timed from the first instant at which EN and
-    // PRE are both high. Without PRE the model stays asleep, which is flagged, because the
-    // detector-only start of the circuit is not in the model.
+    // PRE are both high. Until PRE comes the model stays asleep and warns once, because the
+    // circuit's slower start by its detector alone is not in the model.
     real    armed_at;
     logic   armed;
     logic   warned;
@@ -175,7 +175,7 @@ module strobe_ref #(
             armed_at = $realtime;
         end
         if (en && !armed) begin
-            if (!warned) $warning("strobe_ref: EN high without PRE, the model stays asleep");
+            if (!warned) $warning("strobe_ref: EN high without PRE, the model waits for PRE to arm the start-up");
             warned = 1;
         end else if (en) begin
             since = $realtime - armed_at;
