@@ -104,7 +104,7 @@ doc/plots/bandgap_layout.png: $(LAYOUT) scripts/layout_png.py
 doc/plots/wake.png: scripts/plots/wake.gp netlists layout
 	signoff sim $(CONFIG) wake --corner typical,slow,fast --at gain=2 -j 3 --out $(PLOT_DATA)/wake
 	for corner in $(PLOT_CORNERS); do \
-	    tclsh scripts/raw_columns.tcl $(PLOT_DATA)/wake/spec/wake/$${corner}_gain_2/wake.raw \
+	    tclsh scripts/raw_columns.tcl $(PLOT_DATA)/wake/spec/wake/$${corner}_gain_2*/wake.raw \
 	        $(PLOT_DATA)/wake_$$corner.dat time 'v(en1)' 'v(vth1)' 'v(vbg1)' 'v(vref1)' || exit 1; \
 	done
 	gnuplot -e "folder='$(PLOT_DATA)'; output='$@'" $<

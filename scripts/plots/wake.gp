@@ -6,8 +6,8 @@ set output output
 set multiplot layout 1,3
 set xlabel "time from EN (us)"
 set ylabel "V"
-set xrange [-0.2:3]
-set yrange [-0.05:1.1]
+set xrange [-0.1:2]
+set yrange [-0.05:1.4]
 set grid
 set key top right
 
