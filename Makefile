@@ -12,9 +12,11 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 LAYOUT := build/layout/bandgap.gds
 
+SEQUENCER := build/duty/duty_seq.vvp
+
 CROSSINGS := sf_cold,fs_cold,sf_hot,fs_hot,ff_low,ss_high,ss_bcs,ff_wcs
 
-.PHONY: all wake netlists layout plots pre_sweep crossed test unit signoff pending clean
+.PHONY: all wake netlists layout sequencer plots pre_sweep crossed test unit signoff pending clean
 
 all: layout wake
 
@@ -41,6 +43,14 @@ $(LAYOUT): layout/bandgap.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/bandgap.tcl \
 	    < /dev/null > magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no GDS, see $(@D)/magic.log"; tail -20 $(@D)/magic.log; exit 1; }
+
+# SEQUENCER FOR THE DUTY BENCH
+# d_cosim loads the compiled wrapper at run time, through $ROOT in the deck.
+sequencer: $(SEQUENCER)
+
+$(SEQUENCER): benches/duty_seq.sv rtl/wake_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s duty_seq $^
 
 # RECORDED SWEEPS
 # Longer than CI allows. Each writes its figures, with the date and commit, under build/records.
@@ -71,7 +81,7 @@ test: unit signoff
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlists layout
+signoff: netlists layout $(SEQUENCER)
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \

@@ -61,25 +61,57 @@ proc measure::rising_edge {times values level {from -1e99}} {
     error "rising_edge: no rising crossing of $level"
 }
 
+# Every crossing of level in one direction (rising or falling), in time order.
+proc measure::edges {times values level direction} {
+    if {$direction ni {rising falling}} {
+        error "edges: direction must be rising or falling, not '$direction'"
+    }
+    set found {}
+    set previous_t {}
+    foreach t $times v $values {
+        if {$previous_t ne {}} {
+            if {$direction eq "rising" ? ($previous_v < $level && $v >= $level)
+                                       : ($previous_v > $level && $v <= $level)} {
+                lappend found [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}]
+            }
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $found
+}
+
 # Time from start until the waveform enters, for good, the band of +-tolerance (relative) around final.
+# Samples after stop are not looked at, so a later disturbance (the next power-down) does not count.
 # The crossing into the band is interpolated between the last sample outside and the next one.
-proc measure::settle_time {times values start final tolerance} {
+proc measure::settle_time {times values start final tolerance {stop 1e99}} {
     if {$tolerance <= 0 || $final == 0} {
         error "settle_time: tolerance and final value must be non-zero"
     }
+    if {$stop <= $start} {
+        error "settle_time: empty window $start .. $stop"
+    }
     set band [expr {abs($final) * $tolerance}]
     set last_out -1
+    set last_in_window -1
     set k 0
     foreach t $times v $values {
-        if {$t >= $start && abs($v - $final) > $band} {
-            set last_out $k
+        if {$t > $stop} break
+        if {$t >= $start} {
+            set last_in_window $k
+            if {abs($v - $final) > $band} {
+                set last_out $k
+            }
         }
         incr k
+    }
+    if {$last_in_window < 0} {
+        error "settle_time: no sample between $start and $stop"
     }
     if {$last_out < 0} {
         return 0.0
     }
-    if {$last_out == [llength $times] - 1} {
+    if {$last_out == $last_in_window} {
         error "settle_time: never settled within [expr {$tolerance * 100}]% of $final"
     }
     set t0 [lindex $times $last_out]

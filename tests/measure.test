@@ -44,6 +44,69 @@ test edge-rising-only {the falling EN edge at 1.8 us is not taken for the enable
     set edge [measure::rising_edge [rawfile::column $raw time] [rawfile::column $raw v(en)] 0.6 200e-9]
 } -returnCodes error -match glob -result {*no rising crossing*}
 
+# EDGES
+test edges-rising {EN of the exponential case rises once, at 100 ns} -body {
+    set raw [rawfile::read [file join $cases exp_settle.raw]]
+    set found [measure::edges [rawfile::column $raw time] [rawfile::column $raw v(en)] 0.6 rising]
+    list [llength $found] [near [lindex $found 0] 100e-9 0.001]
+} -result {1 1}
+
+test edges-falling {EN falls once, between the samples at 1799 and 1800 ns, and not at 100 ns} -body {
+    set raw [rawfile::read [file join $cases exp_settle.raw]]
+    set found [measure::edges [rawfile::column $raw time] [rawfile::column $raw v(en)] 0.6 falling]
+    list [llength $found] [near [lindex $found 0] 1799.5e-9 0.0001]
+} -result {1 1}
+
+test edges-cycles {three en cycles, each edge in its place} -body {
+    set raw [rawfile::read [file join $cases duty_cycles.raw]]
+    set times [rawfile::column $raw time]
+    set en [rawfile::column $raw v(en)]
+    set result {}
+    foreach edge [measure::edges $times $en 0.6 rising] expected {100e-9 2.0e-6 3.5e-6} {
+        lappend result [expr {abs($edge - $expected) < 1e-12}]
+    }
+    foreach edge [measure::edges $times $en 0.6 falling] expected {1.6e-6 3.1e-6 5.1e-6} {
+        lappend result [expr {abs($edge - $expected) < 1e-12}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test edges-missing {a ready pulse that never came is missing from the list} -body {
+    set raw [rawfile::read [file join $cases duty_no_ready.raw]]
+    llength [measure::edges [rawfile::column $raw time] [rawfile::column $raw v(ready)] 0.6 rising]
+} -result 2
+
+test edges-direction {a direction other than rising or falling is an error} -body {
+    measure::edges {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result {*rising or falling*}
+
+# SETTLING IN A WINDOW
+test settle-window {cycle 1 enters its band 276.07 ns after en, with its decay after en falls cut off} -body {
+    set raw [rawfile::read [file join $cases duty_cycles.raw]]
+    set settle [measure::settle_time [rawfile::column $raw time] [rawfile::column $raw v(vth)] 100e-9 0.4 0.004 1.595e-6]
+    near $settle 276.07e-9 0.002
+} -result 1
+
+test settle-window-fall {cycle 2 falls from 0.8 V into the band around 0.2 V in 397.20 ns} -body {
+    set raw [rawfile::read [file join $cases duty_cycles.raw]]
+    set settle [measure::settle_time [rawfile::column $raw time] [rawfile::column $raw v(vth)] 2.0e-6 0.2 0.004 3.095e-6]
+    near $settle 397.20e-9 0.002
+} -result 1
+
+test settle-window-open {without a stop, the decay after en falls leaves cycle 1 unsettled} -body {
+    set raw [rawfile::read [file join $cases duty_cycles.raw]]
+    measure::settle_time [rawfile::column $raw time] [rawfile::column $raw v(vth)] 100e-9 0.4 0.004
+} -returnCodes error -match glob -result {*never settled*}
+
+test settle-window-short {a window that ends before the band is reached is an error} -body {
+    set raw [rawfile::read [file join $cases duty_cycles.raw]]
+    measure::settle_time [rawfile::column $raw time] [rawfile::column $raw v(vth)] 100e-9 0.4 0.004 300e-9
+} -returnCodes error -match glob -result {*never settled*}
+
+test settle-window-empty {a stop at or before the start is an error} -body {
+    measure::settle_time {0 1 2 3} {0.4 0.4 0.4 0.4} 2 0.4 0.004 2
+} -returnCodes error -match glob -result {*empty window*}
+
 # DRIFT
 test drift-parabola {box drift of 0.8 V * (1 - 1e-6 (T - 20)^2) from -40 to 85 C} -body {
     set raw [rawfile::read [file join $cases parabola_drift.raw]]

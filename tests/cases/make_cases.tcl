@@ -90,3 +90,60 @@ set garbled [lreplace $lines $target $target "\t0.39x7e-01"]
 set handle [open [file join $folder garbled.raw] w]
 puts $handle [join $garbled \n]
 close $handle
+
+# DUTY CYCLES
+# Three wake cycles on a 2 ns grid, with en, pre (0.2 us) and ready at 1.2 V and 100 ps edges.
+# VTH moves exponentially from its start value at each en rise and decays with tau = 20 ns at
+# each en fall. The cycles enter their 0.4% bands ln(250) * 50 ns = 276.07 ns,
+# ln(750) * 60 ns = 397.20 ns and ln(250) * 20 ns = 110.43 ns after the en rise, so the
+# margins to ready are 0.72393, -0.09720 and 0.88957 us, and the second cycle is the worst.
+# duty_no_ready.raw is the same run without the third ready pulse.
+proc duty_rows {with_last_ready} {
+    set cycles {
+        {100e-9 1.1e-6 1.6e-6 0.0 0.4 50e-9}
+        {2.0e-6 2.3e-6 3.1e-6 0.8 0.2 60e-9}
+        {3.5e-6 4.5e-6 5.1e-6 0.0 0.5 20e-9}
+    }
+    set rows {}
+    for {set step 0} {$step <= 2650} {incr step} {
+        set t [expr {$step * 2e-9}]
+        set en 0.0
+        set pre 0.0
+        set ready 0.0
+        set vth 0.0
+        set index 0
+        foreach cycle $cycles {
+            lassign $cycle rise ready_time fall from to tau
+            set level [expr {1.2 * min(1.0, max(0.0, ($t - $rise) / 100e-12 + 0.5))
+                                 * min(1.0, max(0.0, ($fall - $t) / 100e-12 + 0.5))}]
+            set en [expr {max($en, $level)}]
+            set pre [expr {max($pre, min($level, 1.2 * min(1.0, max(0.0, ($rise + 0.2e-6 - $t) / 100e-12 + 0.5))))}]
+            if {$with_last_ready || $index < 2} {
+                set ready [expr {max($ready, min($level, 1.2 * min(1.0, max(0.0, ($t - $ready_time) / 100e-12 + 0.5))))}]
+            }
+            if {$t >= $rise && $t < $fall} {
+                set vth [expr {$to + ($from - $to) * exp(-($t - $rise) / $tau)}]
+            } elseif {$t >= $fall} {
+                set held [expr {$to + ($from - $to) * exp(-($fall - $rise) / $tau)}]
+                set vth [expr {$held * exp(-($t - $fall) / 20e-9)}]
+            }
+            incr index
+        }
+        lappend rows [list $t $en $pre $ready $vth]
+    }
+    return $rows
+}
+set names {time v(en) v(pre) v(ready) v(vth)}
+write_raw [file join $folder duty_cycles.raw] "Transient Analysis" $names [duty_rows 1]
+write_raw [file join $folder duty_no_ready.raw] "Transient Analysis" $names [duty_rows 0]
+
+set handle [open [file join $folder duty_cycles.raw] r]
+set lines [split [read -nonewline $handle] \n]
+close $handle
+set target 3000
+while {![string match "\t*" [lindex $lines $target]]} {
+    incr target
+}
+set handle [open [file join $folder duty_garbled.raw] w]
+puts $handle [join [lreplace $lines $target $target "\t1.2e-0.1"] \n]
+close $handle
