@@ -52,7 +52,7 @@ for {set cycle 0} {$cycle < $cycles} {incr cycle} {
         error "cycle $number has no ready between en rising at $start and falling at $stop"
     }
 
-    # Pre and en leave the same clock edge through equal paths, so pre may cross a little first.
+    # Pre and en leave the same clock edge through equal paths, so they cross within picoseconds.
     set pre_rise [lindex $rises(pre) $cycle]
     set pre_fall [lindex $falls(pre) $cycle]
     if {abs($pre_rise - $start) > 1e-9 || $pre_fall eq {} || $pre_fall <= $pre_rise || $pre_fall >= $ready} {
