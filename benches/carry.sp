@@ -56,8 +56,9 @@ Xcmp vddc 0 vth vinn outp outn ibias cmp_pair
 .options method=gear reltol=1e-4
 
 .control
-* Steps of at most 10 ns: the figures are averages over 1 us windows.
-tran 10n 24u uic
+* Steps stay at 2 ns. At 10 ns one mismatch sample stopped on a too-small timestep in Q1 during
+* the supply ramp.
+tran 2n 24u uic
 
 * SETTLED VALUES
 * the last microsecond of each code
