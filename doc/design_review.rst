@@ -104,7 +104,11 @@ could fail under mismatch, and low where only a bench's coverage was short.
      - high
      - Two-flop synchroniser, outputs from flops, count cleared on any sampled low of wake, reset
        asserted asynchronously and released synchronously.
-     - not built yet (listed in signoff/pending)
+     - seq bench (seq_bench and seq_reset rows): wake toggled during the count and during pre,
+       5 ns glitches, wake held through reset, reset in a count, wake edges on and off clock
+       edges, 0 failures over 29 enable windows and 0 unknown outputs in the clean-clone CI run
+       of d314c6e. The planted kept-count fault fails it with 106 failures. The duty bench runs
+       the same RTL in front of the transistor channel at every corner.
    * - Q1
      - IBN is mirrored from GATE. If it also biases bgr_opamp's second-stage sink, a rise of GATE
        lowers the sink current and raises GATE further, a positive loop gain near the ratio of the

@@ -37,7 +37,7 @@ module strobe_ref #(
         handle = $fopen(PARAMS, "r");
         if (handle == 0) $fatal(1, "strobe_ref: cannot open parameter file %s", PARAMS);
         line_number = 0;
-        while ($fgets(line, handle)) begin
+        while ($fgets(line, handle) != 0) begin
             line_number++;
             name = "";
             count = $sscanf(line, "%s", name);
@@ -140,21 +140,17 @@ module strobe_ref #(
     logic   warned;
     real    core, buffer, ladder;
 
-    initial begin
+    task automatic sleep();
         armed = 0;
         warned = 0;
         core = 0.0;
         buffer = 0.0;
         ladder = 0.0;
-    end
+    endtask
 
-    always @(negedge en) begin
-        armed = 0;
-        warned = 0;
-        core = 0.0;
-        buffer = 0.0;
-        ladder = 0.0;
-    end
+    initial sleep();
+
+    always @(negedge en) sleep();
 
     always @(posedge en or posedge pre)
         if (en && pre && !armed) begin

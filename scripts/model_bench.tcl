@@ -125,6 +125,26 @@ proc blocks::code_pins {code} {
     return [join $lines \n]
 }
 
+# EN, PRE, RANGE and mid code through 1 kOhm, EN at the edge and PRE for its width
+proc blocks::pin_drivers {select} {
+    variable vdd
+    variable edge
+    variable pre
+    set t1 [expr {$edge + 100e-12}]
+    set t2 [expr {$edge + $pre}]
+    set t3 [expr {$t2 + 100e-12}]
+    set range [expr {$select ? $vdd : 0}]
+    return [subst {Vddc vddc 0 $vdd
+Vhigh high 0 $vdd
+Ven en_s 0 PWL(0 0 $edge 0 $t1 $vdd)
+Ren en_s en 1k
+Vpre pre_s 0 PWL(0 0 $edge 0 $t1 $vdd $t2 $vdd $t3 0)
+Rpre pre_s pre 1k
+Vrange range_s 0 $range
+Rrange range_s range 1k
+[code_pins 128]}]
+}
+
 # CORE
 # The bandgap wakes from its sleep operating point with the buffer's input as its load (the stand-in
 # of the bandgap's own settling bench), then VBG is taken at three temperatures and two supplies.
@@ -240,25 +260,11 @@ proc blocks::buffer {select kick} {
     variable tolerance
     variable vdd
     variable dir
-    variable edge
-    variable pre
-    set t1 [expr {$edge + 100e-12}]
-    set t2 [expr {$edge + $pre}]
-    set t3 [expr {$t2 + 100e-12}]
     set step 1.5e-6
-    set range [expr {$select ? $vdd : 0}]
     set name buffer_r$select
     write_deck $name "model: refbuf step out of overload, range $select" [subst {
 Vsup vdd 0 $vdd
-Vddc vddc 0 $vdd
-Vhigh high 0 $vdd
-Ven en_s 0 PWL(0 0 $edge 0 $t1 $vdd)
-Ren en_s en 1k
-Vpre pre_s 0 PWL(0 0 $edge 0 $t1 $vdd $t2 $vdd $t3 0)
-Rpre pre_s pre 1k
-Vrange range_s 0 $range
-Rrange range_s range 1k
-[code_pins 128]
+[pin_drivers $select]
 
 * ENABLE INVERTER
 * as in strobe_ref
@@ -512,26 +518,12 @@ proc blocks::wake_time {times enable output tolerance} {
 proc blocks::channel {select} {
     variable vdd
     variable dir
-    variable edge
-    variable pre
-    set t1 [expr {$edge + 100e-12}]
-    set t2 [expr {$edge + $pre}]
-    set t3 [expr {$t2 + 100e-12}]
-    set range [expr {$select ? $vdd : 0}]
     set name channel_r$select
     write_deck $name "model: strobe_ref wake-up from sleep, mid code, range $select" [subst {
 [strobe_ref_subckt]
 
 Vdd vdd 0 $vdd
-Vddc vddc 0 $vdd
-Vhigh high 0 $vdd
-Ven en_s 0 PWL(0 0 $edge 0 $t1 $vdd)
-Ren en_s en 1k
-Vpre pre_s 0 PWL(0 0 $edge 0 $t1 $vdd $t2 $vdd $t3 0)
-Rpre pre_s pre 1k
-Vrange range_s 0 $range
-Rrange range_s range 1k
-[code_pins 128]
+[pin_drivers $select]
 
 Xdut vdd 0 en pre range b0 b1 b2 b3 b4 b5 b6 b7 vth vbg vref strobe_ref
 Xload vddc 0 vth vinn outp outn ibias cmp_pair

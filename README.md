@@ -2,7 +2,9 @@
 
 strobe-ref is the threshold reference for one comparator of a 4-bit flash converter in a spectrometer receiver, on IHP SG13G2. A current-mode (Banba) bandgap on npn13G2 makes 0.4 V, a PMOS-input two-stage Miller buffer scales it by 1 or 2, and an 8-bit voltage-mode R-2R ladder in rppd divides the buffered reference down to the comparator's threshold. The receiver sleeps between scans, so the channel is powered down between them and must give a threshold within 0.4% of its final value 2 us after enable, without trim. A precharge pulse (PRE, 0.5 us from the enable edge) arms the start-up's sink, so the core leaves its zero-current state within tens of nanoseconds of the enable edge, and a detector that compares VA with the VBE of a replica npn ends the sink, whatever the width of PRE.
 
-Supply is 1.08 to 1.32 V on sg13_lv devices, and temperature runs from -40 to 85 C.
+Supply is 1.08 to 1.32 V on sg13_lv devices, and temperature runs from -40 to 85 C. The wake-up sequencer wake_seq (rtl/wake_seq.sv) drives EN and PRE from a 50 MHz clock and raises ready 2.5 us after enable, and a real-number SystemVerilog model (model/strobe_ref.sv) stands in for the channel in system simulations.
+
+A user starts with the datasheet, doc/datasheet.md: pins, operating conditions, every row of the specification with its figures at each corner, and the main curves.
 
 ```
              EN  PRE                               RANGE        B[7:0]
@@ -29,6 +31,8 @@ Supply is 1.08 to 1.32 V on sg13_lv devices, and temperature runs from -40 to 85
 | cmp_pair (bench load) | cells/cmp_pair.sch | VDDC VSS VINP VINN OUTP OUTN IBIAS |
 | bandgap | spice/bandgap.spice | VDD VSS EN PRE VBG IBN |
 | strobe_ref | spice/strobe_ref.spice | VDD VSS EN PRE RANGE B0..B7 VTH VBG VREF |
+| wake_seq | rtl/wake_seq.sv | clk rst_n wake en pre ready |
+| strobe_ref model | model/strobe_ref.sv | en pre range b[7:0] vdd temp vbg vref vth |
 
 EN high enables the channel, RANGE high selects the 0.8 V range and B7 is the MSB. bgr_opamp takes no bias from IBN (its tail and output sink are set by VA through rppd), and IBN biases refbuf alone. The cascodes of the R4 and IBN legs take their gate from a PMOS replica on a fifth leg that rebuilds VA, so their drains track VA whatever the skew between NMOS and PMOS. refbuf's feedback node (FB) and the inverting input of its pair (INN) are separate ports that strobe_ref joins, so that loop_buf can break the loop there. cmp_pair is the input stage of one flash preamplifier, on its own supply VDDC. It loads the DAC output in every bench and is not part of the IP.
 
@@ -43,42 +47,59 @@ EN high enables the channel, RANGE high selects the 0.8 V range and B7 is the MS
 
 signoff/bandgap.toml (kind analog) runs DRC, LVS and extraction of the block and holds its own row, VBG within 0.1% of its final value at most 1.2 us after the EN edge. In signoff/strobe_ref.toml `bandgap` carries its layout key, so every bench that includes it simulates the extracted netlist, the wake-up row included. loop_core instantiates the parts and breaks the loop between them, so it stays on their schematics and carries the extracted wiring capacitance as bench loads. `make plots` draws doc/plots/bandgap_layout.png from the built GDS.
 
+## Sequencer, model and duty-cycled run
+
+wake_seq samples wake through two flops and drives en, pre and ready from flops. en rises on the first sampled high of wake, pre is high for the first 25 cycles of en, and ready rises 125 cycles after en. The first sampled low of wake drops all three and clears the count. Reset is asserted asynchronously and released synchronously, and every output is low in reset.
+
+- The seq bench (benches/seq.tcl) runs two Icarus testbenches. benches/seq_tb.sv checks wake_seq around the real-number model over 29 enable windows in both ranges at seven codes: clean wakes, wake edges on and off clock edges, wake dropped during the count and during pre, 5 ns glitches, reset in the middle of a count and wake held through reset. In every window ready must not rise before the model's VTH is within 0.4% of its final value. benches/seq_reset_tb.sv counts unknown outputs in and after reset.
+- The flow bench (flow/wake_seq.tcl) takes wake_seq through the stock OpenROAD flow of the ihp-sg13g2 platform at 50 MHz, with the RTL read by read_slang, and times the routed design with OpenSTA at the slow and the fast Liberty corner, one at a time, with a 5% derate and the routed parasitics. The flow's own `make lvs` fails as installed and is not used.
+- The model (model/strobe_ref.sv, doc/model.md) has VBG as a quadratic in temperature with a supply term, the start-up delay, the core's and the buffer's slew and time constant, the gain of 1 or 2, and VTH as VREF times the per-bit weights of the code. It reads every number from a parameter file. The model bench (benches/model.tcl) makes that file at its corner from short runs of the extracted bandgap, refbuf and dac_r2r, runs the model in Icarus and the transistor wake-up of the channel at mid code in both ranges, and prints their difference. model/typical.params is the typical file, kept by `make model_params`.
+- The model_dac bench takes the DAC's bit weights from the transistor ladder and runs the model over all 256 codes in both ranges for DNL and INL. `make linearity` records them at the three corners in doc/linearity.md.
+- The duty bench (benches/duty.sp) puts wake_seq, compiled by Icarus and run through d_cosim, in front of the transistor channel with its extracted bandgap, for three wake cycles: code 85 in the 0.4 V range from the sleep operating point, code 171 in the 0.8 V range after a 40 ns sleep that leaves VA at about 0.3 V, and code 224 in the 0.4 V range after a 1 us sleep. Its figure is the worst cycle's time from VTH entering its 0.4% band to the rise of ready.
+
 ## Results
 
-The figures come from the signoff runs that `.ci/run` made on a clean clone of commit f989171 on 2026-12-20 (26 minutes on 8 cores). The bandgap is simulated from its extraction in every bench but loop_core, and refbuf, dac_r2r and the comparator load from their schematics with estimated wire loads. The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs.
+The figures come from `.ci/run` on a clean clone of commit d314c6e on 2026-12-20 (16 minutes on 8 cores), which gave SIGNOFF PASS for signoff/strobe_ref.toml, signoff/bandgap.toml and signoff/crossed.toml. The bandgap is simulated from its extraction in every bench but loop_core, and refbuf, dac_r2r and the comparator load from their schematics with estimated wire loads. The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs. doc/datasheet.md gives the same figures with the curves.
 
-| Row | Limit | Typical | Slow | Fast | Netlist |
+| Row | Limit | Typical | Slow | Fast | Simulated on |
 |---|---|---|---|---|---|
 | Wake-up to 0.4%, mid code, both ranges, both starts (us) | at most 2 | 0.52 | 0.56 | 0.53 | extracted bandgap |
 | Drift of the 0.8 V output, box method (ppm/C) | at most 60 | 9.9 | 22.2 | 5.6 | extracted bandgap |
-| Supply rejection at 10 kHz, VTH (dB) | at least 40 | 54.5 | 62.3 | 55.9 | extracted bandgap |
+| Supply rejection at 10 kHz, VTH (dB) | at least 40 | 54.6 | 62.4 | 56.0 | extracted bandgap |
 | Active current, code 85, 0.8 V range (uA) | at most 150 | 137.9 | | | extracted bandgap |
 | Power-down current (nA) | at most 500 | | | 70.0 | extracted bandgap |
 | Major carry 127 to 128, 30 mismatch samples, both ranges (LSB) | within 0.5 | -0.15 to +0.19 | | | extracted bandgap |
 | Worst threshold error, 5 codes, both ranges (%FS) | within 2 (typical), 5 | 0.24 | 0.42 | -0.07 | extracted bandgap |
+| VTH settled before ready, duty-cycled run, worst of 3 cycles (us) | at least 0 | 2.01 | 1.96 | 2.00 | extracted bandgap, wake_seq in Icarus |
 | Core loop phase margin (deg) | at least 45 | 60.3 | 54.3 | 53.5 | schematic parts, extracted wiring as loads |
-| Buffer loop phase margin, gain 1 / 2 (deg) | at least 45 | 83.4 / 67.7 | 90.1 / 70.3 | 76.2 / 64.3 | extracted bandgap |
+| Buffer loop phase margin, gain 1 / 2 (deg) | at least 45 | 83.4 / 67.7 | 90.2 / 70.3 | 76.2 / 64.3 | extracted bandgap |
 | VBG 20 us after a 100 us supply ramp (V) | 0.36 to 0.44 | 0.400 | 0.401 | 0.399 | extracted bandgap |
+| Model against transistors, wake-up time (%) | within 15 | -6.2 | +7.3 | +1.4 | model, extracted bandgap |
+| Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
+| Sequencer setup / hold slack at slow and fast, 5% derate (ns) | at least 0 | 15.09 / 0.123 | | | routed, OpenSTA |
+| Sequencer routing violations | 0 | 0 | | | routed |
 | VBG 10 us after a 1 us supply ramp, from 0 V (V, own row) | 0.36 to 0.44 | 0.400 | 0.401 | 0.399 | extracted bandgap |
 | The same, 30 mismatch samples at slow (V, own row) | 0.36 to 0.44 | | 0.388 to 0.408 | | extracted bandgap |
+| Worst DNL, 256 codes, both ranges (LSB, own row) | at most 0.5 | 0.025 | 0.037 | 0.062 | model, transistor bit weights |
 | VBG within 0.1% after EN, bandgap alone (us, signoff/bandgap.toml) | at most 1.2 | 0.62 | 0.57 | 0.65 | extracted bandgap |
 | Output noise, 1 kHz to 1 MHz, .noise estimate (mVrms, stretch) | at most 0.5 | 0.27 | 0.25 | 0.28 | extracted bandgap |
 | Drift under mismatch, 20 samples (ppm/C, stretch) | at most 100 | 8.8 to 139.5 (missed) | | | extracted bandgap |
 
-signoff/bandgap.toml passed with zero DRC errors, an LVS match, its settling row held at the three corners and its layout fault caught (SIGNOFF PASS). signoff/crossed.toml held psrr_fs_cold (64.0 dB) and tc_fs (9.9 ppm/C) at fs, 1.08 V, -40 C (SIGNOFF PASS). Everything else in doc/corners.md and doc/pre_sweep.md is a recorded make target, not CI.
+signoff/bandgap.toml passed with zero DRC errors, an LVS match, its settling row held at the three corners and its layout fault caught. signoff/crossed.toml held psrr_fs_cold (63.9 dB) and tc_fs (9.9 ppm/C) at fs, 1.08 V, -40 C. The model bench's own wake-up figures, the duty bench's cycles and the sequencer's flow figures are in the datasheet. Everything in doc/corners.md, doc/pre_sweep.md and doc/linearity.md is a recorded make target, not CI.
 
 Notes on the figures:
 - The wake-up figure is the worse of two starts: from the sleep operating point, and from every high-impedance node at the rail opposite its sleep level. It does not depend on the width of PRE (doc/pre_sweep.md).
 - loop_core breaks the core loop at GATE with the IBN path live, on the parts' schematics, with the wiring capacitance of the drawn bandgap's extraction added as bench loads. loop_buf breaks the buffer loop between FB and INN with the same double-injection probe.
 - The noise figure is a small-signal estimate from .noise at the awake operating point.
-- The AC and noise benches take their operating point from a transient with a supply ramp, because stepping found a false solution at the slow corner (doc/failures/bench-operating-point.md).
-- The crossed corners (sf and fs at both ends, ff at 1.08 V, ss at 1.32 V, and the MOS corners against the opposite passives) are recorded in doc/corners.md. psrr and tc at fs, 1.08 V, -40 C are rows of signoff/crossed.toml.
+- The AC and noise benches take their operating point from a transient with a 100 us supply ramp, because stepping found a false solution at the slow corner (doc/failures/bench-operating-point.md). psrr, loop_buf and noise take that ramp in steps of 100 ns, which moved their figures at the three corners by at most 0.1 dB or 0.1 degree against 10 ns steps (CI run of f989171). loop_core keeps 10 ns steps, because 100 ns moved its phase margin at typical by 2 degrees with the same node voltages, and it is short anyway.
+- The sequencer rows simulate no analog corner, so they are judged once. The flow times its own slow and fast Liberty corners.
+- The model was aimed at 5% against the transistors and reaches it at fast only (-6.2% at typical, +7.3% at slow). The rest is the buffer's undershoot of 0.3 to 0.7% at gain 2, which the model's slew and single time constant do not reproduce (doc/failures/model-tail-time-constant.md).
 
-The planted circuit fault of this configuration is open: the Miller-capacitor slip made the core loop oscillate, so signoff counted no catch, and it was taken out (signoff/pending). Every open item, with its figure and reason, is in `signoff/pending`.
+The planted faults are caught in the same run: refbuf's range switches with swapped gates (tests/faults/range_switch_swap.patch) fail function_typical with 87.9 %FS, an MSB ladder unit drawn 301 um long in place of 310 um (tests/faults/msb_leg_length.patch) moves the model's bit weights and fails model_dnl with 1.81 to 1.84 LSB at the three corners, a count in wake_seq that is not cleared when wake drops (tests/faults/wake_seq_count_kept.patch) fails seq_bench with 106 failures, and Q1's base drawn to the Q2 node (tests/faults/q1_base_to_q2.patch) fails the bandgap's LVS. Every open item, with its figure and reason, is in `signoff/pending`.
 
 ## Use
 
-Tools: ngspice, xschem, Magic, Netgen and KLayout (which signoff drives for LVS and DRC), tclsh with tcltest, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command installed on this machine. The layout picture is drawn by KLayout's Python module ($PYTHON_EXE), because KLayout has no Tcl interface. signoff is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+Tools: ngspice with its d_cosim bridge to Icarus, xschem, Magic, Netgen and KLayout (which signoff drives for LVS and DRC), Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, tclsh with tcllib and tcltest, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command installed on this machine. The plots are drawn by gnuplot (the Debian package gnuplot-nox), and the layout picture by KLayout's Python module ($PYTHON_EXE), because KLayout has no Tcl interface. signoff is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -87,7 +108,11 @@ Tools: ngspice, xschem, Magic, Netgen and KLayout (which signoff drives for LVS 
 | `make test` | runs the Tcl measurement tests, then `signoff run` on each configuration in `signoff/` |
 | `make pre_sweep` | runs the wake bench with PRE of 0.3, 0.5 and 1 us at the three corners (recorded in doc/pre_sweep.md) |
 | `make crossed` | runs the short benches at the crossed corners of signoff/crossed.toml (recorded in doc/corners.md) |
-| `make plots` | draws the layout picture for the documentation |
+| `make seq` | runs the sequencer's Icarus benches |
+| `make flow` | takes wake_seq through the stock OpenROAD flow and times it at slow and fast |
+| `make model_params` | remakes model/typical.params from the model bench's block runs at typical |
+| `make linearity` | INL and DNL from the model with the transistor bit weights at the three corners (doc/linearity.md) |
+| `make plots` | runs the wake, tc, psrr and model_dac benches at the three corners and draws the datasheet's plots and the layout picture |
 | `make pending` | prints the open items |
 
 `.ci/run` installs what is missing, runs `make test` and prints `signoff/pending`.
@@ -99,10 +124,13 @@ Tools: ngspice, xschem, Magic, Netgen and KLayout (which signoff drives for LVS 
 | cells | xschem leaf schematics, with the reason for each size beside the device |
 | spice | hand-written levels above the leaves (bandgap, strobe_ref) |
 | layout | the Magic script that draws the bandgap |
-| benches | plain ngspice decks, one per figure |
-| scripts | Tcl measurements (raw-file reader, settling time, box-method drift, worst case) and the layout picture |
+| rtl | wake_seq |
+| model | the real-number model and its typical parameter file |
+| flow | the OpenROAD flow script, its configuration and constraints for wake_seq |
+| benches | plain ngspice decks, one per figure, the model and sequencer benches and their testbenches |
+| scripts | Tcl measurements (raw-file reader, settling time, box-method drift, worst case, model fits), the gnuplot scripts and the layout picture |
 | tests | tcltest cases for the measurements, with generated inputs in tests/cases, and the planted faults in tests/faults |
 | signoff | the configuration, the locked limits and the pending list |
-| doc | design review, design failures, recorded attempts, recorded sweeps and the layout picture |
+| doc | datasheet, design review, model notes, design failures, recorded attempts, recorded sweeps and the plots |
 
 Netlists, simulation runs and reports are written under `build/` and never committed.

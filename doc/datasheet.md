@@ -1,0 +1,147 @@
+# strobe-ref datasheet
+
+strobe-ref is one threshold channel for a comparator of a 4-bit flash converter, on IHP SG13G2 with sg13_lv devices and npn13G2 bipolars. A current-mode (Banba) bandgap makes 0.4 V below a 1.08 V supply, a PMOS-input Miller buffer scales it by 1 or 2 to VREF, and an 8-bit R-2R ladder in rppd divides VREF down to the threshold VTH. The channel is powered down between scans and wakes to a threshold within 0.4% of its final value in about 0.5 us, without trim. The wake-up sequencer wake_seq drives its enable and precharge from a 50 MHz clock and raises ready 2.5 us after enable.
+
+## Block diagram
+
+```
+           +----------+
+ wake ---->|          |--- en -------+
+ clk ----->| wake_seq |--- pre ------|--+
+ rst_n --->|          |--- ready ----|--|------------------------------------------------> system
+           +----------+              |  |
+                                     v  v
+           +-------------------------EN-PRE----------- strobe_ref -------------------------+
+           |  +---------------+   VBG    +----------+   VREF   +--------------+             |
+           |  | bandgap       |--------->| refbuf   |--------->| dac_r2r      |--- VTH ---->|----> comparator
+           |  | core, op-amp, |   IBN    | gain 1/2 |          | 8-bit R-2R   |             |
+           |  | start-up      |--------->|          |          |              |             |
+           |  +---------------+          +----^-----+          +------^-------+             |
+           |                                RANGE                  B7..B0                   |
+           +--------------------------------------------------------------------------------+
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | channel supply, ladder current included |
+| VSS | supply | 0 V | ground |
+| EN | input | CMOS on VDD | high wakes the channel, low cuts every current path |
+| PRE | input | CMOS on VDD | precharge pulse from EN's rise, 0.5 us nominal, arms the start-up |
+| RANGE | input | CMOS on VDD | low selects the 0.4 V range (gain 1), high the 0.8 V range (gain 2) |
+| B7 to B0 | input | CMOS on VDD | threshold code, B7 the MSB |
+| VTH | output | 0 to 255/256 of VREF | threshold, VREF times code / 256, for one comparator input |
+| VREF | output | 0.4 or 0.8 V | buffer output, which drives the ladder alone |
+| VBG | output | 0.4 V | bandgap voltage, which drives the buffer's input alone |
+
+RANGE and the code are set before EN rises and are held while the channel is awake. A change while awake is allowed, but no settling figure is given for it. In sleep VBG, VREF and VTH are held at VSS.
+
+| wake_seq port | Direction | Function |
+|---|---|---|
+| clk | input | 50 MHz clock |
+| rst_n | input | asserted low asynchronously, released synchronously |
+| wake | input | asynchronous request, synchronised by two flops |
+| en | output | to EN, high from the first sampled high of wake |
+| pre | output | to PRE, high for the first 25 cycles (0.5 us) of en |
+| ready | output | high 125 cycles (2.5 us) after en rises, until wake is sampled low |
+
+Every output of wake_seq comes from a flop and is low in reset. A sampled low of wake drops en, pre and ready and clears the count, so every rise of en gets the full precharge and the full count.
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| Supply VDD | 1.08 to 1.32 V |
+| Temperature | -40 to 85 C |
+| VTH load | one comparator input (the cmp_pair preamplifier of the benches) |
+| PRE width | 0.3 to 1 us from EN's rise (doc/pre_sweep.md) |
+| Sequencer clock | 50 MHz |
+
+## Electrical characteristics
+
+Every figure below comes from `.ci/run` on a clean clone of commit d314c6e (2026-12-20, 16 minutes on 8 cores), which ran `signoff run` on signoff/strobe_ref.toml, signoff/bandgap.toml and signoff/crossed.toml with the verdict SIGNOFF PASS for each. The corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs resistors, capacitors and npn) and fast (ff, 1.32 V, 85 C, bcs). The column "Simulated on" says which netlist or model made the figure: "extracted" is the drawn bandgap's extraction with refbuf, dac_r2r and the comparator load from their schematics, and every figure is a simulation, none a measurement.
+
+| Row | Bench | Limit | Typical | Slow | Fast | Simulated on |
+|---|---|---|---|---|---|---|
+| Wake-up from EN to VTH within 0.4%, mid code, both ranges, both starts (us) | wake | at most 2 | 0.52 | 0.56 | 0.53 | extracted |
+| Drift of the 0.8 V output, box method, -40 to 85 C at 1.2 V (ppm/C) | tc | at most 60 | 9.9 | 22.2 | 5.6 | extracted |
+| Supply rejection at 10 kHz, VTH at mid code, 0.8 V range (dB) | psrr | at least 40 | 54.6 | 62.4 | 56.0 | extracted |
+| Active current, code 85, 0.8 V range, ladder included (uA) | supply | at most 150 | 137.9 | | | extracted |
+| Power-down current (nA) | supply | at most 500 | | | 70.0 | extracted |
+| Major carry, code 127 to 128, 30 mismatch samples, both ranges (LSB) | carry | within 0.5 | -0.15 to +0.19 | | | extracted |
+| Worst threshold error, codes 32, 85, 128, 171, 224, both ranges (%FS) | channel | within 2 at typical, 5 | 0.24 | 0.42 | -0.07 | extracted |
+| Time from VTH settled to ready, three wake cycles, worst cycle (us) | duty | at least 0 | 2.01 | 1.96 | 2.00 | extracted, wake_seq in Icarus |
+| Core loop phase margin (deg) | loop_core | at least 45 | 60.3 | 54.3 | 53.5 | schematic parts, extracted wiring as loads |
+| Buffer loop phase margin, gain 1 / gain 2, code 85 (deg) | loop_buf | at least 45 | 83.4 / 67.7 | 90.2 / 70.3 | 76.2 / 64.3 | extracted |
+| VBG 20 us after a 100 us supply ramp, EN high, no PRE (V) | startup | 0.36 to 0.44 | 0.400 | 0.401 | 0.399 | extracted |
+| Model against transistors on wake-up time, worse range (%) | model | within 15 | -6.2 | +7.3 | +1.4 | model and extracted |
+| Sequencer testbench failures | seq | 0 | 0 | | | RTL and model in Icarus |
+| Sequencer unknown outputs after reset | seq | 0 | 0 | | | RTL in Icarus |
+| Sequencer worst setup slack, slow and fast Liberty, 5% derate (ns) | flow | at least 0 | 15.09 | | | routed, OpenSTA |
+| Sequencer worst hold slack, slow and fast Liberty, 5% derate (ns) | flow | at least 0 | 0.123 | | | routed, OpenSTA |
+| Sequencer routing violations | flow | 0 | 0 | | | routed |
+| Output noise, 1 kHz to 1 MHz, mid code, 0.8 V range (mVrms, stretch) | noise | at most 0.5 | 0.27 | 0.25 | 0.28 | extracted, .noise estimate |
+| Drift under mismatch, 20 samples (ppm/C, stretch) | tc | at most 100 | 8.8 to 139.5, missed | | | extracted |
+
+The sequencer rows are judged once, in the typical column, because their benches simulate no analog corner. The flow times its own slow and fast Liberty corners, and the hold slack is the fast corner's. The carry and drift-under-mismatch figures are the range over their samples at typical.
+
+The project adds rows of its own, which the same runs held:
+
+| Row | Bench | Limit | Typical | Slow | Fast | Simulated on |
+|---|---|---|---|---|---|---|
+| VBG 10 us after a 1 us supply ramp from 0 V, EN high, no PRE (V) | startup_step | 0.36 to 0.44 | 0.400 | 0.401 | 0.399 | extracted |
+| The same, 30 mismatch samples at slow (V) | startup_step | 0.36 to 0.44 | | 0.388 to 0.408 | | extracted |
+| Worst DNL over 256 codes, both ranges (LSB) | model_dac | at most 0.5 | 0.025 | 0.037 | 0.062 | model with transistor bit weights |
+| VBG within 0.1% after EN, bandgap alone (us, signoff/bandgap.toml) | settle | at most 1.2 | 0.62 | 0.57 | 0.65 | extracted |
+
+Two more rows hold the skew between NMOS and PMOS that the three corners do not cross, at fs, 1.08 V and -40 C with typical passives (signoff/crossed.toml, extracted bandgap): supply rejection at 10 kHz is 63.9 dB (limit 40 dB), and the drift at 1.2 V is 9.9 ppm/C (limit 60 ppm/C). The other crossed corners are recorded in doc/corners.md.
+
+In the duty bench every cycle settled 0.41 to 0.54 us after its own en rise, and ready came exactly 2.5 us after en. The model bench's own wake-up figures at mid code were 0.410 / 0.452 us (gain 1 / gain 2) at typical, 0.514 / 0.539 us at slow and 0.465 / 0.493 us at fast, against 0.407 / 0.481, 0.505 / 0.503 and 0.458 / 0.494 us for the transistor channel in the same runs.
+
+## Curves
+
+The plots are drawn by `make plots` from the wake, tc, psrr and model_dac benches at the three corners, at commit d314c6e, with the gnuplot scripts in scripts/plots.
+
+![Wake-up at the three corners](plots/wake.png)
+
+Wake-up in the 0.8 V range at mid code, from the sleep operating point (wake bench, first case, extracted bandgap). At the EN edge VREF shows a step of 0.11 to 0.16 V, about 20 ns long, while the buffer's supply switch and bias come on. About 40 ns later the start-up's sink drives VBG close to VDD, and the buffer runs into its upper limit. Once the detector releases the sink, VBG falls through 0.5 V at 0.28 to 0.31 us and settles to 0.4 V (at slow it rings twice on the way down), and VREF leaves its upper limit 0.07 to 0.14 us later. The fall of PRE at 0.5 us leaves no visible step.
+
+![0.8 V output against temperature](plots/tc.png)
+
+VREF in the 0.8 V range at 1.2 V from -40 to 85 C (tc bench, extracted bandgap). The spread between corners is the untrimmed level, which the channel rows hold.
+
+![Supply rejection](plots/psrr.png)
+
+Rejection of VDD at VTH, mid code, 0.8 V range (psrr bench's sweep, extracted bandgap). The limit applies at 10 kHz only.
+
+![INL and DNL](plots/inl_dnl.png)
+
+INL and DNL of the threshold over all 256 codes in both ranges, from the model with the transistor ladder's bit weights and without mismatch (model_dac bench, `make linearity`, doc/linearity.md). The largest steps are at the major carry, 128, and at 64 and 192.
+
+## Sequencer
+
+wake_seq is synthesisable SystemVerilog (rtl/wake_seq.sv). The stock OpenROAD flow of the ihp-sg13g2 platform places and routes it at 50 MHz (flow/wake_seq.tcl), with the RTL read by read_slang. Synthesis maps it to 45 standard cells, 14 of them flops (flow bench at commit 6500617, with the same RTL). The routed design has no violation, and OpenSTA finds a worst setup slack of 15.09 ns and a worst hold slack of 0.123 ns over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, timed one at a time with a 5% derate and the routed parasitics. The flow's own LVS step fails as installed and was not run.
+
+The seq bench's testbench drives wake_seq around the real-number model over 29 enable windows in both ranges and at seven codes. It checks the width of pre (exactly 25 cycles), the delay of ready (exactly 125 cycles after en), the clearing of the count on every sampled low of wake (wake dropped during the count and during pre, 5 ns glitches, reset in the middle of a count, wake held through reset, edges on and off clock edges), and that ready never rises before the model's VTH is within 0.4% of its final value.
+
+## Model
+
+model/strobe_ref.sv is a real-number SystemVerilog model of one channel for system simulation, with real ports for the supply, temperature and the three outputs. Its equations and parameters are in doc/model.md. In short, VBG is a quadratic in temperature whose coefficients move linearly with VDD, the core starts after a start-up delay and settles at a limited slew and then with a time constant, the buffer recovers from overload and settles likewise with a gain of 1 or 2, and VTH is VREF times the sum of the eight per-bit weights of the code behind the ladder's time constant.
+
+Every parameter is read from a file that the model bench makes at each corner from short runs of the extracted bandgap, refbuf and dac_r2r. model/typical.params is the file at typical (`make model_params`), which a system simulation can use as it stands. The model does not cover a start without PRE, and then waits for PRE with a warning.
+
+## Layout
+
+The bandgap (core, op-amp, start-up and enable inverter) is drawn by layout/bandgap.tcl in Magic and covers 55,739 um2 (signoff/bandgap.toml). The nine npn13G2 units form a 3 by 3 array with Q1 in the middle, the resistor units are interleaved with dummies at both ends, the core mirror is in common centroid and the op-amp's pair is interdigitated. DRC and LVS are clean, and every bench that contains the bandgap simulates its extraction (capacitance only). refbuf, dac_r2r and the comparator load are simulated from their schematics with estimated wire loads, and wake_seq is placed and routed by the stock flow.
+
+![Drawn bandgap](plots/bandgap_layout.png)
+
+## Notes for use
+
+- VTH is not a threshold until ready. During the first 0.4 us of every wake the start-up holds VBG near VDD less 0.1 V, VREF runs into its upper limit and VTH overshoots to between 1.3 and 2 times its final value (the wake-up plot and the duty bench). The comparator's output must be ignored until ready.
+- PRE arms the start-up and a detector ends the sink, so the width of PRE does not set the wake-up (0.3 to 1 us, doc/pre_sweep.md). Without PRE the core still starts by its detector alone after a supply ramp (startup rows), but the model does not cover that case and waits for PRE.
+- The 0.4% settling is measured against each wake's own final value. The untrimmed level differs from the ideal code by the figures of the channel rows.
+- The drift under mismatch is a stretch row that is missed (signoff/pending). It is set by the area mismatch of the single Q1 unit.
+- INL and DNL come from the model with the bit weights of the ladder without mismatch. The major carry under mismatch is the carry row.
+- The output noise is a .noise estimate at the awake operating point, because ngspice's devices are silent in a transient.
