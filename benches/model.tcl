@@ -16,10 +16,10 @@ if {[catch {
     set errors {}
     foreach select {0 1} {
         set model [blocks::model_wake $image $select]
-        lassign [blocks::wake_time [dict get $model time] [dict get $model en] [dict get $model vth] $tolerance] \
+        lassign [measure::enable_settle [dict get $model time] [dict get $model en] [dict get $model vth] $tolerance] \
             model_time model_final
         set channel [blocks::channel $select]
-        lassign [blocks::wake_time [dict get $channel time] [dict get $channel en] [dict get $channel vth] $tolerance] \
+        lassign [measure::enable_settle [dict get $channel time] [dict get $channel en] [dict get $channel vth] $tolerance] \
             channel_time channel_final
         if {$channel_time <= 0} {
             error "transistor wake-up of range $select reads $channel_time s"

@@ -123,6 +123,15 @@ proc measure::settle_time {times values start final tolerance {stop 1e99}} {
     return [expr {max(0.0, $crossing - $start)}]
 }
 
+# Wake-up from the rising edge of enable (at half its peak) until output stays within tolerance of
+# its final value, the mean of the last 0.5 us. Returns the settling time and the final value.
+proc measure::enable_settle {times enable output tolerance} {
+    set edge [rising_edge $times $enable [expr {[tcl::mathfunc::max {*}$enable] / 2.0}]]
+    set stop [lindex $times end]
+    set final [window_mean $times $output [expr {$stop - 0.5e-6}] $stop]
+    return [list [settle_time $times $output $edge $final $tolerance] $final]
+}
+
 # Box-method drift in ppm/C: (max - min) / (mean * temperature span).
 proc measure::box_drift {temperatures values} {
     if {[llength $temperatures] < 2 || [llength $temperatures] != [llength $values]} {

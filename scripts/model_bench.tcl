@@ -504,14 +504,6 @@ proc blocks::read_columns {path} {
     return $columns
 }
 
-# EN edge to the output staying within tolerance of the mean of its last 0.5 us, as settle_post.
-proc blocks::wake_time {times enable output tolerance} {
-    set edge [measure::rising_edge $times $enable [expr {0.5 * [tcl::mathfunc::max {*}$enable]}]]
-    set stop [lindex $times end]
-    set final [measure::window_mean $times $output [expr {$stop - 0.5e-6}] $stop]
-    return [list [measure::settle_time $times $output $edge $final $tolerance] $final]
-}
-
 # CHANNEL
 # The whole channel wakes from its sleep operating point at mid code, as case 1 of the wake bench,
 # with the comparator as its load.

@@ -28,6 +28,13 @@ test settle-fall {falling exponential settles in the same 276.07 ns, so the band
     near $settle 276.07e-9 0.01
 } -result 1
 
+test settle-enable {EN edge, final value and settling in one call, as the wake and model benches take them} -body {
+    set raw [rawfile::read [file join $cases exp_settle.raw]]
+    lassign [measure::enable_settle [rawfile::column $raw time] [rawfile::column $raw v(en)] \
+        [rawfile::column $raw v(rise)] 0.004] settle final
+    list [near $settle 276.07e-9 0.01] [near $final 0.4 0.001]
+} -result {1 1}
+
 test settle-band {a 0.8% band settles ln(2) * 50 ns = 34.66 ns earlier} -body {
     set raw [rawfile::read [file join $cases exp_settle.raw]]
     set times [rawfile::column $raw time]
