@@ -59,7 +59,7 @@ wake_seq samples wake through two flops and drives en, pre and ready from flops.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit d314c6e on 2026-12-20 (16 minutes on 8 cores), which gave SIGNOFF PASS for signoff/strobe_ref.toml, signoff/bandgap.toml and signoff/crossed.toml. A second clean-clone run on commit 0fc0a7b, which adds the documents and a refactor of the model and its bench, gave every figure the same (11 minutes on 8 cores). The bandgap is simulated from its extraction in every bench but loop_core, and refbuf, dac_r2r and the comparator load from their schematics with estimated wire loads. The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs. doc/datasheet.md gives the same figures with the curves.
+The figures come from `.ci/run` on a clean clone of commit d314c6e on 2026-12-20 (16 minutes on 8 cores), which gave SIGNOFF PASS for signoff/strobe_ref.toml, signoff/bandgap.toml and signoff/crossed.toml. Later clean-clone runs on commit 0fc0a7b, which adds the documents and a refactor of the model and its bench, and on e97d329, which shares the settling rule between the wake and model benches, gave every figure the same (11 and 16 minutes on 8 cores). The bandgap is simulated from its extraction in every bench but loop_core, and refbuf, dac_r2r and the comparator load from their schematics with estimated wire loads. The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs. doc/datasheet.md gives the same figures with the curves.
 
 | Row | Limit | Typical | Slow | Fast | Simulated on |
 |---|---|---|---|---|---|
