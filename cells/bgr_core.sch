@@ -90,62 +90,20 @@ C {devices/lab_pin.sym} 1220 220 0 0 {name=l49 lab=VBG}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l50 lab=ENB}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l52 lab=VSS}
-T {Q1: unit npn13G2} 1540 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1500 250 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+T {Q1: nine units, each its own instance, so their 10% area draws average} 1540 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1500 250 0 0 {name=Q1[8:0] model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1520 220 0 0 {name=l53 lab=VA}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l54 lab=VA}
 C {devices/lab_pin.sym} 1520 280 0 0 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 1520 250 0 0 {name=l56 lab=VSS}
-T {N = 8, separate units} 1840 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1800 250 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=1}
+T {Q2: N = 8, 72 units} 1840 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1800 250 0 0 {name=Q2[71:0] model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1820 220 0 0 {name=l57 lab=VE2}
 C {devices/lab_pin.sym} 1780 250 0 0 {name=l58 lab=VE2}
 C {devices/lab_pin.sym} 1820 280 0 0 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 1820 250 0 0 {name=l60 lab=VSS}
-T {unit, as Q2a} 2140 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2100 250 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2120 220 0 0 {name=l61 lab=VE2}
-C {devices/lab_pin.sym} 2080 250 0 0 {name=l62 lab=VE2}
-C {devices/lab_pin.sym} 2120 280 0 0 {name=l63 lab=VSS}
-C {devices/lab_pin.sym} 2120 250 0 0 {name=l64 lab=VSS}
-T {unit, as Q2a} 40 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 500 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l65 lab=VE2}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l66 lab=VE2}
-C {devices/lab_pin.sym} 20 530 0 0 {name=l67 lab=VSS}
-C {devices/lab_pin.sym} 20 500 0 0 {name=l68 lab=VSS}
-T {unit, as Q2a} 340 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 500 0 0 {name=Q2d model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 320 470 0 0 {name=l69 lab=VE2}
-C {devices/lab_pin.sym} 280 500 0 0 {name=l70 lab=VE2}
-C {devices/lab_pin.sym} 320 530 0 0 {name=l71 lab=VSS}
-C {devices/lab_pin.sym} 320 500 0 0 {name=l72 lab=VSS}
-T {unit, as Q2a} 640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 600 500 0 0 {name=Q2e model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 620 470 0 0 {name=l73 lab=VE2}
-C {devices/lab_pin.sym} 580 500 0 0 {name=l74 lab=VE2}
-C {devices/lab_pin.sym} 620 530 0 0 {name=l75 lab=VSS}
-C {devices/lab_pin.sym} 620 500 0 0 {name=l76 lab=VSS}
-T {unit, as Q2a} 940 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 900 500 0 0 {name=Q2f model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 920 470 0 0 {name=l77 lab=VE2}
-C {devices/lab_pin.sym} 880 500 0 0 {name=l78 lab=VE2}
-C {devices/lab_pin.sym} 920 530 0 0 {name=l79 lab=VSS}
-C {devices/lab_pin.sym} 920 500 0 0 {name=l80 lab=VSS}
-T {unit, as Q2a} 1240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 500 0 0 {name=Q2g model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1220 470 0 0 {name=l81 lab=VE2}
-C {devices/lab_pin.sym} 1180 500 0 0 {name=l82 lab=VE2}
-C {devices/lab_pin.sym} 1220 530 0 0 {name=l83 lab=VSS}
-C {devices/lab_pin.sym} 1220 500 0 0 {name=l84 lab=VSS}
-T {unit, as Q2a} 1540 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1500 500 0 0 {name=Q2h model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1520 470 0 0 {name=l85 lab=VE2}
-C {devices/lab_pin.sym} 1480 500 0 0 {name=l86 lab=VE2}
-C {devices/lab_pin.sym} 1520 530 0 0 {name=l87 lab=VSS}
-C {devices/lab_pin.sym} 1520 500 0 0 {name=l88 lab=VSS}
-T {R1 l 47u: zero TC near 22 C} 1840 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=R1 w=0.5u l=47u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R1 l 40.7u: zero TC near 22 C} 1840 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=R1 w=0.5u l=40.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 470 0 0 {name=l89 lab=VB}
 C {devices/lab_pin.sym} 1800 530 0 0 {name=l90 lab=VE2}
 T {R2a, unit 0.5u x 40u} 2140 540 0 0 0.2 0.2 {}
@@ -231,8 +189,8 @@ C {devices/lab_pin.sym} 2420 -30 0 0 {name=l200 lab=VDDC}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l201 lab=GATE}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l202 lab=VR}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l203 lab=VDD}
-T {unit npn13G2, as Q1} 2440 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2400 250 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+T {nine units as Q1, so VR sits at VA} 2440 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2400 250 0 0 {name=Q5[8:0] model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 2420 220 0 0 {name=l204 lab=VR}
 C {devices/lab_pin.sym} 2380 250 0 0 {name=l205 lab=VR}
 C {devices/lab_pin.sym} 2420 280 0 0 {name=l206 lab=VSS}
@@ -281,3 +239,7 @@ C {devices/lab_pin.sym} 2720 220 0 0 {name=l244 lab=ND}
 C {devices/lab_pin.sym} 2680 250 0 0 {name=l245 lab=ND}
 C {devices/lab_pin.sym} 2720 280 0 0 {name=l246 lab=VSS}
 C {devices/lab_pin.sym} 2720 250 0 0 {name=l247 lab=VSS}
+T {CA 15u x 15u: VA as slow as VE2 (72 units), so VB stays below VA while the core winds down} 2740 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 500 0 0 {name=CA model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 470 0 0 {name=l250 lab=VA}
+C {devices/lab_pin.sym} 2700 530 0 0 {name=l251 lab=VSS}

@@ -40,8 +40,8 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=GATE}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=VR}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
-T {VBE replica, unit npn13G2 as Q1} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
+T {VBE replica, nine units as Q1: VR keeps its margin to VA} 1540 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=QR[8:0] model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VR}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=VR}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=VSS}
