@@ -477,7 +477,7 @@ set mirror {core_nd core_vddc core_vr core_vddc VA core_vddc VB core_vddc core_d
 set ladder {
     {ra1 40 VA core_ra1} {rb1 40 VB core_rb1} {ra2 40 core_ra1 core_ra2} {rb2 40 core_rb1 core_rb2}
     {rc1 40 VBG core_rc1} {ra3 40 core_ra2 core_ra3} {rb3 40 core_rb2 core_rb3}
-    {ra4 40 core_ra3 core_ra4} {rb4 40 core_rb3 core_rb4} {r1 47 VB core_ve2}
+    {ra4 40 core_ra3 core_ra4} {rb4 40 core_rb3 core_rb4} {r1 40.7 VB core_ve2}
     {rc2 40 core_rc1 core_rc2} {rb5 40 core_rb4 core_rb5} {ra5 40 core_ra4 core_ra5}
     {rb6 40 core_rb5 core_rb6} {ra6 40 core_ra5 core_ra6} {rc3 37 core_rc2 VSS}
     {rb7 40 core_rb6 core_rb7} {ra7 40 core_ra6 core_ra7} {rb8 30 core_rb7 VSS} {ra8 40 core_ra7 VSS}
@@ -501,13 +501,40 @@ proc resistors {name units} {
     return $row
 }
 
-proc npn_row {names} {
-    set row {}
-    foreach name $names {
-        set net [expr {$name eq "q1" ? "VA" : "core_ve2"}]
-        lappend row [list $name [list npn [list $net $net VSS]]]
+# NPN ARRAY
+# One letter a unit, top row first: Q1 (1), Q2 (2), the cascode replica Q5 (5), the start-up
+# replica QR (r) and dummies (d). Q5 and QR are mirror images about the middle row, and each
+# group has its centroid on the centre unit.
+set npn_map {
+    ddddddddddddd
+    d22222222222d
+    d2525222r2r2d
+    d22222522222d
+    d252r111r2r2d
+    d22221112222d
+    d2r251115252d
+    d22222r22222d
+    d2r2r2225252d
+    d22222222222d
+    ddddddddddddd
+}
+set npn_nets {1 VA 2 core_ve2 5 core_vr r start_vr d VSS}
+
+proc npn_rows {map} {
+    set rows {}
+    set r 0
+    foreach line $map {
+        set row {}
+        set c 0
+        foreach letter [split $line ""] {
+            set net [dict get $::npn_nets $letter]
+            lappend row [list npn_${r}_$c [list npn [list $net $net VSS]]]
+            incr c
+        }
+        lappend rows [list npn_$r $row]
+        incr r
     }
-    return $row
+    return $rows
 }
 
 set P sg13_lv_pmos
@@ -586,16 +613,13 @@ set rows [list \
         {start_mnk {mos $N 0.5 4 1 {GATE start_sn start_ks VSS}}} \
         {start_mnks {mos $N 1 0.13 1 {start_ks EN VSS VSS}}} \
     ]] \
-    [list tap_top [list {tap_npn_top {tap 21 VSS}}]] \
-    [list npn_top [npn_row {q2a q2b q2c}]] \
-    [list npn_mid [npn_row {q2d q1 q2e}]] \
-    [list npn_bot [npn_row {q2f q2g q2h}]] \
-    [list npn_replica [list {core_q5 {npn {core_vr core_vr VSS}}} {start_qr {npn {start_vr start_vr VSS}}}]] \
-    [list tap_bot [list {tap_npn_bot {tap 21 VSS}}]] \
+    [list tap_top [list {tap_npn_top {tap 101 VSS}}]] \
+    {*}[npn_rows $npn_map] \
+    [list tap_bot [list {tap_npn_bot {tap 101 VSS}}]] \
     [list res [resistors res $ladder]] \
     [list res_aux [resistors res_aux $auxiliary]] \
     [list tap_res [list {tap_res {tap 50 VSS}}]] \
-    [list cap [list {amp_cc {mim 30 30 {amp_nz GATE}}}]] \
+    [list cap [list {amp_cc {mim 30 30 {amp_nz GATE}}} {core_ca {mim 15 15 {VA VSS}}}]] \
 ]
 set rows [subst $rows]
 draw $rows {VDD VSS EN PRE VBG IBN} {PRE start_preb}
