@@ -40,12 +40,24 @@ EN high enables the channel, RANGE high selects the 0.8 V range and B7 is the MS
 
 `bandgap` (core, op-amp, start-up and enable inverter) is drawn by layout/bandgap.tcl, a Magic script that `make` runs from build/layout. It places the kit's generated MOS, rppd and MIM devices and the kit's npn13G2 cell by coordinates, row by row, and draws its own wires. Every pin is lifted to Metal2 and runs straight into the channel beside its row, where each net has its own Metal3 track, and nets that meet several channels are joined by a Metal4 trunk of their own. PRE and the start-up's inverted PRE keep an empty track and trunk slot on each side, because their edges otherwise coupled into GATE and moved VBG when PRE fell.
 
-- The nine npn13G2 units form a 3 by 3 array with Q1 in the middle, with substrate ties above and below. The two replica npn devices (the cascode bias leg and the start-up detector) sit in a row of their own beside it.
+- The 99 npn13G2 units form one array of 11 columns by 9 rows in common centroid, inside a ring of dummy units with every terminal on VSS and with substrate ties above and below. Q1's nine units are the 3 by 3 block in the middle and Q2's 72 units fill the rest. The nine units of the cascode replica (Q5) and the nine of the start-up replica (QR) are mirror images of each other about the middle row, and each of the four groups has its centroid on the centre unit. Every unit reaches its nets in the same way, by a Metal2 stub, a Metal3 track in its channel and a Metal4 trunk, so neither Q1's nor Q2's base or emitter path is favoured.
+- CA (VA to VSS, 15 by 15 um) sits beside the op-amp's compensation capacitor.
 - The units of R2a, R2b, R1 and R4 are interleaved in one array about its middle, with a dummy at each end. The replica R2a and the op-amp's resistors form a second array, also with end dummies.
 - The core mirror (MP1 to MP4) is one array of 5 um fingers in common centroid, with the replica and bias legs at its ends. The op-amp's input pair is interdigitated ABBA.
 - Every port is labelled on its Metal4 trunk. Magic writes rppd without its EXTBlock layer, so the script writes one small GDS cell per resistor size that carries it, reads it back read-only and places it over each resistor.
 
 signoff/bandgap.toml (kind analog) runs DRC, LVS and extraction of the block and holds its own row, VBG within 0.1% of its final value at most 1.2 us after the EN edge. In signoff/strobe_ref.toml `bandgap` carries its layout key, so every bench that includes it simulates the extracted netlist, the wake-up row included. loop_core instantiates the parts and breaks the loop between them, so it stays on their schematics and carries the extracted wiring capacitance as bench loads. `make plots` draws doc/plots/bandgap_layout.png from the built GDS.
+
+`signoff run signoff/bandgap.toml` on commit 9193c4c passed with zero DRC errors, an LVS match of 210 devices, VBG settled in 0.59, 0.67 and 0.59 us at typical, slow and fast, and the layout fault caught by LVS. The block is 70,687 um², and the npn array is 101.5 by 142.9 um from tie to tie (14,500 um²). The same extraction gives this wiring capacitance on the nets that loop_core loads. The total includes the coupling to every other net.
+
+| Net | To VSS (fF) | Total (fF) |
+|---|---|---|
+| GATE | 49.9 | 169.5 |
+| VA | 57.4 | 160.5 |
+| VB | 15.7 | 84.9 |
+| VBG | 12.7 | 62.6 |
+| IBN | 7.1 | 46.4 |
+| VE2 (Q2) | 343.1 | 448.5 |
 
 ## Sequencer, model and duty-cycled run
 
