@@ -37,6 +37,8 @@ let temps = vector(14)
 let vrefs = vector(14)
 let vbgs = vector(14)
 let cascode = vector(14)
+let vbe1 = vector(14)
+let vbe2 = vector(14)
 let k = 0
 
 * TEMPERATURE POINTS
@@ -47,10 +49,14 @@ foreach t -40 -30 -20 -10 0 10 20 30 40 50 60 70 80 85
   meas tran vbg_t avg v(vbg) from=3.5u to=4u
   let gap = v(xdut.xbandgap.xcore_d3) - v(xdut.xbandgap.va)
   meas tran gap_t avg gap from=3.5u to=4u
+  meas tran vbe1_t avg v(xdut.xbandgap.va) from=3.5u to=4u
+  meas tran vbe2_t avg v(xdut.xbandgap.xcore_ve2) from=3.5u to=4u
   let const.temps[const.k] = $t
   let const.vrefs[const.k] = vref_t
   let const.vbgs[const.k] = vbg_t
   let const.cascode[const.k] = gap_t
+  let const.vbe1[const.k] = vbe1_t
+  let const.vbe2[const.k] = vbe2_t
   let const.k = const.k + 1
   destroy
 end
@@ -60,6 +66,13 @@ let cold_mv = const.cascode[0] * 1e3
 let hot_mv = const.cascode[length(const.cascode) - 1] * 1e3
 echo "r4_drain_minus_va_cold_mv = $&cold_mv"
 echo "r4_drain_minus_va_hot_mv = $&hot_mv"
+
+* NPN BIAS AT 85 C
+* The model card states 0.65 to 0.96 V as its valid VBE range, and its Gummel fit starts at 0.3 V.
+let vbe_q1_hot = const.vbe1[length(const.vbe1) - 1]
+let vbe_q2_hot = const.vbe2[length(const.vbe2) - 1]
+echo "vbe_q1_hot_v = $&vbe_q1_hot"
+echo "vbe_q2_hot_v = $&vbe_q2_hot"
 
 setplot new
 let temp = const.temps
