@@ -46,17 +46,47 @@ proc blocks::prepare {} {
     }
 }
 
-proc blocks::write_deck {name title body} {
+# BLOCK RUNS
+# Each block run is a plain deck beside the benches. Its title line is kept, and signoff's header
+# and netlist, any further includes and the run's own parameters go between it and the body.
+proc blocks::assemble {deck name {params {}} {includes {}}} {
+    variable root
     variable dir
     variable header
     variable netlist
+    set path [file join $root benches $deck.sp]
+    if {![file exists $path]} {
+        error "block run deck $path missing"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
     set handle [open [file join $dir $name.sp] w]
-    puts $handle $title
+    puts $handle [lindex $lines 0]
     puts $handle ".include $header"
     puts $handle ".include $netlist"
-    puts $handle $body
-    puts $handle ".end"
+    foreach include $includes {
+        puts $handle ".include $include"
+    }
+    dict for {key value} $params {
+        puts $handle ".param $key=$value"
+    }
+    puts -nonewline $handle [join [lrange $lines 1 end] \n]
     close $handle
+}
+
+# Runs a block deck as NAME and returns its output. A raw file that the deck writes under its
+# own name is renamed to NAME.raw, so that two runs of one deck keep their waveforms apart.
+proc blocks::run {deck name {params {}} {includes {}}} {
+    variable dir
+    assemble $deck $name $params $includes
+    set written [file join $dir [string map {model_ ""} $deck].raw]
+    file delete $written
+    set text [ngspice $name]
+    if {[file exists $written] && $name ne [file rootname [file tail $written]]} {
+        file rename -force $written [file join $dir $name.raw]
+    }
+    return $text
 }
 
 # Runs one deck and returns its output. A non-zero exit, or any line ngspice marks as an error, fails.
@@ -102,9 +132,10 @@ proc blocks::tagged {text tag count width} {
 }
 
 # strobe_ref as the product defines it, without its include of the schematic bandgap, because the
-# netlist from signoff already holds the bandgap's extraction.
-proc blocks::strobe_ref_subckt {} {
+# netlist from signoff already holds the bandgap's extraction. Written to the run folder.
+proc blocks::strobe_ref_file {} {
     variable root
+    variable dir
     set handle [open [file join $root spice strobe_ref.spice] r]
     set text [read $handle]
     close $handle
@@ -113,36 +144,19 @@ proc blocks::strobe_ref_subckt {} {
         if {[string match -nocase ".include*" [string trim $line]]} continue
         lappend kept $line
     }
-    return [join $kept \n]
+    set path [file join $dir strobe_ref.spice]
+    set handle [open $path w]
+    puts $handle "* strobe_ref without its bandgap include"
+    puts $handle [join $kept \n]
+    close $handle
+    return $path
 }
 
-proc blocks::code_pins {code} {
-    set lines {}
-    for {set bit 0} {$bit < 8} {incr bit} {
-        set level [expr {($code >> $bit) & 1 ? "high" : "0"}]
-        lappend lines "Rb$bit $level b$bit 1k"
-    }
-    return [join $lines \n]
-}
-
-# EN, PRE, RANGE and mid code through 1 kOhm, EN at the edge and PRE for its width
-proc blocks::pin_drivers {select} {
-    variable vdd
+# EN edge and PRE width of the wake decks
+proc blocks::timing {} {
     variable edge
     variable pre
-    set t1 [expr {$edge + 100e-12}]
-    set t2 [expr {$edge + $pre}]
-    set t3 [expr {$t2 + 100e-12}]
-    set range [expr {$select ? $vdd : 0}]
-    return [subst {Vddc vddc 0 $vdd
-Vhigh high 0 $vdd
-Ven en_s 0 PWL(0 0 $edge 0 $t1 $vdd)
-Ren en_s en 1k
-Vpre pre_s 0 PWL(0 0 $edge 0 $t1 $vdd $t2 $vdd $t3 0)
-Rpre pre_s pre 1k
-Vrange range_s 0 $range
-Rrange range_s range 1k
-[code_pins 128]}]
+    return [dict create edge [format %.15g $edge] pre [format %.15g $pre]]
 }
 
 # CORE
@@ -152,52 +166,8 @@ proc blocks::core {} {
     variable tolerance
     variable edge
     variable pre
-    variable vdd
     variable dir
-    set t1 [expr {$edge + 100e-12}]
-    set t2 [expr {$edge + $pre}]
-    set t3 [expr {$t2 + 100e-12}]
-    write_deck core "model: bandgap wake-up and VBG against temperature and supply" [subst {
-* SUPPLY, ENABLE AND PRECHARGE
-* EN and PRE follow the supply source, so that one alter moves all three.
-Vsup vdd 0 $vdd
-Vstep step 0 PWL(0 0 $edge 0 $t1 1)
-Vpstep pstep 0 PWL(0 0 $edge 0 $t1 1 $t2 1 $t3 0)
-Ben en_s 0 V = v(vdd) * v(step)
-Ren en_s en 1k
-Bpre pre_s 0 V = v(vdd) * v(pstep)
-Rpre pre_s pre 1k
-
-Xbg vdd 0 en pre vbg ibn bandgap
-
-* NEXT STAGE
-* as in the bandgap's settling bench: 100 fF for the buffer's bootstrapped pair and route,
-* and a copy of the buffer's bias mirror on IBN
-Xcvbg vbg 0 cap_cmim w=8u l=8u m=1
-XMnb nb ibn 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-XMpb nb nb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1
-
-.control
-tran 0.5n 2.5u
-set filetype=ascii
-write core.raw v(en) v(vbg)
-destroy all
-
-* VBG POINTS
-foreach t -40 25 85
-  option temp=\$t
-  foreach v 1.08 1.32
-    alter vsup dc=\$v
-    tran 2n 2u
-    meas tran vbg_point avg v(vbg) from=1.7u to=2u
-    echo "vbg_at \$t \$v \$&vbg_point"
-    unlet vbg_point
-    destroy all
-  end
-end
-.endc
-}]
-    set text [ngspice core]
+    set text [run model_core core [timing]]
     set raw [rawfile::read [file join $dir core.raw]]
     set times [rawfile::column $raw time]
     set vbg [rawfile::column $raw v(vbg)]
@@ -252,59 +222,36 @@ proc blocks::vbg_polynomial {points} {
     return $params
 }
 
+# MINIMUM SUPPLY
+# The supply at which VBG first comes within 5% of its final value on a slow ramp. Below it the
+# model holds VBG at 0 V.
+proc blocks::supply_min {} {
+    variable dir
+    run model_supply supply
+    set raw [rawfile::read [file join $dir supply.raw]]
+    set times [rawfile::column $raw time]
+    set supply [rawfile::column $raw v(vdd)]
+    set vbg [rawfile::column $raw v(vbg)]
+    set stop [lindex $times end]
+    set final [measure::window_mean $times $vbg [expr {$stop - 5e-6}] $stop]
+    if {$final < 0.3 || $final > 0.5} {
+        error "VBG at the end of the supply ramp reads $final V, not the awake state"
+    }
+    set crossing [measure::rising_edge $times $vbg [expr {0.95 * $final}]]
+    return [measure::sample_at $times $supply $crossing]
+}
+
 # BUFFER
 # The awake bandgap biases refbuf through IBN. refbuf's input first sits at the level the start-up
 # drives VBG to, as in a wake-up, then steps to VBG through a copy of R4 (the bandgap's output
 # resistance). The ladder at mid code and the comparator load the output.
 proc blocks::buffer {select kick} {
     variable tolerance
-    variable vdd
     variable dir
     set step 1.5e-6
     set name buffer_r$select
-    write_deck $name "model: refbuf step out of overload, range $select" [subst {
-Vsup vdd 0 $vdd
-[pin_drivers $select]
-
-* ENABLE INVERTER
-* as in strobe_ref
-XMenp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMenn enb en 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-
-Xbg vdd 0 en pre vbg ibn bandgap
-Xcvbg vbg 0 cap_cmim w=8u l=8u m=1
-
-* INPUT STEP
-Vhold hold 0 PWL(0 1 $step 1 [expr {$step + 1e-9}] 0)
-Bin vin_s 0 V = v(vbg) + v(hold) * ($kick - v(vbg))
-XR4a vin_s r4a 0 rppd w=0.5u l=40u m=1 b=0
-XR4b r4a r4b 0 rppd w=0.5u l=40u m=1 b=0
-XR4c r4b vin 0 rppd w=0.5u l=37u m=1 b=0
-
-Xbuf vdd 0 enb range vin vref ibn fb fb refbuf
-Xdac vdd 0 enb vref b0 b1 b2 b3 b4 b5 b6 b7 vth dac_r2r
-
-* WIRE ESTIMATES
-* as in strobe_ref
-Cw_vin vin 0 15f
-Cw_ibn ibn 0 30f
-Cw_vref vref 0 30f
-Cw_vth vth 0 20f
-Cw_enb enb 0 20f
-
-* COMPARATOR LOAD
-Xcmp vddc 0 vth vinn outp outn ibias cmp_pair
-Ibias vddc ibias 10u
-Vinn vinn_s 0 [expr {0.2 * ($select + 1)}]
-Rinn vinn_s vinn 10k
-
-.control
-tran 0.5n 3u
-set filetype=ascii
-write $name.raw v(vin) v(vref) v(vth)
-.endc
-}]
-    ngspice $name
+    set params [dict merge [timing] [dict create select $select kick [format %.17g $kick] tstep $step]]
+    run model_buffer $name $params
     set raw [rawfile::read [file join $dir $name.raw]]
     set times [rawfile::column $raw time]
     set vin [rawfile::column $raw v(vin)]
@@ -327,53 +274,7 @@ write $name.raw v(vin) v(vref) v(vth)
 # closed-loop output resistance is below that), in both ranges, then the ladder's own settling
 # from a VREF step at mid code.
 proc blocks::dac {} {
-    variable vdd
-    variable dir
-    set sources {}
-    for {set bit 0} {$bit < 8} {incr bit} {
-        append sources "Vb$bit b${bit}_s 0 0\nRb$bit b${bit}_s b$bit 1k\n"
-    }
-    write_deck dac "model: dac_r2r bit weights and settling" [subst {
-Vsup vdd 0 $vdd
-Vddc vddc 0 $vdd
-Venb enb_s 0 0
-Renb enb_s enb 1k
-Vsrc vref_s 0 0.4
-Rsrc vref_s vref 50
-$sources
-Xdac vdd 0 enb vref b0 b1 b2 b3 b4 b5 b6 b7 vth dac_r2r
-Cw_vref vref 0 30f
-Cw_vth vth 0 20f
-Xcmp vddc 0 vth vinn outp outn ibias cmp_pair
-Ibias vddc ibias 10u
-Vinn vinn 0 0.2
-
-.control
-* WEIGHTS
-foreach r 0 1
-  if \$r = 0
-    alter vsrc dc=0.4
-  else
-    alter vsrc dc=0.8
-  end
-  op
-  let out = v(vth)
-  let ref = v(vref)
-  echo "dac_zero \$r \$&out \$&ref"
-  destroy all
-  foreach k 0 1 2 3 4 5 6 7
-    alter vb\$k dc=$vdd
-    op
-    let out = v(vth)
-    let ref = v(vref)
-    echo "dac_bit \$r \$k \$&out \$&ref"
-    destroy all
-    alter vb\$k dc=0
-  end
-end
-.endc
-}]
-    set text [ngspice dac]
+    set text [run model_dac_weights dac]
     set weights {}
     foreach row [tagged $text dac_zero 2 3] {
         lassign $row select out ref
@@ -390,31 +291,8 @@ end
 
 proc blocks::ladder_tau {} {
     variable tolerance
-    variable vdd
     variable dir
-    write_deck ladder "model: dac_r2r settling from a VREF step at mid code" [subst {
-Vsup vdd 0 $vdd
-Vddc vddc 0 $vdd
-Vhigh high 0 $vdd
-Venb enb_s 0 0
-Renb enb_s enb 1k
-Vsrc vref_s 0 PWL(0 0 10n 0 10.1n 0.8)
-Rsrc vref_s vref 50
-[code_pins 128]
-Xdac vdd 0 enb vref b0 b1 b2 b3 b4 b5 b6 b7 vth dac_r2r
-Cw_vref vref 0 30f
-Cw_vth vth 0 20f
-Xcmp vddc 0 vth vinn outp outn ibias cmp_pair
-Ibias vddc ibias 10u
-Vinn vinn 0 0.4
-
-.control
-tran 0.05n 300n
-set filetype=ascii
-write ladder.raw v(vref) v(vth)
-.endc
-}]
-    ngspice ladder
+    run model_ladder ladder
     set raw [rawfile::read [file join $dir ladder.raw]]
     set times [rawfile::column $raw time]
     set vth [rawfile::column $raw v(vth)]
@@ -446,6 +324,7 @@ proc blocks::model_params {target} {
     dict set params core_rise_v_per_us [expr {[dict get $startup rise_rate] * 1e-6}]
     dict set params core_slew_v_per_us [expr {[dict get $startup fall_rate] * 1e-6}]
     dict set params core_tau_ns [expr {[dict get $core tau] * 1e9}]
+    dict set params vdd_min_v [supply_min]
     foreach select {0 1} {
         set buffer [buffer $select [dict get $startup kick]]
         dict set params buf_gain_r$select [dict get $buffer gain]
@@ -508,28 +387,10 @@ proc blocks::read_columns {path} {
 # The whole channel wakes from its sleep operating point at mid code, as case 1 of the wake bench,
 # with the comparator as its load.
 proc blocks::channel {select} {
-    variable vdd
     variable dir
     set name channel_r$select
-    write_deck $name "model: strobe_ref wake-up from sleep, mid code, range $select" [subst {
-[strobe_ref_subckt]
-
-Vdd vdd 0 $vdd
-[pin_drivers $select]
-
-Xdut vdd 0 en pre range b0 b1 b2 b3 b4 b5 b6 b7 vth vbg vref strobe_ref
-Xload vddc 0 vth vinn outp outn ibias cmp_pair
-Ibias vddc ibias 10u
-Vinn vinn_s 0 [expr {0.2 * ($select + 1)}]
-Rinn vinn_s vinn 10k
-
-.control
-tran 1n 3u
-set filetype=ascii
-write $name.raw v(en) v(vbg) v(vref) v(vth)
-.endc
-}]
-    ngspice $name
+    set params [dict merge [timing] [dict create select $select]]
+    run model_channel $name $params [list [strobe_ref_file]]
     set raw [rawfile::read [file join $dir $name.raw]]
     return [dict create time [rawfile::column $raw time] en [rawfile::column $raw v(en)] \
         vbg [rawfile::column $raw v(vbg)] vref [rawfile::column $raw v(vref)] vth [rawfile::column $raw v(vth)]]
