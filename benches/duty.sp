@@ -4,12 +4,13 @@ strobe-ref duty-cycled run, wake_seq in Icarus in front of the channel, three wa
 
 * WAKE SEQUENCE
 * wake is held 3.1 us per cycle, which leaves 0.55 us after ready to take the settled threshold.
-* The first sleep is 40 ns (two clock periods), so VA is still at about 0.3 V when en rises
-* again. Every sleep level is back within about 0.2 us, even at the slow corner, so a longer short
-* sleep would test nothing new. The second sleep is 1 us.
+* The first sleep is one clock cycle of en low, the shortest that wake_seq can make: wake falls
+* 10 ns before the clock edge at 3.21 us and rises 10 ns after it, so exactly one sample of wake
+* is low. VA has then fallen only from about 0.64 V to about 0.5 V when en rises again. The
+* second sleep is 1 us, long enough for every sleep level to be restored.
 .param tedge=100p
 .param on=3.1u
-.param short_sleep=40n
+.param short_sleep=20n
 .param long_sleep=1u
 .param rise1=100n
 .param fall1={rise1+on}
@@ -76,7 +77,7 @@ Xload vddc 0 vth vinn outp outn ibias cmp_pair
 Ibias vddc ibias 10u
 
 .control
-* en falls for the third time at about 10.49 us
+* en falls for the third time at about 10.47 us
 tran 1n 10.55u
 set filetype=ascii
 write duty.raw v(en) v(pre) v(ready) v(vth)

@@ -71,7 +71,18 @@ for {set cycle 0} {$cycle < $cycles} {incr cycle} {
     lappend results $number $settle [expr {$ready - $start}] $margin $final
 }
 
+# SLEEPS
+# en low between cycles, to show that the short sleep is what the deck asks for
+set sleeps {}
+for {set cycle 1} {$cycle < $cycles} {incr cycle} {
+    lappend sleeps [expr {[lindex $rises(en) $cycle] - [lindex $falls(en) [expr {$cycle - 1}]]}]
+}
+
 # FIGURES
+set number 0
+foreach sleep $sleeps {
+    puts [format "sleep%d_ns = %.2f" [incr number] [expr {$sleep * 1e9}]]
+}
 foreach {number settle delay margin final} $results {
     puts [format "cycle%d_settle_us = %.4f" $number [expr {$settle * 1e6}]]
     puts [format "cycle%d_ready_us = %.4f" $number [expr {$delay * 1e6}]]

@@ -36,6 +36,12 @@ test duty-worst {the worst margin is cycle 2, -0.0972 us, so ready before settli
     list $status [within [figure $output ready_margin_us] -0.0972 0.0002]
 } -result {0 1}
 
+test duty-sleeps {en is low 400 ns between cycles 1 and 2 and between 2 and 3} -body {
+    lassign [run_post 1.2 duty_cycles.raw 0.004 3] status output
+    list $status [within [figure $output sleep1_ns] 400.0 0.01] [within [figure $output sleep2_ns] 400.0 0.01] \
+        [figure $output sleep3_ns]
+} -result {0 1 1 {}}
+
 test duty-cycles {each cycle's settling time and margin, in cycle order} -body {
     lassign [run_post 1.2 duty_cycles.raw 0.004 3] status output
     list [within [figure $output cycle1_settle_us] 0.2761 0.0002] \
