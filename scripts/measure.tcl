@@ -132,6 +132,30 @@ proc measure::enable_settle {times enable output tolerance} {
     return [list [settle_time $times $output $edge $final $tolerance] $final]
 }
 
+# Highest value from time from to the end, over final: the overshoot of a wake-up.
+proc measure::peak_ratio {times values from final} {
+    if {[llength $times] == 0 || [llength $times] != [llength $values]} {
+        error "peak_ratio: empty or unequal vectors"
+    }
+    if {![string is double -strict $final] || $final == 0} {
+        error "peak_ratio: final value '$final' is not a non-zero number"
+    }
+    set peak {}
+    foreach t $times v $values {
+        if {![string is double -strict $v]} {
+            error "peak_ratio: '$v' is not a number"
+        }
+        if {$t < $from} continue
+        if {$peak eq {} || $v > $peak} {
+            set peak $v
+        }
+    }
+    if {$peak eq {}} {
+        error "peak_ratio: no sample after $from"
+    }
+    return [expr {$peak / $final}]
+}
+
 # Box-method drift in ppm/C: (max - min) / (mean * temperature span).
 proc measure::box_drift {temperatures values} {
     if {[llength $temperatures] < 2 || [llength $temperatures] != [llength $values]} {

@@ -114,6 +114,71 @@ test settle-window-empty {a stop at or before the start is an error} -body {
     measure::settle_time {0 1 2 3} {0.4 0.4 0.4 0.4} 2 0.4 0.004 2
 } -returnCodes error -match glob -result {*empty window*}
 
+# PEAK OVER FINAL
+# EN rises at 100 ns. A 1.2 V spike at 50 ns comes before the edge and must not count. After
+# the edge the output rises to 0.58 V at 300 ns and falls to 0.2 V by 500 ns: 2.9 times final.
+proc overshoot {} {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 1000} {incr step} {
+        set t [expr {$step * 1e-9}]
+        if {$step == 50} {
+            set v 1.2
+        } elseif {$step < 100} {
+            set v 0.0
+        } elseif {$step < 300} {
+            set v [expr {0.58 * ($step - 100) / 200.0}]
+        } elseif {$step < 500} {
+            set v [expr {0.58 - 0.38 * ($step - 300) / 200.0}]
+        } else {
+            set v 0.2
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+test peak-overshoot {a 0.58 V peak over a 0.2 V final is 2.9, and the spike before the edge is left out} -body {
+    lassign [overshoot] times values
+    near [measure::peak_ratio $times $values 100e-9 0.2] 2.9 1e-9
+} -result 1
+
+test peak-edge {from the wrong edge (before the spike) the ratio is 6, so the edge matters} -body {
+    lassign [overshoot] times values
+    near [measure::peak_ratio $times $values 0 0.2] 6.0 1e-9
+} -result 1
+
+test peak-settle {the wake-up cases of the settling file: 1.0 for the rise and 2.0 for the fall from 0.8 V} -body {
+    set raw [rawfile::read [file join $cases exp_settle.raw]]
+    set times [rawfile::column $raw time]
+    set edge [measure::rising_edge $times [rawfile::column $raw v(en)] 0.6]
+    list [near [measure::peak_ratio $times [rawfile::column $raw v(rise)] $edge 0.4] 1.0 1e-3] \
+        [near [measure::peak_ratio $times [rawfile::column $raw v(fall)] $edge 0.4] 2.0 1e-3]
+} -result {1 1}
+
+test peak-order {two unequal peaks give the higher one, in both orders} -body {
+    set times {0 1 2 3 4 5 6}
+    list [near [measure::peak_ratio $times {0 0.5 0.2 0.6 0.2 0.2 0.2} 1 0.2] 3.0 1e-9] \
+        [near [measure::peak_ratio $times {0 0.6 0.2 0.5 0.2 0.2 0.2} 1 0.2] 3.0 1e-9]
+} -result {1 1}
+
+test peak-empty {empty or unequal vectors are an error} -body {
+    list [catch {measure::peak_ratio {} {} 0 0.2}] [catch {measure::peak_ratio {0 1 2} {0 1} 0 0.2}]
+} -result {1 1}
+
+test peak-final {a zero or garbled final value is an error} -body {
+    list [catch {measure::peak_ratio {0 1} {0 1} 0 0}] [catch {measure::peak_ratio {0 1} {0 1} 0 abc}]
+} -result {1 1}
+
+test peak-garbled {a garbled sample is an error} -body {
+    measure::peak_ratio {0 1 2} {0 0.4 x} 0 0.2
+} -returnCodes error -match glob -result {*not a number*}
+
+test peak-late {a start after the last sample is an error} -body {
+    measure::peak_ratio {0 1 2} {0 0.4 0.2} 3 0.2
+} -returnCodes error -match glob -result {*no sample*}
+
 # DRIFT
 test drift-parabola {box drift of 0.8 V * (1 - 1e-6 (T - 20)^2) from -40 to 85 C} -body {
     set raw [rawfile::read [file join $cases parabola_drift.raw]]
