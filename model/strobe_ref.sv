@@ -17,6 +17,10 @@ module strobe_ref #(
 
     localparam real STEP_NS = 1.0;  // fixed step of the settling equations
 
+    // OPERATING RANGE
+    localparam real VDD_LOW = 1.08, VDD_HIGH = 1.32;
+    localparam real TEMP_LOW = -40.0, TEMP_HIGH = 85.0;
+
     // PARAMETER FILE
     // One "name value" pair a line, # starts a comment. Every name the model asks for must be
     // present, and any line that is not a pair is an error, so a stale file cannot pass quietly.
@@ -56,6 +60,7 @@ module strobe_ref #(
     real core_rise, core_slew, core_tau_ns;  // V/ns, V/ns, ns
     real vbg_t0, vbg_vdd0;
     real vbg_c[3], vbg_d[3];                 // VBG and its supply sensitivity, polynomials in T - vbg_t0
+    real vdd_min;                            // below it the core does not hold VBG
 
     // BUFFER, [0] for RANGE low (gain 1) and [1] for RANGE high (gain 2)
     real gain[2];
@@ -77,6 +82,7 @@ module strobe_ref #(
         core_tau_ns = param("core_tau_ns");
         vbg_t0      = param("vbg_t0_c");
         vbg_vdd0    = param("vbg_vdd0_v");
+        vdd_min     = param("vdd_min_v");
         for (int k = 0; k < 3; k++) begin
             vbg_c[k] = param($sformatf("vbg_c%0d", k));
             vbg_d[k] = param($sformatf("vbg_d%0d", k));
@@ -131,6 +137,68 @@ module strobe_ref #(
         return sum;
     endfunction
 
+    // INPUT CHECKS
+    // An unknown input gives one error for each change of the set of unknown inputs, and NaN on
+    // every output while it lasts. The state is cleared, so the channel wakes again from EN and PRE.
+    // Inputs that are unknown from time 0, as a sequencer's flops are before their reset, give NaN
+    // but no error until the set changes. A supply or temperature outside the operating range gives
+    // one warning for each excursion. The counts are read by the model's own testbench.
+    logic  unknown = 1'b0;
+    logic  collapsed = 1'b0;                 // VDD below vdd_min
+    logic  supply_out = 1'b0, temp_out = 1'b0;
+    string unknown_names = "";
+    int    error_count = 0;
+    int    warning_count = 0;
+    real   nan = $bitstoreal(64'h7ff8_0000_0000_0000);
+
+    function automatic string unknown_list();
+        string names;
+        names = "";
+        if ($isunknown(en)) names = {names, " en"};
+        if ($isunknown(pre)) names = {names, " pre"};
+        if ($isunknown(range)) names = {names, " range"};
+        if ($isunknown(b)) names = {names, " b"};
+        if (vdd != vdd) names = {names, " vdd"};
+        if (temp != temp) names = {names, " temp"};
+        return names;
+    endfunction
+
+    task automatic check_inputs(input bit power_up);
+        string names;
+        logic  out;
+        names = unknown_list();
+        if (names != "" && names != unknown_names && !power_up) begin
+            error_count++;
+            $error("strobe_ref: unknown input:%s at %.1f ns, outputs are NaN", names, $realtime);
+        end
+        unknown_names = names;
+        unknown = names != "";
+
+        out = vdd < VDD_LOW || vdd > VDD_HIGH;
+        if (out && !supply_out) begin
+            warning_count++;
+            if (vdd < vdd_min)
+                $warning("strobe_ref: VDD %.3f V below %.3f V, VBG collapses to 0 V", vdd, vdd_min);
+            else
+                $warning("strobe_ref: VDD %.3f V outside %.2f to %.2f V", vdd, VDD_LOW, VDD_HIGH);
+        end
+        supply_out = out;
+        collapsed = vdd < vdd_min;
+
+        out = temp < TEMP_LOW || temp > TEMP_HIGH;
+        if (out && !temp_out) begin
+            warning_count++;
+            $warning("strobe_ref: temperature %.1f C outside %.0f to %.0f C", temp, TEMP_LOW, TEMP_HIGH);
+        end
+        temp_out = out;
+    endtask
+
+    // Parameters are read at time 0, so the first check waits for the end of that time step.
+    initial #0 check_inputs(1);
+
+    always @(en or pre or range or b or vdd or temp)
+        if ($realtime > 0) check_inputs(0);
+
     // WAKE-UP
     // The start-up sink is armed by PRE, so the wake is timed from the first instant at which EN and
     // PRE are both high. Until PRE comes the model stays asleep and warns once, because the
@@ -159,48 +227,63 @@ module strobe_ref #(
         end
 
     always #(STEP_NS) begin
-        real since, target, top;
-        logic select;
-        select = range;
-        if (!en) begin
+        if (unknown) begin
+            sleep();
+        end else if (!en) begin
             core = 0.0;
             buffer = 0.0;
             ladder = 0.0;
-        end else if (!armed && pre) begin
-            armed = 1;
-            armed_at = $realtime;
-        end
-        if (en && !armed) begin
-            if (!warned) $warning("strobe_ref: EN high without PRE, the model waits for PRE to arm the start-up");
-            warned = 1;
-        end else if (en) begin
-            since = $realtime - armed_at;
-
-            // core: zero until the sink acts, driven high by the sink, then the loop takes over
-            if (since < start_ns)
-                core = 0.0;
-            else if (since < release_ns)
-                core = slew_to(core, vdd - kick_drop, core_rise);
-            else
-                core = approach(core, vbg_settled(vdd, temp), core_slew, core_tau_ns);
-
-            // buffer: overloaded while the sink holds VBG high, then recovers, slews and settles
-            top = vdd - overload_drop[select];
-            target = gain[select] * core;
-            if (target > top) target = top;
-            if (since < release_ns + recovery_ns[select])
-                buffer = target;
-            else
-                buffer = approach(buffer, target, buf_slew[select], buf_tau_ns[select]);
-
-            // ladder: weighted sum of the bits, behind its own RC
-            target = buffer * code_fraction(select, b);
-            ladder = target + (ladder - target) * $exp(-STEP_NS / dac_tau_ns);
+        end else begin
+            if (!armed && pre) begin
+                armed = 1;
+                armed_at = $realtime;
+            end
+            if (!armed) begin
+                if (!warned) $warning("strobe_ref: EN high without PRE, the model waits for PRE to arm the start-up");
+                warned = 1;
+            end else
+                advance();
         end
     end
 
-    assign vbg = en ? core : 0.0;
-    assign vref = en ? buffer : 0.0;
-    assign vth = en ? ladder : 0.0;
+    task automatic advance();
+        real since, target, top;
+        logic select;
+        select = range;
+
+        since = $realtime - armed_at;
+
+        // core: zero until the sink acts, driven high by the sink, then the loop takes over
+        if (since < start_ns)
+            core = 0.0;
+        else if (since < release_ns)
+            core = slew_to(core, vdd - kick_drop, core_rise);
+        else
+            core = approach(core, vbg_settled(vdd, temp), core_slew, core_tau_ns);
+
+        // buffer: overloaded while the sink holds VBG high, then recovers, slews and settles
+        top = vdd - overload_drop[select];
+        target = gain[select] * core;
+        if (target > top) target = top;
+        if (since < release_ns + recovery_ns[select])
+            buffer = target;
+        else
+            buffer = approach(buffer, target, buf_slew[select], buf_tau_ns[select]);
+
+        // ladder: weighted sum of the bits, behind its own RC
+        target = buffer * code_fraction(select, b);
+        ladder = target + (ladder - target) * $exp(-STEP_NS / dac_tau_ns);
+
+        // below the minimum supply VBG collapses, and regrows by the core's slew once VDD is back
+        if (collapsed) begin
+            core = 0.0;
+            buffer = 0.0;
+            ladder = 0.0;
+        end
+    endtask
+
+    assign vbg = unknown ? nan : en && !collapsed ? core : 0.0;
+    assign vref = unknown ? nan : en && !collapsed ? buffer : 0.0;
+    assign vth = unknown ? nan : en && !collapsed ? ladder : 0.0;
 
 endmodule

@@ -16,6 +16,8 @@ model/strobe_ref.sv models one channel in SystemVerilog with real ports: the wak
 
 The parameter `PARAMS` names the file (default model/typical.params). A missing file, a missing name or a line that is not a name and a number stops the simulation with `$fatal`. Icarus 13 does not accept another parameter as the value of a string parameter port, so a testbench passes a literal or a macro, as benches/model_wake.sv does.
 
+The model's timing comes from the parameter file alone. The files are made at the typical, slow and fast corners (model/typical.params, model/slow.params and model/fast.params), and the file that a simulation names sets the start-up delay, slew and time constants whatever its VDD and temperature. The model does not interpolate between the files, so a simulation of the slow corner must name model/slow.params. Within one file, only the settled VBG follows VDD and temperature.
+
 ## Equations
 
 With EN low all three outputs are 0 V and the state is cleared, so every wake starts alike. The wake is timed from the first instant at which EN and PRE are both high (t = 0 below).
@@ -25,18 +27,47 @@ With EN low all three outputs are 0 V and the state is cleared, so every wake st
 - Final value: VBG_final = sum over k of (`vbg_c<k>` + `vbg_d<k>` (VDD - `vbg_vdd0_v`)) (T - `vbg_t0_c`)^k, for k = 0, 1, 2.
 - Buffer: VREF follows min(G VBG, VDD - `buf_overload_drop_r<r>_v`) directly until `release_ns` + `buf_recovery_r<r>_ns`, because the buffer is overloaded while the sink holds VBG high. It then settles towards G VBG at `buf_slew_r<r>_v_per_us` and `buf_tau_r<r>_ns`. G is `buf_gain_r<r>`, and r is 0 for RANGE low and 1 for RANGE high.
 - DAC: VTH settles to VREF times the sum of `dac_w<k>_r<r>` over the bits that are set, with the ladder's time constant `dac_tau_ns`.
+- Minimum supply: below `vdd_min_v` VBG collapses to 0 V, and VREF and VTH with it. When VDD comes back the wake carries on from the collapsed state, so VBG regrows at the core's slew and time constant. The circuit's VBG rises gradually over the few hundred millivolts of supply below `vdd_min_v`, which the model leaves out.
 
 Without PRE the model stays asleep and warns. The circuit still starts then, by its detector alone, but that slower start is not in the model.
 
+## Unknown and out-of-range inputs
+
+An unknown input (X or Z on en, pre, range or any bit of b, or NaN on vdd or temp) raises `$error` and drives VBG, VREF and VTH to NaN for as long as it lasts. The error is given once for each change of the set of unknown inputs, not at every step. The state is cleared, as in sleep, so after the inputs are known again the channel needs a new EN and PRE to wake. Inputs that are unknown from time zero, as the outputs of wake_seq are until its reset, give NaN but no error until the set of unknown inputs changes, because the seq bench would otherwise fail on every power-up.
+
+A supply outside 1.08 to 1.32 V or a temperature outside -40 to 85 C gives one `$warning` for each excursion. Outside that range the equations are extrapolated and have not been compared with the transistors.
+
+| Input | Result |
+|---|---|
+| en, pre, range or b unknown | error, outputs NaN, state cleared |
+| vdd or temp NaN | error, outputs NaN, state cleared |
+| vdd below `vdd_min_v` | warning, outputs 0 V |
+| vdd between `vdd_min_v` and 1.08 V, or above 1.32 V | warning, equations extrapolated |
+| temp below -40 C or above 85 C | warning, equations extrapolated |
+
+The model counts its errors and warnings in `error_count` and `warning_count`. The testbench benches/model_check.sv reads them, runs one case for each row above (b[7], RANGE, EN and PRE unknown, NaN on VDD and on temperature, VDD of -1.2 V, just below the minimum and 1.4 V, 500 C and -60 C), the power-up case, and a clean wake after each, and prints every failure. `make model_check` runs it and fails on any failure, on a missing tool or file, or when the testbench does not reach its end. `make test` runs it before signoff.
+
 ## Parameters
 
-The model bench (benches/model.tcl) takes every parameter from short block runs at its corner and writes them to model.params in its run folder. `make model_params` keeps the typical file as model/typical.params.
+The model bench (benches/model.tcl) takes every parameter from short block runs at its corner and writes them to model.params in its run folder. `make model_params` runs the bench at typical, slow and fast and keeps the three files as model/typical.params, model/slow.params and model/fast.params. Each file's first line says so. The files must be made again whenever the bandgap, refbuf or dac_r2r changes.
+
+Each block run is a plain ngspice deck beside the benches, with its title line. scripts/model_bench.tcl puts signoff's header and netlist and the run's own `.param` lines (edge, pre, select, kick, tstep) behind the title, runs the deck in the bench's folder and reads what it prints or writes.
+
+| Deck | Run |
+|---|---|
+| benches/model_core.sp | bandgap wake-up from sleep, then VBG at three temperatures and two supplies |
+| benches/model_supply.sp | bandgap VBG against a 100 us supply ramp, EN high, no PRE |
+| benches/model_buffer.sp | refbuf out of overload into the ladder at mid code, once for each range |
+| benches/model_dac_weights.sp | dac_r2r operating points with one bit set |
+| benches/model_ladder.sp | dac_r2r settling from a VREF step |
+| benches/model_channel.sp | strobe_ref wake-up from sleep at mid code, once for each range |
 
 | Parameters | Block run | Rule |
 |---|---|---|
 | start_ns, core_rise_v_per_us, kick_drop_v, release_ns, core_slew_v_per_us | bandgap from its sleep operating point, EN and a 0.5 us PRE, with a 100 fF stand-in for the buffer input and a copy of the buffer's bias mirror on IBN | the rise and the fall after the peak are each read between their 80% and 20% points, and start and release are where those straight lines leave 0 V and the peak |
 | core_tau_ns | the same run, before PRE falls | the time constant with which the slew-then-exponential equation reaches the 0.4% band when VBG does |
 | vbg_c0..2, vbg_d0..2 | the same bandgap at -40, 25 and 85 C, each at 1.08 and 1.32 V | quadratics through the mean of the two supplies and through their slope |
+| vdd_min_v | bandgap with EN high and no PRE, supply ramped from 0 V to the corner's supply in 100 us | supply at which VBG first comes within 5% of its value at the end of the run |
 | buf_gain_r, buf_overload_drop_r, buf_recovery_r, buf_slew_r, buf_tau_r | refbuf biased by the awake bandgap, its input stepped from the start-up peak to VBG through a copy of R4, ladder at code 128 and the comparator as load | gain from the settled output, the rest as for the core from the output's fall |
 | dac_w0..7_r0, dac_w0..7_r1 | dac_r2r operating points, VREF of 0.4 and 0.8 V behind 50 Ohm, comparator load | VTH / VREF with one bit set, less the same ratio at code 0 |
 | dac_tau_ns | dac_r2r at code 128, VREF stepped to 0.8 V | settling time into the 0.4% band divided by ln(250) |
