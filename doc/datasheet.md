@@ -129,7 +129,7 @@ The seq bench's testbench drives wake_seq around the real-number model over 29 e
 
 model/strobe_ref.sv is a real-number SystemVerilog model of one channel for system simulation, with real ports for the supply, temperature and the three outputs. Its equations and parameters are in doc/model.md. In short, VBG is a quadratic in temperature whose coefficients move linearly with VDD, the core starts after a start-up delay and settles at a limited slew and then with a time constant, the buffer recovers from overload and settles likewise with a gain of 1 or 2, and VTH is VREF times the sum of the eight per-bit weights of the code behind the ladder's time constant.
 
-Every parameter is read from a file that the model bench makes at each corner from short runs of the extracted bandgap, refbuf and dac_r2r. model/typical.params is the file at typical (`make model_params`), which a system simulation can use as it stands. The model does not cover a start without PRE, and then waits for PRE with a warning.
+Every parameter is read from a file that the model bench makes at each corner from short runs of the extracted bandgap, refbuf and dac_r2r. `make model_params` keeps the files at typical, slow and fast as model/typical.params, model/slow.params and model/fast.params. The file that a simulation names sets the model's timing, whatever the VDD and temperature it is given, and the model does not interpolate between the files, so a simulation of the slow corner names model/slow.params. The model does not cover a start without PRE, and then waits for PRE with a warning. An unknown input gives an error and NaN outputs, a supply or temperature outside the operating conditions gives a warning, and VBG collapses to 0 V below the minimum supply in the parameter file.
 
 ## Layout
 
