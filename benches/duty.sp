@@ -6,8 +6,8 @@ strobe-ref duty-cycled run, wake_seq in Icarus in front of the channel, three wa
 * wake is held 3.1 us per cycle, which leaves 0.55 us after ready to take the settled threshold.
 * The first sleep is one clock cycle of en low, the shortest that wake_seq can make: wake falls
 * 10 ns before the clock edge at 3.21 us and rises 10 ns after it, so exactly one sample of wake
-* is low. VA has then fallen only from about 0.64 V to about 0.5 V when en rises again. The
-* second sleep is 1 us, long enough for every sleep level to be restored.
+* is low, and VA has fallen by only about 0.1 V from its awake level when en rises again.
+* The second sleep is 1 us, long enough for every sleep level to be restored.
 .param tedge=100p
 .param on=3.1u
 .param short_sleep=20n

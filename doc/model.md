@@ -49,7 +49,7 @@ The model counts its errors and warnings in `error_count` and `warning_count`. T
 
 ## Parameters
 
-The model bench (benches/model.tcl) takes every parameter from short block runs at its corner and writes them to model.params in its run folder. `make model_params` runs the bench at typical, slow and fast and keeps the three files as model/typical.params, model/slow.params and model/fast.params. Each file's first line says so. The files must be made again whenever the bandgap, refbuf or dac_r2r changes.
+The model bench (benches/model.tcl) takes every parameter from short block runs at its corner and writes them to model.params in its run folder. `make model_params` runs the bench at typical, slow and fast and keeps the three files as model/typical.params, model/slow.params and model/fast.params. Each file's first line says so, with any flags given in `MODEL_FLAGS` (for example `--schematic`). The files must be made again whenever the bandgap, refbuf or dac_r2r changes.
 
 Each block run is a plain ngspice deck beside the benches, with its title line. scripts/model_bench.tcl puts signoff's header and netlist and the run's own `.param` lines (edge, pre, select, kick, tstep) behind the title, runs the deck in the bench's folder and reads what it prints or writes.
 
