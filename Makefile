@@ -20,7 +20,7 @@ space := $(empty) $(empty)
 CROSSINGS := sf_cold,fs_cold,sf_hot,fs_hot,ff_low,ss_high,ss_bcs,ff_wcs
 
 .PHONY: all wake seq flow netlists layout sequencer plots pre_sweep crossed test unit signoff pending \
-	clean model_params model_params_files model_check linearity wake_overlay
+	clean mismatch model_params model_params_files model_check linearity wake_overlay
 
 all: layout wake
 
@@ -79,6 +79,11 @@ crossed: netlists layout
 	    -j 6 --out build/crossed/bandgap; \
 	  signoff sim signoff/crossed.toml wake loop_buf carry --corner $(CROSSINGS) --at gain=1,2 \
 	    -j 6 --out build/crossed/channel; } 2>&1 | tee build/records/crossed.txt
+
+# mismatch runs the tc bench at typical over 100 mismatch samples and writes doc/mismatch.md.
+mismatch: netlists layout
+	signoff sim $(CONFIG) tc --corner typical --samples 100 -j 6 --out build/mismatch
+	tclsh scripts/mismatch_record.tcl build/mismatch/spec/tc doc/mismatch.md "make mismatch"
 
 # MODEL
 # model_params remakes the model's parameter file at each corner from the model bench's block runs

@@ -33,16 +33,16 @@ Rinn vinn_s vinn 10k
 
 .control
 setplot const
-let temps = vector(14)
-let vrefs = vector(14)
-let vbgs = vector(14)
-let cascode = vector(14)
-let vbe1 = vector(14)
-let vbe2 = vector(14)
+let temps = vector(15)
+let vrefs = vector(15)
+let vbgs = vector(15)
+let cascode = vector(15)
+let vbe1 = vector(15)
+let vbe2 = vector(15)
 let k = 0
 
 * TEMPERATURE POINTS
-foreach t -40 -30 -20 -10 0 10 20 30 40 50 60 70 80 85
+foreach t -40 -30 -20 -10 0 10 20 25 30 40 50 60 70 80 85
   option temp=$t
   tran 20n 4u
   meas tran vref_t avg v(vref) from=3.5u to=4u

@@ -9,6 +9,11 @@ set temperatures [rawfile::column $raw temp]
 if {[tcl::mathfunc::min {*}$temperatures] > -40 || [tcl::mathfunc::max {*}$temperatures] < 85} {
     error "tc sweep does not reach -40 and 85 C"
 }
+set room [lsearch -exact -real $temperatures 25]
+if {$room < 0} {
+    error "tc sweep has no point at 25 C"
+}
 
 puts [format "tc_ppm = %.3f" [measure::box_drift $temperatures [rawfile::column $raw v(vref)]]]
 puts [format "tc_vbg_ppm = %.3f" [measure::box_drift $temperatures [rawfile::column $raw v(vbg)]]]
+puts [format "vbg_25c_v = %.5f" [lindex [rawfile::column $raw v(vbg)] $room]]
