@@ -18,26 +18,26 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ENB}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=VDDC}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {L 2u: matching, VDS,sat 0.1 V at 6 uA, four 5u units} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP1 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.5/4 um units: W/L of 2.5 for twice the overdrive of 5/2 um at the same gate area, which halves the legs' mismatch and keeps GATE's pole; VDS,sat 0.2 V} 340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP1 l=4u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=VDDC}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=GATE}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=VA}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VDD}
 T {matched to MP1} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP2 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP2 l=4u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDDC}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=GATE}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=VB}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
 T {matched to MP1} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP3 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP3 l=4u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=VDDC}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=GATE}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=D3}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VDD}
 T {matched to MP1} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP4 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP4 l=4u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDDC}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=GATE}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=D4}
@@ -183,8 +183,8 @@ C {sg13g2_pr/rppd.sym} 300 1250 0 0 {name=RC3 w=0.5u l=37u model=rppd body=VSS s
 C {devices/lab_pin.sym} 300 1220 0 0 {name=l127 lab=rc2}
 C {devices/lab_pin.sym} 300 1280 0 0 {name=l128 lab=VSS}
 T {REPLICA OF VA} 2400 -160 0 0 0.3 0.3 {}
-T {five 5u units: a core leg plus the MR current} 2440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MP5 l=2u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {five units: a core leg plus the MR current} 2440 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MP5 l=4u w=12.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -30 0 0 {name=l200 lab=VDDC}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l201 lab=GATE}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l202 lab=VR}
@@ -227,8 +227,8 @@ T {same unit as RR1} 2440 2290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 2250 0 0 {name=RR8 w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 2220 0 0 {name=l224 lab=rr7}
 C {devices/lab_pin.sym} 2400 2280 0 0 {name=l225 lab=VSS}
-T {one 5u unit: MR current, from GATE so that no state of VC can stop it} 2740 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=MP6 l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one unit: MR current, from GATE so that no state of VC can stop it} 2740 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=MP6 l=4u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -30 0 0 {name=l240 lab=VDDC}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l241 lab=GATE}
 C {devices/lab_pin.sym} 2720 30 0 0 {name=l242 lab=ND}

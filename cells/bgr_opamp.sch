@@ -34,14 +34,14 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=N1}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=INP}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=TAIL}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-T {W 4u L 1u: mirror load, L as MP3} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 8u L 2u: load, four times the area of 4/1 um at the same W/L, halves its share of the offset} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP1 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=ND}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=ND}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
 T {matched to MP1} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MP2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MP2 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=ND}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=N1}
@@ -52,8 +52,8 @@ C {devices/lab_pin.sym} 2120 -30 0 0 {name=l29 lab=TS}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l30 lab=EN}
 C {devices/lab_pin.sym} 2120 30 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 2120 0 0 0 {name=l32 lab=VSS}
-T {W 12u: current density of MP2, L 1u keeps N1 light for the RZ pole} 40 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MP3 l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 24u L 2u: current density of MP2, so no systematic offset} 40 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MP3 l=2u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l34 lab=N1}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l35 lab=OUT}

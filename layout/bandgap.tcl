@@ -468,7 +468,7 @@ gds read $pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 load $top -quiet
 
 # DEVICES
-# Core mirror: one array of 5 um fingers on a shared source. MP1 to MP4 (A to D) sit in common
+# Core mirror: one array of 2.5/4 um fingers on a shared source. MP1 to MP4 (A to D) sit in common
 # centroid, MP5 (replica leg) at both ends and MP6 (cascode sink bias) at the left end.
 set mirror {core_nd core_vddc core_vr core_vddc VA core_vddc VB core_vddc core_d3 core_vddc core_d4
     core_vddc core_d4 core_vddc core_d3 core_vddc VB core_vddc VA core_vddc core_vr core_vddc core_vr}
@@ -542,7 +542,7 @@ set N sg13_lv_nmos
 set rows [list \
     [list pmos_core [list \
         {core_msw {mos $P 8 0.13 1 {core_vddc ENB VDD VDD}}} \
-        [list core_mirror [list mos $P 5 2 22 {VA GATE core_vddc VDD} $mirror]] \
+        [list core_mirror [list mos $P 2.5 4 22 {VA GATE core_vddc VDD} $mirror]] \
         {core_mc3 {mos $P 5 0.5 4 {VBG core_vc core_d3 core_d3}}} \
         {core_mc4 {mos $P 5 0.5 4 {IBN core_vc core_d4 core_d4}}} \
         {core_mr {mos $P 5 0.5 1 {core_vc core_vc core_vr core_vr}}} \
@@ -550,8 +550,8 @@ set rows [list \
     [list pmos_amp [list \
         {enable_p {mos $P 0.3 0.13 1 {ENB EN VDD VDD}}} \
         {amp_mpe {mos $P 0.3 0.13 1 {amp_en ENB VDD VDD}}} \
-        {amp_load {mos $P 4 1 2 {amp_nd amp_nd VDD VDD} {amp_nd VDD amp_n1}}} \
-        {amp_mp3 {mos $P 6 1 2 {GATE amp_n1 VDD VDD}}} \
+        {amp_load {mos $P 4 2 4 {amp_nd amp_nd VDD VDD} {amp_nd VDD amp_n1 VDD amp_nd}}} \
+        {amp_mp3 {mos $P 6 2 4 {GATE amp_n1 VDD VDD}}} \
         {amp_mpu1 {mos $P 0.3 0.13 1 {amp_n1 amp_enl VDD VDD}}} \
         {amp_mpl {mos $P 0.3 30 1 {amp_enl ENB VDD VDD}}} \
         {amp_mpu2 {mos $P 0.3 0.13 1 {GATE amp_en VDD VDD}}} \

@@ -43,7 +43,7 @@ EN high enables the channel, RANGE high selects the 0.8 V range and B7 is the MS
 - The 99 npn13G2 units form one array of 11 columns by 9 rows in common centroid, inside a ring of dummy units with every terminal on VSS and with substrate ties above and below. Q1's nine units are the 3 by 3 block in the middle and Q2's 72 units fill the rest. The nine units of the cascode replica (Q5) and the nine of the start-up replica (QR) are mirror images of each other about the middle row, and each of the four groups has its centroid on the centre unit. Every unit reaches its nets in the same way, by a Metal2 stub, a Metal3 track in its channel and a Metal4 trunk, so neither Q1's nor Q2's base or emitter path is favoured.
 - CA (VA to VSS, 15 by 15 um) sits beside the op-amp's compensation capacitor.
 - The units of R2a, R2b, R1 and R4 are interleaved in one array about its middle, with a dummy at each end. The replica R2a and the op-amp's resistors form a second array, also with end dummies.
-- The core mirror (MP1 to MP4) is one array of 5 um fingers in common centroid, with the replica and bias legs at its ends. The op-amp's input pair is interdigitated ABBA.
+- The core mirror (MP1 to MP4) is one array of 2.5 by 4 um fingers in common centroid, with the replica and bias legs at its ends. The op-amp's input pair and its load are each interdigitated ABBA.
 - Every port is labelled on its Metal4 trunk. Magic writes rppd without its EXTBlock layer, so the script writes one small GDS cell per resistor size that carries it, reads it back read-only and places it over each resistor.
 
 signoff/bandgap.toml (kind analog) runs DRC, LVS and extraction of the block and holds its own row, VBG within 0.1% of its final value at most 1.2 us after the EN edge. In signoff/strobe_ref.toml `bandgap` carries its layout key, so every bench that includes it simulates the extracted netlist, the wake-up row included. loop_core instantiates the parts and breaks the loop between them, so it stays on their schematics and carries the extracted wiring capacitance as bench loads. `make plots` draws doc/plots/bandgap_layout.png from the built GDS.
