@@ -1,8 +1,9 @@
 bandgap core loop gain, broken at GATE with the IBN path live
 
-Vsup vdd 0 {vdd}
-Ven en0 0 {vdd}
-Ren en0 en 1k
+* SUPPLIES AND PINS
+* The PWL ramp drives the wake-up transient, and the DC value every other analysis.
+Vsup vdd 0 DC {vdd} PWL(0 0 100u {vdd})
+Ren vdd en 1k
 Venb enb0 0 0
 Renb enb0 enb 1k
 Vpre pre0 0 0
@@ -18,38 +19,145 @@ Vinj out gate dc 0 ac 0
 Iinj 0 gate dc 0 ac 0
 
 * WIRE AND NEXT-STAGE LOADS
-* The parts are simulated from their schematics here, so the wiring capacitance of the drawn
-* bandgap's extraction is added by hand: GATE 150 fF (split across the break), VA 76 fF,
-* VB 57 fF, VBG 37 fF and IBN 47 fF, plus the buffer's input and bias on VBG and IBN.
-Cgate gate 0 75f
-Cout out 0 75f
-Cva va 0 76f
-Cvb vb 0 57f
-Cvbg vbg 0 87f
-Cibn ibn 0 77f
+* The parts are simulated from their schematics, so the wiring capacitance of the drawn bandgap's
+* extraction (to VSS plus coupling) is added here, with the buffer's input and bias on VBG and IBN.
+Cgate gate 0 85f
+Cout out 0 85f
+Cva va 0 161f
+Cvb vb 0 85f
+Cve2 xcore.ve2 0 449f
+Cvbg vbg 0 113f
+Cibn ibn 0 76f
+
+* AWAKE STATE
+* Newton iteration and stepping alone land in the zero-current state at the slow corner, and
+* fail outright without the start-up's inner nodes. These nodesets hold the awake state, which
+* the control section copies from the end of the supply ramp.
+.param ns_gate=0 ns_out=0 ns_va=0 ns_vb=0 ns_vbg=0 ns_ibn=0
+.param ns_ve2=0 ns_vddc=0 ns_vc=0 ns_vr=0 ns_n1=0 ns_nd=0
+.param ns_tail=0 ns_cs=0 ns_start_enb=0 ns_start_fc=0 ns_start_nt=0 ns_start_x=0
+.param ns_start_y=0 ns_start_sn=0 ns_start_vr=0 ns_start_cs=0
+.nodeset v(gate)={ns_gate} v(out)={ns_out} v(va)={ns_va} v(vb)={ns_vb}
+.nodeset v(vbg)={ns_vbg} v(ibn)={ns_ibn} v(xcore.ve2)={ns_ve2} v(xcore.vddc)={ns_vddc}
+.nodeset v(xcore.vc)={ns_vc} v(xcore.vr)={ns_vr} v(xamp.n1)={ns_n1} v(xamp.nd)={ns_nd}
+.nodeset v(xamp.tail)={ns_tail} v(xamp.cs)={ns_cs} v(xstart.enb)={ns_start_enb} v(xstart.fc)={ns_start_fc}
+.nodeset v(xstart.nt)={ns_start_nt} v(xstart.x)={ns_start_x} v(xstart.y)={ns_start_y} v(xstart.sn)={ns_start_sn}
+.nodeset v(xstart.vr)={ns_start_vr} v(xstart.cs)={ns_start_cs}
+
+* SELF-HEATING NODES
+* The npn models' thermal nodes start free in the first iteration. At sf, 1.32 V, 85 C their
+* rise overflowed and every stepping failed, so each one is held near ambient to begin with.
+.nodeset v(xcore.xq1[0].t)=0 v(xcore.xq1[1].t)=0 v(xcore.xq1[2].t)=0 v(xcore.xq1[3].t)=0
++ v(xcore.xq1[4].t)=0 v(xcore.xq1[5].t)=0 v(xcore.xq1[6].t)=0 v(xcore.xq1[7].t)=0
++ v(xcore.xq1[8].t)=0 v(xcore.xq2[0].t)=0 v(xcore.xq2[1].t)=0 v(xcore.xq2[2].t)=0
++ v(xcore.xq2[3].t)=0 v(xcore.xq2[4].t)=0 v(xcore.xq2[5].t)=0 v(xcore.xq2[6].t)=0
++ v(xcore.xq2[7].t)=0 v(xcore.xq2[8].t)=0 v(xcore.xq2[9].t)=0 v(xcore.xq2[10].t)=0
++ v(xcore.xq2[11].t)=0 v(xcore.xq2[12].t)=0 v(xcore.xq2[13].t)=0 v(xcore.xq2[14].t)=0
++ v(xcore.xq2[15].t)=0 v(xcore.xq2[16].t)=0 v(xcore.xq2[17].t)=0 v(xcore.xq2[18].t)=0
++ v(xcore.xq2[19].t)=0 v(xcore.xq2[20].t)=0 v(xcore.xq2[21].t)=0 v(xcore.xq2[22].t)=0
++ v(xcore.xq2[23].t)=0 v(xcore.xq2[24].t)=0 v(xcore.xq2[25].t)=0 v(xcore.xq2[26].t)=0
++ v(xcore.xq2[27].t)=0 v(xcore.xq2[28].t)=0 v(xcore.xq2[29].t)=0 v(xcore.xq2[30].t)=0
++ v(xcore.xq2[31].t)=0 v(xcore.xq2[32].t)=0 v(xcore.xq2[33].t)=0 v(xcore.xq2[34].t)=0
++ v(xcore.xq2[35].t)=0 v(xcore.xq2[36].t)=0 v(xcore.xq2[37].t)=0 v(xcore.xq2[38].t)=0
++ v(xcore.xq2[39].t)=0 v(xcore.xq2[40].t)=0 v(xcore.xq2[41].t)=0 v(xcore.xq2[42].t)=0
++ v(xcore.xq2[43].t)=0 v(xcore.xq2[44].t)=0 v(xcore.xq2[45].t)=0 v(xcore.xq2[46].t)=0
++ v(xcore.xq2[47].t)=0 v(xcore.xq2[48].t)=0 v(xcore.xq2[49].t)=0 v(xcore.xq2[50].t)=0
++ v(xcore.xq2[51].t)=0 v(xcore.xq2[52].t)=0 v(xcore.xq2[53].t)=0 v(xcore.xq2[54].t)=0
++ v(xcore.xq2[55].t)=0 v(xcore.xq2[56].t)=0 v(xcore.xq2[57].t)=0 v(xcore.xq2[58].t)=0
++ v(xcore.xq2[59].t)=0 v(xcore.xq2[60].t)=0 v(xcore.xq2[61].t)=0 v(xcore.xq2[62].t)=0
++ v(xcore.xq2[63].t)=0 v(xcore.xq2[64].t)=0 v(xcore.xq2[65].t)=0 v(xcore.xq2[66].t)=0
++ v(xcore.xq2[67].t)=0 v(xcore.xq2[68].t)=0 v(xcore.xq2[69].t)=0 v(xcore.xq2[70].t)=0
++ v(xcore.xq2[71].t)=0 v(xcore.xq5[0].t)=0 v(xcore.xq5[1].t)=0 v(xcore.xq5[2].t)=0
++ v(xcore.xq5[3].t)=0 v(xcore.xq5[4].t)=0 v(xcore.xq5[5].t)=0 v(xcore.xq5[6].t)=0
++ v(xcore.xq5[7].t)=0 v(xcore.xq5[8].t)=0 v(xstart.xqr[0].t)=0 v(xstart.xqr[1].t)=0
++ v(xstart.xqr[2].t)=0 v(xstart.xqr[3].t)=0 v(xstart.xqr[4].t)=0 v(xstart.xqr[5].t)=0
++ v(xstart.xqr[6].t)=0 v(xstart.xqr[7].t)=0 v(xstart.xqr[8].t)=0
 
 .control
-* The operating point comes from a transient with a 100 us supply ramp, as in the startup bench.
-* Plain Newton iteration and stepping land in the zero-current state at the slow corner.
-optran 1 0 0 10n 120u 100u
+set ramp_step = 10n
+
+* RAMP
+* uic, so that the transient needs no operating point
+tran $ramp_step 120u 0 $ramp_step uic
+let last = length(time) - 1
+let ramp_end = v(vbg)[last]
+set ramp_vbg = $&ramp_end
+echo "ramp_vbg_v = $ramp_vbg"
+
+* NODESETS FROM THE RAMP
+let final = v(gate)[last]
+alterparam ns_gate=$&final
+let final = v(out)[last]
+alterparam ns_out=$&final
+let final = v(va)[last]
+alterparam ns_va=$&final
+let final = v(vb)[last]
+alterparam ns_vb=$&final
+let final = v(vbg)[last]
+alterparam ns_vbg=$&final
+let final = v(ibn)[last]
+alterparam ns_ibn=$&final
+let final = v(xcore.ve2)[last]
+alterparam ns_ve2=$&final
+let final = v(xcore.vddc)[last]
+alterparam ns_vddc=$&final
+let final = v(xcore.vc)[last]
+alterparam ns_vc=$&final
+let final = v(xcore.vr)[last]
+alterparam ns_vr=$&final
+let final = v(xamp.n1)[last]
+alterparam ns_n1=$&final
+let final = v(xamp.nd)[last]
+alterparam ns_nd=$&final
+let final = v(xamp.tail)[last]
+alterparam ns_tail=$&final
+let final = v(xamp.cs)[last]
+alterparam ns_cs=$&final
+let final = v(xstart.enb)[last]
+alterparam ns_start_enb=$&final
+let final = v(xstart.fc)[last]
+alterparam ns_start_fc=$&final
+let final = v(xstart.nt)[last]
+alterparam ns_start_nt=$&final
+let final = v(xstart.x)[last]
+alterparam ns_start_x=$&final
+let final = v(xstart.y)[last]
+alterparam ns_start_y=$&final
+let final = v(xstart.sn)[last]
+alterparam ns_start_sn=$&final
+let final = v(xstart.vr)[last]
+alterparam ns_start_vr=$&final
+let final = v(xstart.cs)[last]
+alterparam ns_start_cs=$&final
+reset
+
+* OPERATING POINT
+* The AC runs below repeat this solution from the same nodesets.
 op
 let vbg_op = v(vbg)
+let op_shift = abs(vbg_op - $ramp_vbg)
+let op_shift_uv = op_shift*1e6
 echo "vbg_op_v = $&vbg_op"
+echo "op_shift_uv = $&op_shift_uv"
 set awake = 0
 if abs(vbg_op - 0.4) < 0.04
-  set awake = 1
+  if op_shift < 1m
+    set awake = 1
+  end
 end
 
 alter @vinj[acmag]=1
 alter @iinj[acmag]=0
 ac dec 40 100 1g
+set voltage_plot = $curplot
 alter @vinj[acmag]=0
 alter @iinj[acmag]=1
 ac dec 40 100 1g
+set current_plot = $curplot
 
 * TIAN
-let vgate = ac1.v(gate)
-let icur = ac2.i(vinj)
+let vgate = {$voltage_plot}.v(gate)
+let icur = {$current_plot}.i(vinj)
 let tvolt = -(vgate+1)/vgate
 let tcur = -icur/(1+icur)
 let loop = (tvolt*tcur-1)/(tvolt+tcur+2)
