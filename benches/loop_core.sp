@@ -30,19 +30,25 @@ Cvbg vbg 0 113f
 Cibn ibn 0 76f
 
 * AWAKE STATE
-* Newton iteration and stepping alone land in the zero-current state at the slow corner, and
-* fail outright without the start-up's inner nodes. These nodesets hold the awake state, which
-* the control section copies from the end of the supply ramp.
-.param ns_gate=0 ns_out=0 ns_va=0 ns_vb=0 ns_vbg=0 ns_ibn=0
-.param ns_ve2=0 ns_vddc=0 ns_vc=0 ns_vr=0 ns_n1=0 ns_nd=0
-.param ns_tail=0 ns_cs=0 ns_start_enb=0 ns_start_fc=0 ns_start_nt=0 ns_start_x=0
-.param ns_start_y=0 ns_start_sn=0 ns_start_vr=0 ns_start_cs=0
+* Newton iteration and stepping alone land in the zero-current state at the slow corner. These
+* nodesets hold the awake state, which the control section copies from the end of the supply
+* ramp. Every net of the start-up is held too, because with only its main nets the operating
+* point failed at ff, 1.08 V, 85 C.
+.param ns_gate=0 ns_out=0 ns_va=0 ns_vb=0 ns_vbg=0 ns_ibn=0 ns_ve2=0
+.param ns_vddc=0 ns_vc=0 ns_vr=0 ns_n1=0 ns_nd=0 ns_tail=0 ns_cs=0
+.param ns_start_bs=0 ns_start_cs=0 ns_start_dm=0 ns_start_dn=0 ns_start_enb=0 ns_start_fa=0 ns_start_fb=0
+.param ns_start_fc=0 ns_start_ks=0 ns_start_nt=0 ns_start_preb=0 ns_start_sa=0 ns_start_sd=0 ns_start_sn=0
+.param ns_start_sp=0 ns_start_ts=0 ns_start_tt=0 ns_start_tu=0 ns_start_vl=0 ns_start_vr=0 ns_start_x=0
+.param ns_start_y=0
 .nodeset v(gate)={ns_gate} v(out)={ns_out} v(va)={ns_va} v(vb)={ns_vb}
 .nodeset v(vbg)={ns_vbg} v(ibn)={ns_ibn} v(xcore.ve2)={ns_ve2} v(xcore.vddc)={ns_vddc}
 .nodeset v(xcore.vc)={ns_vc} v(xcore.vr)={ns_vr} v(xamp.n1)={ns_n1} v(xamp.nd)={ns_nd}
-.nodeset v(xamp.tail)={ns_tail} v(xamp.cs)={ns_cs} v(xstart.enb)={ns_start_enb} v(xstart.fc)={ns_start_fc}
-.nodeset v(xstart.nt)={ns_start_nt} v(xstart.x)={ns_start_x} v(xstart.y)={ns_start_y} v(xstart.sn)={ns_start_sn}
-.nodeset v(xstart.vr)={ns_start_vr} v(xstart.cs)={ns_start_cs}
+.nodeset v(xamp.tail)={ns_tail} v(xamp.cs)={ns_cs} v(xstart.bs)={ns_start_bs} v(xstart.cs)={ns_start_cs}
+.nodeset v(xstart.dm)={ns_start_dm} v(xstart.dn)={ns_start_dn} v(xstart.enb)={ns_start_enb} v(xstart.fa)={ns_start_fa}
+.nodeset v(xstart.fb)={ns_start_fb} v(xstart.fc)={ns_start_fc} v(xstart.ks)={ns_start_ks} v(xstart.nt)={ns_start_nt}
+.nodeset v(xstart.preb)={ns_start_preb} v(xstart.sa)={ns_start_sa} v(xstart.sd)={ns_start_sd} v(xstart.sn)={ns_start_sn}
+.nodeset v(xstart.sp)={ns_start_sp} v(xstart.ts)={ns_start_ts} v(xstart.tt)={ns_start_tt} v(xstart.tu)={ns_start_tu}
+.nodeset v(xstart.vl)={ns_start_vl} v(xstart.vr)={ns_start_vr} v(xstart.x)={ns_start_x} v(xstart.y)={ns_start_y}
 
 * SELF-HEATING NODES
 * The npn models' thermal nodes start free in the first iteration. At sf, 1.32 V, 85 C their
@@ -113,22 +119,50 @@ let final = v(xamp.tail)[last]
 alterparam ns_tail=$&final
 let final = v(xamp.cs)[last]
 alterparam ns_cs=$&final
+let final = v(xstart.bs)[last]
+alterparam ns_start_bs=$&final
+let final = v(xstart.cs)[last]
+alterparam ns_start_cs=$&final
+let final = v(xstart.dm)[last]
+alterparam ns_start_dm=$&final
+let final = v(xstart.dn)[last]
+alterparam ns_start_dn=$&final
 let final = v(xstart.enb)[last]
 alterparam ns_start_enb=$&final
+let final = v(xstart.fa)[last]
+alterparam ns_start_fa=$&final
+let final = v(xstart.fb)[last]
+alterparam ns_start_fb=$&final
 let final = v(xstart.fc)[last]
 alterparam ns_start_fc=$&final
+let final = v(xstart.ks)[last]
+alterparam ns_start_ks=$&final
 let final = v(xstart.nt)[last]
 alterparam ns_start_nt=$&final
+let final = v(xstart.preb)[last]
+alterparam ns_start_preb=$&final
+let final = v(xstart.sa)[last]
+alterparam ns_start_sa=$&final
+let final = v(xstart.sd)[last]
+alterparam ns_start_sd=$&final
+let final = v(xstart.sn)[last]
+alterparam ns_start_sn=$&final
+let final = v(xstart.sp)[last]
+alterparam ns_start_sp=$&final
+let final = v(xstart.ts)[last]
+alterparam ns_start_ts=$&final
+let final = v(xstart.tt)[last]
+alterparam ns_start_tt=$&final
+let final = v(xstart.tu)[last]
+alterparam ns_start_tu=$&final
+let final = v(xstart.vl)[last]
+alterparam ns_start_vl=$&final
+let final = v(xstart.vr)[last]
+alterparam ns_start_vr=$&final
 let final = v(xstart.x)[last]
 alterparam ns_start_x=$&final
 let final = v(xstart.y)[last]
 alterparam ns_start_y=$&final
-let final = v(xstart.sn)[last]
-alterparam ns_start_sn=$&final
-let final = v(xstart.vr)[last]
-alterparam ns_start_vr=$&final
-let final = v(xstart.cs)[last]
-alterparam ns_start_cs=$&final
 reset
 
 * OPERATING POINT
