@@ -32,18 +32,21 @@ Cibn ibn 0 76f
 * AWAKE STATE
 * Newton iteration and stepping alone land in the zero-current state at the slow corner. These
 * nodesets hold the awake state, which the control section copies from the end of the supply
-* ramp. Every net of the start-up is held too, because with only its main nets the operating
-* point failed at ff, 1.08 V, 85 C.
-.param ns_gate=0 ns_out=0 ns_va=0 ns_vb=0 ns_vbg=0 ns_ibn=0 ns_ve2=0
-.param ns_vddc=0 ns_vc=0 ns_vr=0 ns_n1=0 ns_nd=0 ns_tail=0 ns_cs=0
-.param ns_start_bs=0 ns_start_cs=0 ns_start_dm=0 ns_start_dn=0 ns_start_enb=0 ns_start_fa=0 ns_start_fb=0
-.param ns_start_fc=0 ns_start_ks=0 ns_start_nt=0 ns_start_preb=0 ns_start_sa=0 ns_start_sd=0 ns_start_sn=0
-.param ns_start_sp=0 ns_start_ts=0 ns_start_tt=0 ns_start_tu=0 ns_start_vl=0 ns_start_vr=0 ns_start_x=0
-.param ns_start_y=0
+* ramp. Every net of the three parts but the resistor taps is held, because with the main nets
+* only the matrix went singular (at the op-amp's LS) and the operating point failed at ff.
+.param ns_gate=0 ns_out=0 ns_va=0 ns_vb=0 ns_vbg=0 ns_ibn=0 ns_vddc=0
+.param ns_ve2=0 ns_vc=0 ns_vr=0 ns_d3=0 ns_d4=0 ns_core_nd=0 ns_amp_en=0
+.param ns_amp_enl=0 ns_n1=0 ns_amp_nd=0 ns_nz=0 ns_tail=0 ns_amp_ts=0 ns_amp_cs=0
+.param ns_amp_ls=0 ns_start_bs=0 ns_start_cs=0 ns_start_dm=0 ns_start_dn=0 ns_start_enb=0 ns_start_fa=0
+.param ns_start_fb=0 ns_start_fc=0 ns_start_ks=0 ns_start_nt=0 ns_start_preb=0 ns_start_sa=0 ns_start_sd=0
+.param ns_start_sn=0 ns_start_sp=0 ns_start_ts=0 ns_start_tt=0 ns_start_tu=0 ns_start_vl=0 ns_start_vr=0
+.param ns_start_x=0 ns_start_y=0
 .nodeset v(gate)={ns_gate} v(out)={ns_out} v(va)={ns_va} v(vb)={ns_vb}
-.nodeset v(vbg)={ns_vbg} v(ibn)={ns_ibn} v(xcore.ve2)={ns_ve2} v(xcore.vddc)={ns_vddc}
-.nodeset v(xcore.vc)={ns_vc} v(xcore.vr)={ns_vr} v(xamp.n1)={ns_n1} v(xamp.nd)={ns_nd}
-.nodeset v(xamp.tail)={ns_tail} v(xamp.cs)={ns_cs} v(xstart.bs)={ns_start_bs} v(xstart.cs)={ns_start_cs}
+.nodeset v(vbg)={ns_vbg} v(ibn)={ns_ibn} v(xcore.vddc)={ns_vddc} v(xcore.ve2)={ns_ve2}
+.nodeset v(xcore.vc)={ns_vc} v(xcore.vr)={ns_vr} v(xcore.d3)={ns_d3} v(xcore.d4)={ns_d4}
+.nodeset v(xcore.nd)={ns_core_nd} v(xamp.en)={ns_amp_en} v(xamp.enl)={ns_amp_enl} v(xamp.n1)={ns_n1}
+.nodeset v(xamp.nd)={ns_amp_nd} v(xamp.nz)={ns_nz} v(xamp.tail)={ns_tail} v(xamp.ts)={ns_amp_ts}
+.nodeset v(xamp.cs)={ns_amp_cs} v(xamp.ls)={ns_amp_ls} v(xstart.bs)={ns_start_bs} v(xstart.cs)={ns_start_cs}
 .nodeset v(xstart.dm)={ns_start_dm} v(xstart.dn)={ns_start_dn} v(xstart.enb)={ns_start_enb} v(xstart.fa)={ns_start_fa}
 .nodeset v(xstart.fb)={ns_start_fb} v(xstart.fc)={ns_start_fc} v(xstart.ks)={ns_start_ks} v(xstart.nt)={ns_start_nt}
 .nodeset v(xstart.preb)={ns_start_preb} v(xstart.sa)={ns_start_sa} v(xstart.sd)={ns_start_sd} v(xstart.sn)={ns_start_sn}
@@ -103,22 +106,38 @@ let final = v(vbg)[last]
 alterparam ns_vbg=$&final
 let final = v(ibn)[last]
 alterparam ns_ibn=$&final
-let final = v(xcore.ve2)[last]
-alterparam ns_ve2=$&final
 let final = v(xcore.vddc)[last]
 alterparam ns_vddc=$&final
+let final = v(xcore.ve2)[last]
+alterparam ns_ve2=$&final
 let final = v(xcore.vc)[last]
 alterparam ns_vc=$&final
 let final = v(xcore.vr)[last]
 alterparam ns_vr=$&final
+let final = v(xcore.d3)[last]
+alterparam ns_d3=$&final
+let final = v(xcore.d4)[last]
+alterparam ns_d4=$&final
+let final = v(xcore.nd)[last]
+alterparam ns_core_nd=$&final
+let final = v(xamp.en)[last]
+alterparam ns_amp_en=$&final
+let final = v(xamp.enl)[last]
+alterparam ns_amp_enl=$&final
 let final = v(xamp.n1)[last]
 alterparam ns_n1=$&final
 let final = v(xamp.nd)[last]
-alterparam ns_nd=$&final
+alterparam ns_amp_nd=$&final
+let final = v(xamp.nz)[last]
+alterparam ns_nz=$&final
 let final = v(xamp.tail)[last]
 alterparam ns_tail=$&final
+let final = v(xamp.ts)[last]
+alterparam ns_amp_ts=$&final
 let final = v(xamp.cs)[last]
-alterparam ns_cs=$&final
+alterparam ns_amp_cs=$&final
+let final = v(xamp.ls)[last]
+alterparam ns_amp_ls=$&final
 let final = v(xstart.bs)[last]
 alterparam ns_start_bs=$&final
 let final = v(xstart.cs)[last]
