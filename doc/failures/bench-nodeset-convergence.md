@@ -2,17 +2,15 @@
 
 ## What failed
 
-loop_core was first given nodesets on its main nets only (GATE, VA, VB, VBG, IBN, the Q2 node, the op-amp's N1, TAIL and CS, and four nets of the start-up). Typical, slow and the cold crossed corners converged by Newton iteration, but three corners did not:
+loop_core was first given nodesets on 22 nets (GATE, OUT, VA, VB, VBG, IBN, the Q2 node, seven more of the core and op-amp, and eight of the start-up). Typical, slow and the cold crossed corners converged by Newton iteration, but three corners did not:
 
 - At sf, 1.32 V, 85 C ngspice printed "The temperature limiting function received NaN", and gmin stepping, source stepping and the transient fallback all failed. The npn models' thermal nodes are free in the first iteration, and the junction voltages that ngspice starts each npn at dissipate enough to overflow their temperature.
 - At ff, 1.08 V, 85 C and at ff, 1.32 V, 85 C Newton iteration failed and gmin stepping failed or succeeded depending on which nets were held. A scratch run with the KLU solver named the cause: "singular matrix: check node xamp.ls", the node between the op-amp's load string and its enable switch.
 - Where every method failed, the transient fallback ran. It found the zero-current state (VBG of -0.2 uV at ff, 1.08 V, 85 C) or no operating point at all, so no figure was printed.
 
-An operating point that did converge at ff, 1.08 V, 85 C matched the ramp's end within 0.1 uV at every node, internal device nodes included, so the nodesets were right and the start of the iteration was the problem.
+An operating point that did converge at ff, 1.08 V, 85 C matched the ramp's end within 0.1 uV at every node, internal device nodes included, so the nodesets were right and the start of the iteration was the problem. These runs were of commits 6a8a94c and 27e2603 and of the uncommitted deck before them.
 
 ## Fix
-
-These runs were of commits 6a8a94c and 27e2603 and of the uncommitted deck before them.
 
 loop_core now holds 44 nets, every net of bgr_core, bgr_opamp and bgr_startup except the pins that the bench drives and the taps of the resistor strings, and it holds the 99 thermal nodes of the npn units at ambient to begin with. With these, loop_core converged at all 11 corners without the transient fallback: by Newton iteration at nine, and by gmin stepping at ff, 1.32 V, 85 C and ff, 1.08 V, 85 C (commit ece7b28).
 
