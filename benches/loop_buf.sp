@@ -48,7 +48,7 @@ Ibias vddc ibias 10u
 
 * AWAKE STATE
 * These nodesets hold the awake state, which the control section copies from the end of the
-* supply ramp. Newton iteration and stepping alone found a second solution at the slow corner.
+* supply ramp, because the bandgap also has a zero-current solution.
 .param ns_gate=0 ns_va=0 ns_vb=0 ns_vbg=0 ns_ibn=0 ns_ve2=0
 .param ns_vddc=0 ns_vc=0 ns_vr=0 ns_n1=0 ns_nd=0 ns_tail=0
 .param ns_cs=0 ns_start_enb=0 ns_start_fc=0 ns_start_nt=0 ns_start_x=0 ns_start_y=0
