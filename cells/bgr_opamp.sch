@@ -74,8 +74,8 @@ T {RZ l 65u, above 1/gm of MP3: zero near the ugf, balanced between slow and fas
 C {sg13g2_pr/rppd.sym} 900 250 0 0 {name=RZ w=0.5u l=65u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 220 0 0 {name=l45 lab=N1}
 C {devices/lab_pin.sym} 900 280 0 0 {name=l46 lab=NZ}
-T {CC 30u x 30u: ugf 5 MHz} 1240 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 250 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+T {CC1 and CC2, 25.5u x 25.5u each (the MIM cell stops at 30u): 2 pF, ugf 2 to 4 MHz with GATE's pole and the RZ pole beyond it} 1240 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 250 0 0 {name=CC1 model=cap_cmim w=25.5u l=25.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 220 0 0 {name=l47 lab=NZ}
 C {devices/lab_pin.sym} 1200 280 0 0 {name=l48 lab=OUT}
 T {RL1-RL4: 82k, sink (VA - VGS)/R tracks the tail} 1540 290 0 0 0.2 0.2 {}
@@ -148,3 +148,7 @@ C {devices/lab_pin.sym} 620 1270 0 0 {name=l208 lab=VSS}
 C {devices/lab_pin.sym} 580 1300 0 0 {name=l209 lab=ENL}
 C {devices/lab_pin.sym} 620 1330 0 0 {name=l210 lab=VSS}
 C {devices/lab_pin.sym} 620 1300 0 0 {name=l211 lab=VSS}
+T {as CC1} 2440 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 1050 0 0 {name=CC2 model=cap_cmim w=25.5u l=25.5u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 1020 0 0 {name=l300 lab=NZ}
+C {devices/lab_pin.sym} 2400 1080 0 0 {name=l301 lab=OUT}
