@@ -21,13 +21,13 @@ Iinj 0 gate dc 0 ac 0
 * WIRE AND NEXT-STAGE LOADS
 * The parts are simulated from their schematics, so the wiring capacitance of the drawn bandgap's
 * extraction (to VSS plus coupling) is added here, with the buffer's input and bias on VBG and IBN.
-Cgate gate 0 85f
-Cout out 0 85f
-Cva va 0 161f
-Cvb vb 0 85f
-Cve2 xcore.ve2 0 449f
-Cvbg vbg 0 113f
-Cibn ibn 0 76f
+Cgate gate 0 119f
+Cout out 0 119f
+Cva va 0 152f
+Cvb vb 0 71f
+Cve2 xcore.ve2 0 446f
+Cvbg vbg 0 102f
+Cibn ibn 0 94f
 
 * AWAKE STATE
 * Newton iteration and stepping alone land in the zero-current state at the slow corner. These
