@@ -4,75 +4,12 @@
 source [file join [file dirname [info script]] rawfile.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] model_fit.tcl]
+source [file join [file dirname [info script]] decks.tcl]
 
 namespace eval blocks {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable edge 200e-9   ;# EN edge in every wake deck
     variable pre 500e-9    ;# PRE width, as in the wake bench
     variable tolerance 0.004
-}
-
-proc blocks::env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "environment variable $name is not set: run this bench through signoff"
-    }
-    return $::env($name)
-}
-
-# RUN FOLDER
-# Command benches get no start-up file of their own. signoff writes one (one thread, the kit's
-# OSDI models) in the spice folder of its output, which is copied here so that ngspice reads it.
-proc blocks::prepare {} {
-    variable dir [env SIGNOFF_DIR]
-    variable header [env SIGNOFF_HEADER]
-    variable netlist [env SIGNOFF_NETLIST]
-    variable vdd [env SIGNOFF_VDD]
-    variable temp [env SIGNOFF_TEMP]
-    variable corner [env SIGNOFF_CORNER]
-    set folder $dir
-    while {![file exists [file join $folder spice .spiceinit]]} {
-        set parent [file dirname $folder]
-        if {$parent eq $folder} {
-            error "no spice/.spiceinit from signoff above $dir"
-        }
-        set folder $parent
-    }
-    file copy -force [file join $folder spice .spiceinit] [file join $dir .spiceinit]
-    set handle [open [file join $dir .spiceinit] r]
-    set text [read $handle]
-    close $handle
-    if {![regexp {num_threads\s*=\s*1} $text]} {
-        error "signoff's start-up file does not hold ngspice to one thread"
-    }
-}
-
-# BLOCK RUNS
-# Each block run is a plain deck beside the benches. Its title line is kept, and signoff's header
-# and netlist, any further includes and the run's own parameters go between it and the body.
-proc blocks::assemble {deck name {params {}} {includes {}}} {
-    variable root
-    variable dir
-    variable header
-    variable netlist
-    set path [file join $root benches $deck.sp]
-    if {![file exists $path]} {
-        error "block run deck $path missing"
-    }
-    set handle [open $path r]
-    set lines [split [read $handle] \n]
-    close $handle
-    set handle [open [file join $dir $name.sp] w]
-    puts $handle [lindex $lines 0]
-    puts $handle ".include $header"
-    puts $handle ".include $netlist"
-    foreach include $includes {
-        puts $handle ".include $include"
-    }
-    dict for {key value} $params {
-        puts $handle ".param $key=$value"
-    }
-    puts -nonewline $handle [join [lrange $lines 1 end] \n]
-    close $handle
 }
 
 # Runs a block deck as NAME and returns its output. A raw file that the deck writes under its
@@ -89,25 +26,6 @@ proc blocks::run {deck name {params {}} {includes {}}} {
     return $text
 }
 
-# Runs one deck and returns its output. A non-zero exit, or any line ngspice marks as an error, fails.
-proc blocks::ngspice {name} {
-    variable dir
-    set log [file join $dir $name.log]
-    set status [catch {exec sh -c "cd '$dir' && ngspice -b $name.sp > $name.log 2>&1"} message]
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    if {$status} {
-        error "ngspice $name.sp failed ($message), see $log"
-    }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y} $line] || [string match "*simulation(s) aborted*" $line]
-                || [string match "*Transient solution failed*" $line] || [string match "*doAnalyses:*" $line]} {
-            error "ngspice $name.sp: $line (see $log)"
-        }
-    }
-    return $text
-}
 
 # Lines "tag value ..." printed by a deck, each of width values. Exactly count lines must appear.
 proc blocks::tagged {text tag count width} {
@@ -131,26 +49,6 @@ proc blocks::tagged {text tag count width} {
     return $rows
 }
 
-# strobe_ref as the product defines it, without its include of the schematic bandgap, because the
-# netlist from signoff already holds the bandgap's extraction. Written to the run folder.
-proc blocks::strobe_ref_file {} {
-    variable root
-    variable dir
-    set handle [open [file join $root spice strobe_ref.spice] r]
-    set text [read $handle]
-    close $handle
-    set kept {}
-    foreach line [lrange [split $text \n] 1 end] {
-        if {[string match -nocase ".include*" [string trim $line]]} continue
-        lappend kept $line
-    }
-    set path [file join $dir strobe_ref.spice]
-    set handle [open $path w]
-    puts $handle "* strobe_ref without its bandgap include"
-    puts $handle [join $kept \n]
-    close $handle
-    return $path
-}
 
 # EN edge and PRE width of the wake decks
 proc blocks::timing {} {

@@ -1,0 +1,144 @@
+# Usage: small_signal.tcl DECK RAMP_STEP
+# Runs a small-signal deck (loop gain, supply rejection, noise) at a converged DC operating point.
+# A supply ramp with uic finds the awake state, wrnodev writes every node voltage at its end, and
+# the deck itself then runs from those values as nodesets, with no transient fallback allowed.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts decks.tcl]
+
+lassign $argv deck step
+if {$deck eq "" || ![string is double -strict [string map {n e-9 u e-6} $step]]} {
+    puts stderr "usage: small_signal.tcl DECK RAMP_STEP"
+    exit 2
+}
+
+# DECK TEXT
+# The netlist from signoff already holds every cell, the bandgap's extraction included, so the
+# deck's own includes of spice/ give way to strobe_ref without its bandgap include.
+proc circuit {deck} {
+    set handle [open [file join $::root benches $deck.sp] r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set body {}
+    set control {}
+    set inside 0
+    foreach line [lrange $lines 1 end] {
+        set word [string tolower [lindex [split [string trim $line]] 0]]
+        if {$word eq ".control"} {set inside 1}
+        if {$inside} {
+            lappend control $line
+        } elseif {$word eq ".include" && [string match *spice/* $line]} {
+            if {[string match *strobe_ref.spice* $line]} {
+                lappend body ".include [blocks::strobe_ref_file]"
+            }
+        } elseif {$word ne ".end"} {
+            lappend body $line
+        }
+        if {$word eq ".endc"} {set inside 0}
+    }
+    if {$control eq {}} {
+        error "deck $deck has no control section"
+    }
+    return [list [lindex $lines 0] [join $body \n] [join $control \n]]
+}
+
+proc write_run {name title body control {includes {}}} {
+    set handle [open [file join $blocks::dir $name.sp] w]
+    puts $handle $title
+    puts $handle ".include $blocks::header"
+    puts $handle ".include $blocks::netlist"
+    foreach include $includes {
+        puts $handle ".include $include"
+    }
+    puts $handle $body
+    puts $handle $control
+    puts $handle ".end"
+    close $handle
+}
+
+# Node voltages that wrnodev wrote, as .ic lines, in a dict of node name to value.
+proc ramp_end {path} {
+    if {![file exists $path]} {
+        error "the ramp wrote no node voltages ($path)"
+    }
+    set handle [open $path r]
+    set nodes [dict create]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^\.ic\s+v\((\S+)\)\s*=\s*(\S+)} $line -> node value]} {
+            if {![string is double -strict $value]} {
+                error "$path: '$line' holds no number"
+            }
+            dict set nodes $node $value
+        }
+    }
+    close $handle
+    if {![dict exists $nodes vbg]} {
+        error "$path holds no voltage of vbg"
+    }
+    return $nodes
+}
+
+if {[catch {
+    blocks::prepare
+    lassign [circuit $deck] title body control
+
+    # RAMP
+    write_run ${deck}_ramp $title $body [join [list .control "tran $step 120u 0 $step uic" \
+        "wrnodev ${deck}_ramp.ic" .endc] \n]
+    blocks::ngspice ${deck}_ramp
+    set nodes [ramp_end [file join $blocks::dir ${deck}_ramp.ic]]
+    set vbg [dict get $nodes vbg]
+    if {abs($vbg - 0.4) > 0.04} {
+        error "the ramp ended at VBG = $vbg V, not in the awake state"
+    }
+
+    # OPERATING POINT AND ANALYSIS
+    # Every node is set first. At ff and 85 C the npn models' self-heating can carry Newton's first
+    # junction guess away, and a start without nodesets on their thermal nodes then converges, so
+    # that start is tried second. A start counts only if no transient fallback was taken.
+    set starts [list all [dict filter $nodes script {node value} {expr {1}}] \
+        without_thermal [dict filter $nodes script {node value} {expr {![string match *.t $node]}}]]
+    set result {}
+    foreach {start chosen} $starts {
+        set path [file join $blocks::dir ${deck}_nodesets.inc]
+        set handle [open $path w]
+        dict for {node value} $chosen {
+            puts $handle ".nodeset v($node)=$value"
+        }
+        close $handle
+        write_run $deck $title $body $control [list $path]
+        if {[catch {blocks::ngspice $deck} text]} {
+            puts stderr "start '$start': $text"
+            continue
+        }
+        if {[string match "*Transient op*" $text]} {
+            puts stderr "start '$start': the operating point fell back to a transient"
+            continue
+        }
+        if {![regexp -line {^vbg_op_v = (\S+)$} $text -> solved] || ![string is double -strict $solved]} {
+            puts stderr "start '$start': the deck printed no operating point"
+            continue
+        }
+        set shift [expr {abs($solved - $vbg)}]
+        if {$shift > 1e-3} {
+            puts stderr "start '$start': the operating point has VBG = $solved V, $shift V from the ramp's end"
+            continue
+        }
+        set result $text
+        puts "dc_start = [expr {$start eq "all" ? 1 : 2}]"
+        puts [format "op_shift_uv = %.3f" [expr {$shift * 1e6}]]
+        break
+    }
+    if {$result eq {}} {
+        error "no start reached a DC operating point without the transient fallback"
+    }
+} message]} {
+    puts stderr "small_signal $deck: $message"
+    exit 1
+}
+
+foreach line [split $result \n] {
+    if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
+        puts "$name = $value"
+    }
+}

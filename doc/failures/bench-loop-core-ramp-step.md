@@ -6,25 +6,22 @@ The AC benches took their operating point from ngspice's optran, a transient of 
 
 ## Fix
 
-The four benches now take their small-signal figures at a DC operating point:
+The four benches now take their small-signal figures at a DC operating point. Each is a command bench, benches/small_signal.tcl, around its own plain deck:
 
-- The supplies are PWL ramps from 0 to VDD in 100 us that also carry a DC value of VDD.
-- A transient of the ramp with `uic` needs no operating point and ends at 120 us in the awake state.
-- The final voltages of the loop's nets are copied with `alterparam` into the parameters of `.nodeset` lines, and the circuit is reset.
-- `op`, `ac` and `noise` then converge from the nodesets, by Newton iteration or by gmin stepping, and never by the transient fallback.
+- The deck's supplies are PWL ramps from 0 to VDD in 100 us that also carry a DC value of VDD.
+- A first run replaces the deck's control section with a transient of the ramp with `uic`, which needs no operating point, and `wrnodev` writes every node voltage at 120 us, in the awake state.
+- The second run is the deck itself, with those voltages as `.nodeset` lines. Its `op`, `ac` and `noise` converge from them by Newton iteration or by gmin stepping. A run whose log shows the transient fallback is refused, and so is one whose VBG differs from the ramp's end by more than 1 mV.
 
-Each bench prints a figure only when its output is within 10% of the awake value and the operating point is within 1 mV of the ramp's end. In every run below the two agreed within 0.5 uV. After `reset` the plot names keep counting, so the loop benches take their vectors from the plots named by `$curplot`.
+The nodesets hold every node, the npn models' thermal nodes included. At ff, 1.32 V, 85 C that start still failed in loop_core, because ngspice starts each npn's junctions at its critical voltage, whose dissipation carries the thermal node away (doc/failures/bench-nodeset-convergence.md). A second start without nodesets on the thermal nodes converges there, so the bench tries it when the first fails, and prints which start it used (dc_start).
 
-loop_core runs its ramp in 10 ns steps. At ff, 1.32 V, 85 C with wcs resistors and npn, 100 ns steps stopped the ramp at 36 us with "Timestep too small" in the start-up's replica npn. psrr, loop_buf and noise keep 100 ns steps.
+loop_core ramps in 10 ns steps. With 100 ns steps the ramp itself stopped with "Timestep too small" in the start-up's replica npn, at 51 us at typical (and at 36 us at ff, 1.32 V, 85 C with wcs resistors and npn, on the deck before this one). psrr, loop_buf and noise ramp in 100 ns steps.
 
 ## Check against the ramp's step
 
 | Bench | Corner | 10 ns | 100 ns |
 |---|---|---|---|
-| loop_core, phase margin (deg) | typical | 59.26 | 59.26 |
-| loop_core, phase margin (deg) | fs, 1.08 V, -40 C | 56.06 | 56.06 |
-| psrr, VTH at 10 kHz (dB) | typical | 53.74 | 53.74 |
-| loop_buf, gain 1 / 2 (deg) | typical | 83.26 / 67.96 | 83.26 / 67.96 |
-| noise, 1 kHz to 1 MHz (mVrms) | typical | 0.280 | 0.280 |
+| loop_core, phase margin (deg) | fs, 1.08 V, -40 C | 70.321 | 70.321 |
+| psrr, VTH at 10 kHz (dB) | typical | 53.165 | 53.165 |
+| psrr, VTH at 10 kHz (dB) | fs, 1.08 V, -40 C | 52.781 | 52.781 |
 
-The 10 ns loop_core figures are from `signoff sim signoff/strobe_ref.toml loop_core --corner typical` and `signoff sim signoff/crossed.toml loop_core --corner fs_cold` on commit ece7b28, and the 100 ns ones from the same commands with `ramp_step` set to 100n in the deck. The psrr, loop_buf and noise figures are from `signoff sim signoff/strobe_ref.toml psrr loop_buf noise --corner typical` on commit 33fedee (100 ns) and on the same decks with `ramp_step` set to 10n. Every figure agreed to the digits printed.
+These are from `signoff sim signoff/crossed.toml loop_core psrr --corner typical,fs_cold` and the same command on a scratch copy of the configuration with the two ramp steps exchanged, on the circuit of commit 1063937 with the benches as committed after it. Every figure agreed to the digits printed, and every operating point agreed with its ramp's end within the 1 mV check (op_shift_uv printed 0 to three decimals).

@@ -15,3 +15,9 @@ An operating point that did converge at ff, 1.08 V, 85 C matched the ramp's end 
 loop_core now holds 44 nets, every net of bgr_core, bgr_opamp and bgr_startup except the pins that the bench drives and the taps of the resistor strings, and it holds the 99 thermal nodes of the npn units at ambient to begin with. With these, loop_core converged at all 11 corners without the transient fallback: by Newton iteration at nine, and by gmin stepping at ff, 1.32 V, 85 C and ff, 1.08 V, 85 C (commit ece7b28).
 
 psrr, loop_buf and noise simulate the extracted bandgap, whose npn instances are renumbered by each extraction, so they hold only the main nets of the bandgap and the buffer (27). They converged by gmin stepping at every corner that they run, with no transient fallback (commit 33fedee).
+
+## What failed next, and the fix that stands
+
+After CC grew to 2 pF and the bench's loads were taken from the redrawn bandgap, the same 44 nets and thermal nodes failed at ff, 1.32 V, 85 C (every stepping and the transient fallback), and without the thermal nodesets ff, 1.08 V, 85 C failed instead. A scratch run with the npn models' self-heating switched off converged at once, so the thermal nodes are the cause: ngspice starts each npn13G2 at its critical junction voltage, about 1 V, and 99 units dissipating at that bias overflow their temperature before the iteration settles.
+
+The four small-signal benches now take every node voltage at the ramp's end with `wrnodev` and hold them all as nodesets (benches/small_signal.tcl). That start converged by Newton iteration at ten of the eleven corners of loop_core and at every corner of psrr, loop_buf and noise. At ff, 1.32 V, 85 C loop_core converges from a second start with the thermal nodes left free, which the bench tries when the first fails, and which it reports as dc_start = 2. A start counts only if no transient fallback was taken and VBG is within 1 mV of the ramp's end.
