@@ -73,10 +73,17 @@ proc blocks::core {} {
     set startup [model_fit::startup $times $vbg $edge $final]
     # The time constant is the one with which the model's slew and exponential reach the 0.4% band
     # when the block does. The fall of PRE disturbs VBG by about 0.5% at 0.5 us, an event of its
-    # own that the model leaves out, so the block's settling is read before it.
+    # own that the model leaves out, so the block's settling is read before it. At slow the core
+    # is still recovering from its undershoot when PRE falls, and its settling is then read over
+    # the whole run, the small step at PRE's fall included.
     set release [expr {$edge + [dict get $startup release]}]
-    lassign [model_fit::window $times $vbg 0 [expr {$edge + $pre}]] times vbg
-    set settled [measure::settle_time $times $vbg $release $final $tolerance]
+    lassign [model_fit::window $times $vbg 0 [expr {$edge + $pre}]] early_times early_vbg
+    if {[catch {measure::settle_time $early_times $early_vbg $release $final $tolerance} settled]} {
+        if {![string match "*never settled*" $settled]} {
+            error $settled
+        }
+        set settled [measure::settle_time $times $vbg $release $final $tolerance]
+    }
     set tau [model_fit::equivalent_tau [expr {[dict get $startup kick] - $final}] \
         [dict get $startup fall_rate] [expr {$tolerance * $final}] $settled]
     set points [tagged $text vbg_at 6 3]
