@@ -66,23 +66,25 @@ $(SEQUENCER): benches/duty_seq.sv rtl/wake_seq.sv
 
 # RECORDED SWEEPS
 # Longer than CI allows. Each writes its figures, with the date and commit, under build/records.
+RECORD_JOBS ?= 6
+
 pre_sweep: netlists layout
 	@mkdir -p build/records
 	{ date -u; git rev-parse --short HEAD; \
 	  signoff sim $(CONFIG) wake --corner typical,slow,fast --at gain=1,2 --at tpre=300n,500n,1u \
-	    -j 6 --out build/pre_sweep; } 2>&1 | tee build/records/pre_sweep.txt
+	    -j $(RECORD_JOBS) --out build/pre_sweep; } 2>&1 | tee build/records/pre_sweep.txt
 
 crossed: netlists layout
 	@mkdir -p build/records
 	{ date -u; git rev-parse --short HEAD; \
 	  signoff sim signoff/crossed.toml startup_step loop_core psrr tc --corner $(CROSSINGS) \
-	    -j 6 --out build/crossed/bandgap; \
+	    -j $(RECORD_JOBS) --out build/crossed/bandgap; \
 	  signoff sim signoff/crossed.toml wake loop_buf carry --corner $(CROSSINGS) --at gain=1,2 \
-	    -j 6 --out build/crossed/channel; } 2>&1 | tee build/records/crossed.txt
+	    -j $(RECORD_JOBS) --out build/crossed/channel; } 2>&1 | tee build/records/crossed.txt
 
 # mismatch runs the tc bench at typical over 100 mismatch samples and writes doc/mismatch.md.
 mismatch: netlists layout
-	signoff sim $(CONFIG) tc --corner typical --samples 100 -j 6 --out build/mismatch
+	signoff sim $(CONFIG) tc --corner typical --samples 100 -j $(RECORD_JOBS) --out build/mismatch
 	tclsh scripts/mismatch_record.tcl build/mismatch/spec/tc doc/mismatch.md "make mismatch"
 
 # MODEL
