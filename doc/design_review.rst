@@ -207,6 +207,121 @@ and doc/corners.md.
      - The reader names a binary file as such.
      - tcltest case raw-binary
 
+Review of the finished channel
+------------------------------
+
+The finished channel was reviewed from a clean-clone CI run, the wake bench's waveforms at slow
+and fast, and single-corner runs of copies of the project's decks. The revision that followed is
+the plan's last section. Figures below name their runs. T4, T8 and E3 to E5 belong to the drawing
+of refbuf and dac_r2r, which comes next, and are open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - loop_core linearised at the state that optran left. Its margin moved by 7 degrees with
+       optran's step, and from a true DC operating point it was 44.6 degrees at fs, 1.08 V,
+       -40 C. psrr, loop_buf and noise also converged only by the transient fallback.
+     - high
+     - loop_core, loop_buf, psrr and noise are command benches (benches/small_signal.tcl): a
+       supply ramp with uic, wrnodev of every node, and the deck's own op, ac or noise from those
+       nodesets, with any transient fallback refused (doc/failures/bench-loop-core-ramp-step.md,
+       bench-nodeset-convergence.md). CC grew from 1.35 to 2 pF (two 25.5 um MIM units), which
+       gave 64 to 75 degrees over the three corners and the eight crossings.
+     - pm_core row at three corners, the project's row pm_core_fs_cold in signoff/crossed.toml,
+       and doc/corners.md
+   * - T2
+     - Drift under mismatch 139.5 ppm/C worst of 20 samples, from the single Q1 unit's area draw
+       and a MOS term that the record had not counted.
+     - medium
+     - Q1 as nine npn13G2 units and Q2 as 72, each its own instance, in one common-centroid array.
+       The MOS term was split by family (doc/attempts/tc_mismatch-4.md): the core mirror and
+       bgr_opamp's load each gave about 17 ppm/C one sigma. The mirror units went from 5/2 to
+       2.5/4 um at the same gate area and bgr_opamp's load from 4/1 to 8/2 um, which halve both
+       (doc/attempts/tc_mismatch-5.md, D3).
+     - tc_mismatch row in CI, and the 100-sample record doc/mismatch.md
+   * - T3
+     - At fast the npn units run below the VBIC card's stated VBE range of 0.65 to 0.96 V.
+     - low
+     - Stated in the datasheet. At 85 C a Q2 unit sits at 0.48 V and Q1 at 0.55 V, inside the
+       card's Gummel fit (0.3 to 1.04 V). The leg currents were not raised, because the bandgap's
+       share of the active current is at its 45 uA budget.
+     - tc bench, which prints vbe_q1_hot_v and vbe_q2_hot_v at every corner
+   * - T4
+     - The active current is 137.9 uA, 36 uA over the plan, because refbuf's class-A source was
+       budgeted beside the ladder.
+     - medium
+     - Open, with the drawing of refbuf.
+     - i_active row
+   * - T5
+     - The model accepted unknown and impossible inputs without a word.
+     - medium
+     - An unknown input gives one error and NaN outputs, a supply or temperature outside the
+       operating range a warning, and VBG collapses below vdd_min_v, which the model bench takes
+       from a slow supply ramp of the bandgap (doc/model.md).
+     - model_check, the model's own Icarus testbench (28 cases), which `make test` runs
+   * - T6
+     - The model's timing came from the typical file alone, faster at slow conditions than at
+       typical.
+     - medium
+     - `make model_params` writes model/typical.params, slow.params and fast.params. The file a
+       simulation names sets the timing, and the datasheet and doc/model.md say so.
+     - model bench at each corner (model_agreement row)
+   * - T7
+     - The datasheet's overshoot figure held at slow only. VTH peaked at 2.9 times its final value
+       at fast in the 0.4 V range.
+     - low
+     - The wake bench prints vth1_peak_ratio and vth2_peak_ratio, and the datasheet quotes the
+       worst from sleep.
+     - wake bench figures
+   * - T8
+     - Only the bandgap is drawn. The carry row rests on the schematic ladder.
+     - medium
+     - Open, with the drawing of refbuf and dac_r2r.
+     - carry row
+   * - E1
+     - Four times the core mirror's gate area would put GATE's pole near 1 MHz and sink the loop.
+     - high
+     - The mirror keeps its gate area (22 units of 10 um2). Its units became 2.5/4 um for a
+       quarter of the W/L, which halves the legs' mismatch without moving GATE's pole (D3). The
+       review's estimate that the mirror adds only 1 ppm/C did not hold: the R4 leg's ratio to
+       the core legs, in moderate inversion, changes with temperature, and gave about 17 ppm/C
+       one sigma before the change.
+     - pm_core row and doc/corners.md on the redrawn core, with loop_core's loads from its
+       extraction (GATE 238, VA 152, VB 71, VBG 52, IBN 64 and VE2 446 fF)
+   * - E2
+     - Single replica npn devices sit VT ln k above a k-unit Q1.
+     - high
+     - The cascode replica Q5 and the start-up replica QR are nine-unit groups in the array.
+     - startup_step rows (30 samples at slow included), and the tc bench's R4-drain print
+   * - E3
+     - The ladder's rules are in ohms, and extraction is capacitance only.
+     - medium
+     - Open, with the drawing of dac_r2r.
+     - carry row and the layout script's printed resistances
+   * - E4
+     - A smaller class-A source breaks refbuf's 50 Ohm rule.
+     - medium
+     - Open, with refbuf's current.
+     - carry bench's rout print, loop_buf at codes 0, 85 and 255
+   * - E5
+     - A row on refbuf or dac_r2r alone would need an ideal source ahead of it.
+     - low
+     - Open, with their configurations of kind analog.
+     - rows of signoff/refbuf.toml and signoff/dac_r2r.toml
+
+The 72-unit Q2 array brought a failure the review had not listed: its junction capacitance held
+VB above VA while the core wound down after the start-up's kick, and at tt, -40 C the core
+collapsed and restarted every 0.5 us. CA, 0.34 pF on VA, balances the two nodes
+(doc/failures/bandgap-q2-array-collapse.md). The tc bench, which wakes the channel at every
+temperature from -40 to 85 C, covers it.
+
 Departures from the plan
 ------------------------
 
@@ -231,3 +346,13 @@ Departures from the plan
      - The kit generator's own gate contact fails Metal1 spacing at 0.15 um
        (doc/failures/layout-narrow-devices.md). The floor currents double, which the
        startup_step rows cover.
+   * - D3
+     - The core mirror's units are 2.5/4 um, not 5/2 um, and bgr_opamp's load is 8/2 um with its
+       output device MP3 at 24/2 um, where they were 4/1 and 12/1 um.
+     - The plan kept the mirror as it was, because four times its gate area would have put
+       GATE's pole near 1 MHz. The gate area is unchanged, so the pole stays, and the loop's
+       crossover fell with the mirror's gm (2.1 to 3.8 MHz over the corners). The larger MP3
+       loads N1 and brought the RZ pole closer, which cost 11 degrees at typical until CC grew to
+       2 pF. The case the plan guarded against is the core loop's margin, and pm_core holds 64 to
+       75 degrees at the three corners and the eight crossings. The wake-up at slow is 0.71 us on
+       the extracted core.
