@@ -13,7 +13,7 @@ A user starts with the datasheet, doc/datasheet.md: pins, operating conditions, 
  VDD ---| bgr_startup       bgr_opamp      |    | refbuf   |   | dac_r2r      |
         |       \             |   ^  ^     |VBG |          |VREF| 8-bit R-2R  |VTH   +----------+
         |        +---> GATE   |   VA VB   -+--->| PMOS in  +--->| rppd, 40 k  +----->| cmp_pair |
-        |           bgr_core (Q1 1x, Q2 8x)|    | Miller   |   | TG switches  |      | (bench)  |
+        |      bgr_core (Q1 9, Q2 72 units)|    | Miller   |   | TG switches  |      | (bench)  |
  VSS ---|           IBN -------------------+--->| x1 / x2  |   |              |      +----------+
         +------------ bandgap -------------+    +----------+   +--------------+
                                     strobe_ref (one channel)
@@ -65,9 +65,9 @@ wake_seq samples wake through two flops and drives en, pre and ready from flops.
 
 - The seq bench (benches/seq.tcl) runs two Icarus testbenches. benches/seq_tb.sv checks wake_seq around the real-number model over 29 enable windows in both ranges at seven codes: clean wakes, wake edges on and off clock edges, wake dropped during the count and during pre, 5 ns glitches, reset in the middle of a count and wake held through reset. In every window ready must not rise before the model's VTH is within 0.4% of its final value. benches/seq_reset_tb.sv counts unknown outputs in and after reset.
 - The flow bench (flow/wake_seq.tcl) takes wake_seq through the stock OpenROAD flow of the ihp-sg13g2 platform at 50 MHz, with the RTL read by read_slang, and times the routed design with OpenSTA at the slow and the fast Liberty corner, one at a time, with a 5% derate and the routed parasitics. The flow's own `make lvs` fails as installed and is not used.
-- The model (model/strobe_ref.sv, doc/model.md) has VBG as a quadratic in temperature with a supply term, the start-up delay, the core's and the buffer's slew and time constant, the gain of 1 or 2, and VTH as VREF times the per-bit weights of the code. It reads every number from a parameter file. The model bench (benches/model.tcl) makes that file at its corner from short runs of the extracted bandgap, refbuf and dac_r2r, runs the model in Icarus and the transistor wake-up of the channel at mid code in both ranges, and prints their difference. model/typical.params is the typical file, kept by `make model_params`.
+- The model (model/strobe_ref.sv, doc/model.md) has VBG as a quadratic in temperature with a supply term, the start-up delay, the core's and the buffer's slew and time constant, the gain of 1 or 2, and VTH as VREF times the per-bit weights of the code. It reads every number from a parameter file. The model bench (benches/model.tcl) makes that file at its corner from short runs of the extracted bandgap, refbuf and dac_r2r, runs the model in Icarus and the transistor wake-up of the channel at mid code in both ranges, and prints their difference. `make model_params` keeps the files of the three corners as model/typical.params, slow.params and fast.params. The file that a simulation names sets the model's timing, and the model does not interpolate between them. An unknown input gives an error and NaN outputs, and model_check, the model's own Icarus testbench, holds a case for each kind of bad input.
 - The model_dac bench takes the DAC's bit weights from the transistor ladder and runs the model over all 256 codes in both ranges for DNL and INL. `make linearity` records them at the three corners in doc/linearity.md.
-- The duty bench (benches/duty.sp) puts wake_seq, compiled by Icarus and run through d_cosim, in front of the transistor channel with its extracted bandgap, for three wake cycles: code 85 in the 0.4 V range from the sleep operating point, code 171 in the 0.8 V range after a 40 ns sleep that leaves VA at about 0.3 V, and code 224 in the 0.4 V range after a 1 us sleep. Its figure is the worst cycle's time from VTH entering its 0.4% band to the rise of ready.
+- The duty bench (benches/duty.sp) puts wake_seq, compiled by Icarus and run through d_cosim, in front of the transistor channel with its extracted bandgap, for three wake cycles: code 85 in the 0.4 V range from the sleep operating point, code 171 in the 0.8 V range after a sleep of one clock cycle (20 ns, the shortest that wake_seq makes), in which VA falls by only about 0.1 V, and code 224 in the 0.4 V range after a 1 us sleep. Its figure is the worst cycle's time from VTH entering its 0.4% band to the rise of ready.
 
 ## Results
 
@@ -103,7 +103,7 @@ Notes on the figures:
 - The wake-up figure is the worse of two starts: from the sleep operating point, and from every high-impedance node at the rail opposite its sleep level. It does not depend on the width of PRE (doc/pre_sweep.md).
 - loop_core breaks the core loop at GATE with the IBN path live, on the parts' schematics, with the wiring capacitance of the drawn bandgap's extraction added as bench loads. loop_buf breaks the buffer loop between FB and INN with the same double-injection probe.
 - The noise figure is a small-signal estimate from .noise at the awake operating point.
-- The AC and noise benches take their operating point from a transient with a 100 us supply ramp, because stepping found a false solution at the slow corner (doc/failures/bench-operating-point.md). psrr, loop_buf and noise take that ramp in steps of 100 ns, which moved their figures at the three corners by at most 0.1 dB or 0.1 degree against 10 ns steps (CI run of f989171). loop_core keeps 10 ns steps, because 100 ns moved its phase margin at typical by 2 degrees with the same node voltages, and it is short anyway.
+- loop_core, loop_buf, psrr and noise are linearised at a converged DC operating point. benches/small_signal.tcl runs each deck's supply ramp once with uic, writes every node voltage at its end, and runs the deck's op and its AC or noise analysis from those nodesets. A run that falls back to ngspice's transient operating point, or whose VBG differs from the ramp's end by more than 1 mV, is refused (doc/failures/bench-loop-core-ramp-step.md).
 - The sequencer rows simulate no analog corner, so they are judged once. The flow times its own slow and fast Liberty corners.
 - The model was aimed at 5% against the transistors and reaches it at fast only (-6.2% at typical, +7.3% at slow). The rest is the buffer's undershoot of 0.3 to 0.7% at gain 2, which the model's slew and single time constant do not reproduce (doc/failures/model-tail-time-constant.md).
 
@@ -117,12 +117,13 @@ Tools: ngspice with its d_cosim bridge to Icarus, xschem, Magic, Netgen and KLay
 |---|---|
 | `make` | builds the leaf netlists and the bandgap's GDS, and runs the wake bench at the typical corner |
 | `make layout` | builds build/layout/bandgap.gds from layout/bandgap.tcl |
-| `make test` | runs the Tcl measurement tests, then `signoff run` on each configuration in `signoff/` |
+| `make test` | runs the Tcl measurement tests and the model's testbench (model_check), then `signoff run` on each configuration in `signoff/` |
 | `make pre_sweep` | runs the wake bench with PRE of 0.3, 0.5 and 1 us at the three corners (recorded in doc/pre_sweep.md) |
 | `make crossed` | runs the short benches at the crossed corners of signoff/crossed.toml (recorded in doc/corners.md) |
 | `make seq` | runs the sequencer's Icarus benches |
 | `make flow` | takes wake_seq through the stock OpenROAD flow and times it at slow and fast |
-| `make model_params` | remakes model/typical.params from the model bench's block runs at typical |
+| `make model_params` | remakes the model's parameter files at typical, slow and fast from the model bench's block runs |
+| `make mismatch` | runs the tc bench at typical over 100 mismatch samples (recorded in doc/mismatch.md) |
 | `make linearity` | INL and DNL from the model with the transistor bit weights at the three corners (doc/linearity.md) |
 | `make plots` | runs the wake, tc, psrr and model_dac benches at the three corners and draws the datasheet's plots and the layout picture |
 | `make pending` | prints the open items |
