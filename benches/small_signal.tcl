@@ -83,9 +83,21 @@ if {[catch {
     lassign [circuit $deck] title body control
 
     # RAMP
-    write_run ${deck}_ramp $title $body [join [list .control "tran $step 120u 0 $step uic" \
-        "wrnodev ${deck}_ramp.ic" .endc] \n]
-    blocks::ngspice ${deck}_ramp
+    # The npn models' self-heating can stop a ramp with "Timestep too small" as the core turns on.
+    # The ramp only has to find the awake state, so it is then run again with a tenth of the step.
+    set seconds [expr {[string map {n e-9 u e-6} $step]}]
+    foreach attempt {1 2} {
+        set text [format %.3gn [expr {$seconds * 1e9}]]
+        write_run ${deck}_ramp $title $body [join [list .control "tran $text 120u 0 $text uic" \
+            "wrnodev ${deck}_ramp.ic" .endc] \n]
+        if {![catch {blocks::ngspice ${deck}_ramp} message]} break
+        if {$attempt == 2} {
+            error $message
+        }
+        puts stderr "ramp in steps of $text: $message"
+        set seconds [expr {$seconds / 10}]
+    }
+    puts [format "ramp_step_ns = %.3g" [expr {$seconds * 1e9}]]
     set nodes [ramp_end [file join $blocks::dir ${deck}_ramp.ic]]
     set vbg [dict get $nodes vbg]
     if {abs($vbg - 0.4) > 0.04} {

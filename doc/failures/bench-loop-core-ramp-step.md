@@ -14,7 +14,7 @@ The four benches now take their small-signal figures at a DC operating point. Ea
 
 The nodesets hold every node, the npn models' thermal nodes included. At ff, 1.32 V, 85 C that start still failed in loop_core, because ngspice starts each npn's junctions at its critical voltage, whose dissipation carries the thermal node away (doc/failures/bench-nodeset-convergence.md). A second start without nodesets on the thermal nodes converges there, so the bench tries it when the first fails, and prints which start it used (dc_start).
 
-loop_core ramps in 10 ns steps. With 100 ns steps the ramp itself stopped with "Timestep too small" in the start-up's replica npn, at 51 us at typical (and at 36 us at ff, 1.32 V, 85 C with wcs resistors and npn, on the deck before this one). psrr, loop_buf and noise ramp in 100 ns steps.
+loop_core ramps in 10 ns steps. With 100 ns steps the ramp itself stopped with "Timestep too small" in the start-up's replica npn, at 51 us at typical (and at 36 us at ff, 1.32 V, 85 C with wcs resistors and npn, on the deck before this one). psrr, loop_buf and noise ramp in 100 ns steps, and in `make crossed` loop_buf's ramp stopped the same way at ss, 1.08 V, -40 C with bcs resistors and npn, gain 1, at 60 us in an npn of the bandgap. The ramp only has to reach the awake state, so the bench now runs it again with a tenth of the step when it stops, and prints the step it used (ramp_step_ns). That case then gave 85.0 degrees with 10 ns steps.
 
 ## Check against the ramp's step
 
