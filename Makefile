@@ -84,8 +84,9 @@ crossed: netlists layout
 
 # mismatch runs the tc bench at typical over 100 mismatch samples and writes doc/mismatch.md.
 mismatch: netlists layout
-	signoff sim $(CONFIG) tc --corner typical --samples 100 -j $(RECORD_JOBS) --out build/mismatch
-	tclsh scripts/mismatch_record.tcl build/mismatch/spec/tc doc/mismatch.md "make mismatch"
+	commit=$$(git rev-parse --short HEAD); \
+	signoff sim $(CONFIG) tc --corner typical --samples 100 -j $(RECORD_JOBS) --out build/mismatch && \
+	tclsh scripts/mismatch_record.tcl build/mismatch/spec/tc doc/mismatch.md "make mismatch" $$commit
 
 # MODEL
 # model_params remakes the model's parameter file at each corner from the model bench's block runs

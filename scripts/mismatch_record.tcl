@@ -1,7 +1,10 @@
-# Usage: mismatch_record.tcl RUNS RECORD COMMAND
+# Usage: mismatch_record.tcl RUNS RECORD COMMAND COMMIT
 # Collects the tc bench's mismatch samples at typical into the mismatch record.
 
-lassign $argv runs record command
+lassign $argv runs record command commit
+if {$commit eq ""} {
+    error "usage: mismatch_record.tcl RUNS RECORD COMMAND COMMIT"
+}
 set limit 100.0
 
 proc figure {text name} {
@@ -60,7 +63,6 @@ set worst [lindex [lsort -real -index 1 -decreasing $drifts] 0]
 lassign [statistics $levels] level_mean level_sigma level_least level_most
 
 # RECORD
-set commit [exec git rev-parse --short HEAD]
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 set handle [open $record w]
 puts $handle "# Drift under mismatch
