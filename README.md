@@ -48,16 +48,16 @@ EN high enables the channel, RANGE high selects the 0.8 V range and B7 is the MS
 
 signoff/bandgap.toml (kind analog) runs DRC, LVS and extraction of the block and holds its own row, VBG within 0.1% of its final value at most 1.2 us after the EN edge. In signoff/strobe_ref.toml `bandgap` carries its layout key, so every bench that includes it simulates the extracted netlist, the wake-up row included. loop_core instantiates the parts and breaks the loop between them, so it stays on their schematics and carries the extracted wiring capacitance as bench loads. `make plots` draws doc/plots/bandgap_layout.png from the built GDS.
 
-`signoff run signoff/bandgap.toml` on commit 9193c4c passed with zero DRC errors, an LVS match of 210 devices, VBG settled in 0.59, 0.67 and 0.59 us at typical, slow and fast, and the layout fault caught by LVS. The block is 70,687 um², and the npn array is 101.5 by 142.9 um from tie to tie (14,500 um²). The same extraction gives this wiring capacitance on the nets that loop_core loads. The total includes the coupling to every other net.
+In the clean-clone CI run of commit b8bc8d3 (see Results), signoff/bandgap.toml passed with zero DRC errors, an LVS match and the layout fault caught, and VBG settled in 0.59, 0.78 and 0.64 us at typical, slow and fast. The block is 75,657 um², of which the npn array with its dummy ring and ties is about 101 by 143 um. Its extraction gives this wiring capacitance on the nets that loop_core loads. The total includes the coupling to every other net, and loop_core takes the totals.
 
 | Net | To VSS (fF) | Total (fF) |
 |---|---|---|
-| GATE | 49.9 | 169.5 |
-| VA | 57.4 | 160.5 |
-| VB | 15.7 | 84.9 |
-| VBG | 12.7 | 62.6 |
-| IBN | 7.1 | 46.4 |
-| VE2 (Q2) | 343.1 | 448.5 |
+| GATE | 58.5 | 237.9 |
+| VA | 62.4 | 151.7 |
+| VB | 21.3 | 71.2 |
+| VBG | 27.0 | 52.2 |
+| IBN | 9.8 | 63.6 |
+| VE2 (Q2) | 345.0 | 445.6 |
 
 ## Sequencer, model and duty-cycled run
 
@@ -71,43 +71,43 @@ wake_seq samples wake through two flops and drives en, pre and ready from flops.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit d314c6e on 2026-12-20 (16 minutes on 8 cores), which gave SIGNOFF PASS for signoff/strobe_ref.toml, signoff/bandgap.toml and signoff/crossed.toml. Later clean-clone runs on commit 0fc0a7b, which adds the documents and a refactor of the model and its bench, and on e97d329, which shares the settling rule between the wake and model benches, gave every figure the same (11 and 16 minutes on 8 cores). The bandgap is simulated from its extraction in every bench but loop_core, and refbuf, dac_r2r and the comparator load from their schematics with estimated wire loads. The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs. doc/datasheet.md gives the same figures with the curves.
+The figures come from `.ci/run` on a clean clone of commit b8bc8d3 on 2026-12-20, which gave SIGNOFF PASS for signoff/strobe_ref.toml, signoff/bandgap.toml and signoff/crossed.toml in 23 minutes on 8 cores. For its first 20 minutes the machine also ran the mismatch record (`make mismatch` on four cores), so the time is an upper bound. Later commits change documents and records only. The bandgap is simulated from its extraction in every bench but loop_core, and refbuf, dac_r2r and the comparator load from their schematics with estimated wire loads, so signoff labels these figures "on the schematic". The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs. doc/datasheet.md gives the same figures with the curves.
 
 | Row | Limit | Typical | Slow | Fast | Simulated on |
 |---|---|---|---|---|---|
-| Wake-up to 0.4%, mid code, both ranges, both starts (us) | at most 2 | 0.52 | 0.56 | 0.53 | extracted bandgap |
-| Drift of the 0.8 V output, box method (ppm/C) | at most 60 | 9.9 | 22.2 | 5.6 | extracted bandgap |
-| Supply rejection at 10 kHz, VTH (dB) | at least 40 | 54.6 | 62.4 | 56.0 | extracted bandgap |
-| Active current, code 85, 0.8 V range (uA) | at most 150 | 137.9 | | | extracted bandgap |
-| Power-down current (nA) | at most 500 | | | 70.0 | extracted bandgap |
-| Major carry 127 to 128, 30 mismatch samples, both ranges (LSB) | within 0.5 | -0.15 to +0.19 | | | extracted bandgap |
-| Worst threshold error, 5 codes, both ranges (%FS) | within 2 (typical), 5 | 0.24 | 0.42 | -0.07 | extracted bandgap |
-| VTH settled before ready, duty-cycled run, worst of 3 cycles (us) | at least 0 | 2.01 | 1.96 | 2.00 | extracted bandgap, wake_seq in Icarus |
-| Core loop phase margin (deg) | at least 45 | 60.3 | 54.3 | 53.5 | schematic parts, extracted wiring as loads |
-| Buffer loop phase margin, gain 1 / 2 (deg) | at least 45 | 83.4 / 67.7 | 90.2 / 70.3 | 76.2 / 64.3 | extracted bandgap |
-| VBG 20 us after a 100 us supply ramp (V) | 0.36 to 0.44 | 0.400 | 0.401 | 0.399 | extracted bandgap |
-| Model against transistors, wake-up time (%) | within 15 | -6.2 | +7.3 | +1.4 | model, extracted bandgap |
+| Wake-up to 0.4%, mid code, both ranges, both starts (us) | at most 2 | 0.57 | 0.71 | 0.57 | extracted bandgap |
+| Drift of the 0.8 V output, box method (ppm/C) | at most 60 | 9.3 | 20.2 | 5.8 | extracted bandgap |
+| Supply rejection at 10 kHz, VTH (dB) | at least 40 | 53.2 | 55.2 | 54.5 | extracted bandgap |
+| Active current, code 85, 0.8 V range (uA) | at most 150 | 137.3 | | | extracted bandgap |
+| Power-down current (nA) | at most 500 | | | 67.0 | extracted bandgap |
+| Major carry 127 to 128, 30 mismatch samples, both ranges (LSB) | within 0.5 | -0.13 to +0.17 | | | extracted bandgap |
+| Worst threshold error, 5 codes, both ranges (%FS) | within 2 (typical), 5 | 0.21 | 0.38 | -0.09 | extracted bandgap |
+| VTH settled before ready, duty-cycled run, worst of 3 cycles (us) | at least 0 | 1.95 | 1.79 | 1.95 | extracted bandgap, wake_seq in Icarus |
+| Core loop phase margin (deg) | at least 45 | 69.7 | 75.0 | 63.9 | schematic parts, extracted wiring as loads |
+| Buffer loop phase margin, gain 1 / 2 (deg) | at least 45 | 83.1 / 67.3 | 88.2 / 70.0 | 76.7 / 63.8 | extracted bandgap |
+| VBG 20 us after a 100 us supply ramp (V) | 0.36 to 0.44 | 0.400 | 0.401 | 0.398 | extracted bandgap |
+| Model against transistors, wake-up time (%) | within 15 | -3.9 | +1.9 | -9.3 | model, extracted bandgap |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
 | Sequencer setup / hold slack at slow and fast, 5% derate (ns) | at least 0 | 15.09 / 0.123 | | | routed, OpenSTA |
 | Sequencer routing violations | 0 | 0 | | | routed |
-| VBG 10 us after a 1 us supply ramp, from 0 V (V, own row) | 0.36 to 0.44 | 0.400 | 0.401 | 0.399 | extracted bandgap |
-| The same, 30 mismatch samples at slow (V, own row) | 0.36 to 0.44 | | 0.388 to 0.408 | | extracted bandgap |
+| VBG 10 us after a 1 us supply ramp, from 0 V (V, own row) | 0.36 to 0.44 | 0.400 | 0.401 | 0.398 | extracted bandgap |
+| The same, 30 mismatch samples at slow (V, own row) | 0.36 to 0.44 | | 0.388 to 0.416 | | extracted bandgap |
 | Worst DNL, 256 codes, both ranges (LSB, own row) | at most 0.5 | 0.025 | 0.037 | 0.062 | model, transistor bit weights |
-| VBG within 0.1% after EN, bandgap alone (us, signoff/bandgap.toml) | at most 1.2 | 0.62 | 0.57 | 0.65 | extracted bandgap |
-| Output noise, 1 kHz to 1 MHz, .noise estimate (mVrms, stretch) | at most 0.5 | 0.27 | 0.25 | 0.28 | extracted bandgap |
-| Drift under mismatch, 20 samples (ppm/C, stretch) | at most 100 | 8.8 to 139.5 (missed) | | | extracted bandgap |
+| VBG within 0.1% after EN, bandgap alone (us, signoff/bandgap.toml) | at most 1.2 | 0.59 | 0.78 | 0.64 | extracted bandgap |
+| Output noise, 1 kHz to 1 MHz, .noise estimate (mVrms, stretch) | at most 0.5 | 0.23 | 0.21 | 0.25 | extracted bandgap |
+| Drift under mismatch, 20 samples (ppm/C, stretch) | at most 100 | 8.5 to 55.8 | | | extracted bandgap |
 
-signoff/bandgap.toml passed with zero DRC errors, an LVS match, its settling row held at the three corners and its layout fault caught. signoff/crossed.toml held psrr_fs_cold (63.9 dB) and tc_fs (9.9 ppm/C) at fs, 1.08 V, -40 C. The model bench's own wake-up figures, the duty bench's cycles and the sequencer's flow figures are in the datasheet. Everything in doc/corners.md, doc/pre_sweep.md and doc/linearity.md is a recorded make target, not CI.
+signoff/crossed.toml held psrr_fs_cold (52.8 dB), pm_core_fs_cold (70.3 degrees) and tc_fs (9.3 ppm/C) at fs, 1.08 V, -40 C. The bandgap alone draws 44.3 uA at typical (startup_step bench) against its share of 45 uA. The model bench's own wake-up figures, the duty bench's cycles and the sequencer's flow figures are in the datasheet. doc/corners.md, doc/mismatch.md, doc/pre_sweep.md and doc/linearity.md are recorded make targets, not CI. Each names the commit it was made at.
 
 Notes on the figures:
-- The wake-up figure is the worse of two starts: from the sleep operating point, and from every high-impedance node at the rail opposite its sleep level. It does not depend on the width of PRE (doc/pre_sweep.md).
+- The wake-up figure is the worse of two starts: from the sleep operating point, and from every high-impedance node at the rail opposite its sleep level. The width of PRE moves it by at most 72 ns between 0.3 and 1 us (doc/pre_sweep.md).
 - loop_core breaks the core loop at GATE with the IBN path live, on the parts' schematics, with the wiring capacitance of the drawn bandgap's extraction added as bench loads. loop_buf breaks the buffer loop between FB and INN with the same double-injection probe.
+- loop_core, loop_buf, psrr and noise are linearised at a converged DC operating point. benches/small_signal.tcl runs each deck's supply ramp once with uic, writes every node voltage at its end, and runs the deck's op and its AC or noise analysis from those nodesets. A run that falls back to ngspice's transient operating point, or whose VBG differs from the ramp's end by more than 1 mV, is refused (doc/failures/bench-loop-core-ramp-step.md). loop_core at fast converged from the second start, without nodesets on the npn thermal nodes (doc/failures/bench-nodeset-convergence.md).
 - The noise figure is a small-signal estimate from .noise at the awake operating point.
-- loop_core, loop_buf, psrr and noise are linearised at a converged DC operating point. benches/small_signal.tcl runs each deck's supply ramp once with uic, writes every node voltage at its end, and runs the deck's op and its AC or noise analysis from those nodesets. A run that falls back to ngspice's transient operating point, or whose VBG differs from the ramp's end by more than 1 mV, is refused (doc/failures/bench-loop-core-ramp-step.md).
+- The drift under mismatch over 100 samples (doc/mismatch.md) has a mean of 26.3 ppm/C, a sigma of 17.7 and a worst sample of 79.1 ppm/C. Its first 20 samples are the 20 of CI.
 - The sequencer rows simulate no analog corner, so they are judged once. The flow times its own slow and fast Liberty corners.
-- The model was aimed at 5% against the transistors and reaches it at fast only (-6.2% at typical, +7.3% at slow). The rest is the buffer's undershoot of 0.3 to 0.7% at gain 2, which the model's slew and single time constant do not reproduce (doc/failures/model-tail-time-constant.md).
 
-The planted faults are caught in the same run: refbuf's range switches with swapped gates (tests/faults/range_switch_swap.patch) fail function_typical with 87.9 %FS, an MSB ladder unit drawn 301 um long in place of 310 um (tests/faults/msb_leg_length.patch) moves the model's bit weights and fails model_dnl with 1.81 to 1.84 LSB at the three corners, a count in wake_seq that is not cleared when wake drops (tests/faults/wake_seq_count_kept.patch) fails seq_bench with 106 failures, and Q1's base drawn to the Q2 node (tests/faults/q1_base_to_q2.patch) fails the bandgap's LVS. Every open item, with its figure and reason, is in `signoff/pending`.
+The planted faults are caught in the same run: refbuf's range switches with swapped gates (tests/faults/range_switch_swap.patch) fail function_typical with 87.8 %FS, an MSB ladder unit drawn 301 um long in place of 310 um (tests/faults/msb_leg_length.patch) moves the model's bit weights and fails model_dnl with 1.81 to 1.84 LSB at the three corners, a count in wake_seq that is not cleared when wake drops (tests/faults/wake_seq_count_kept.patch) fails seq_bench with 106 failures, and every npn unit's base drawn to the Q2 node (tests/faults/q1_base_to_q2.patch) fails the bandgap's LVS. Every open item, with its figure and reason, is in `signoff/pending`, which is empty.
 
 ## Use
 

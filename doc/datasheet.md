@@ -1,6 +1,6 @@
 # strobe-ref datasheet
 
-strobe-ref is one threshold channel for a comparator of a 4-bit flash converter, on IHP SG13G2 with sg13_lv devices and npn13G2 bipolars. A current-mode (Banba) bandgap makes 0.4 V below a 1.08 V supply, a PMOS-input Miller buffer scales it by 1 or 2 to VREF, and an 8-bit R-2R ladder in rppd divides VREF down to the threshold VTH. The channel is powered down between scans and wakes to a threshold within 0.4% of its final value in about 0.5 us, without trim. The wake-up sequencer wake_seq drives its enable and precharge from a 50 MHz clock and raises ready 2.5 us after enable.
+strobe-ref is one threshold channel for a comparator of a 4-bit flash converter, on IHP SG13G2 with sg13_lv devices and npn13G2 bipolars. A current-mode (Banba) bandgap makes 0.4 V below a 1.08 V supply, a PMOS-input Miller buffer scales it by 1 or 2 to VREF, and an 8-bit R-2R ladder in rppd divides VREF down to the threshold VTH. The channel is powered down between scans and wakes to a threshold within 0.4% of its final value in 0.57 to 0.71 us, without trim. The wake-up sequencer wake_seq drives its enable and precharge from a 50 MHz clock and raises ready 2.5 us after enable.
 
 ## Block diagram
 
@@ -60,29 +60,29 @@ Every output of wake_seq comes from a flop and is low in reset. A sampled low of
 
 ## Electrical characteristics
 
-Every figure below comes from `.ci/run` on a clean clone of commit d314c6e (2026-12-20, 16 minutes on 8 cores), which ran `signoff run` on signoff/strobe_ref.toml, signoff/bandgap.toml and signoff/crossed.toml with the verdict SIGNOFF PASS for each. Later clean-clone runs on commits 0fc0a7b and e97d329 gave every figure the same. The corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs resistors, capacitors and npn) and fast (ff, 1.32 V, 85 C, bcs). The column "Simulated on" says which netlist or model made the figure: "extracted" is the drawn bandgap's extraction with refbuf, dac_r2r and the comparator load from their schematics, and every figure is a simulation, none a measurement.
+Every figure below comes from `.ci/run` on a clean clone of commit b8bc8d3 (2026-12-20, 23 minutes on 8 cores, part of that time shared with another run), which ran `signoff run` on signoff/strobe_ref.toml, signoff/bandgap.toml and signoff/crossed.toml with the verdict SIGNOFF PASS for each. The corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs resistors, capacitors and npn) and fast (ff, 1.32 V, 85 C, bcs). The column "Simulated on" says which netlist or model made the figure: "extracted" is the drawn bandgap's extraction with refbuf, dac_r2r and the comparator load from their schematics, and every figure is a simulation, none a measurement.
 
 | Row | Bench | Limit | Typical | Slow | Fast | Simulated on |
 |---|---|---|---|---|---|---|
-| Wake-up from EN to VTH within 0.4%, mid code, both ranges, both starts (us) | wake | at most 2 | 0.52 | 0.56 | 0.53 | extracted |
-| Drift of the 0.8 V output, box method, -40 to 85 C at 1.2 V (ppm/C) | tc | at most 60 | 9.9 | 22.2 | 5.6 | extracted |
-| Supply rejection at 10 kHz, VTH at mid code, 0.8 V range (dB) | psrr | at least 40 | 54.6 | 62.4 | 56.0 | extracted |
-| Active current, code 85, 0.8 V range, ladder included (uA) | supply | at most 150 | 137.9 | | | extracted |
-| Power-down current (nA) | supply | at most 500 | | | 70.0 | extracted |
-| Major carry, code 127 to 128, 30 mismatch samples, both ranges (LSB) | carry | within 0.5 | -0.15 to +0.19 | | | extracted |
-| Worst threshold error, codes 32, 85, 128, 171, 224, both ranges (%FS) | channel | within 2 at typical, 5 | 0.24 | 0.42 | -0.07 | extracted |
-| Time from VTH settled to ready, three wake cycles, worst cycle (us) | duty | at least 0 | 2.01 | 1.96 | 2.00 | extracted, wake_seq in Icarus |
-| Core loop phase margin (deg) | loop_core | at least 45 | 60.3 | 54.3 | 53.5 | schematic parts, extracted wiring as loads |
-| Buffer loop phase margin, gain 1 / gain 2, code 85 (deg) | loop_buf | at least 45 | 83.4 / 67.7 | 90.2 / 70.3 | 76.2 / 64.3 | extracted |
-| VBG 20 us after a 100 us supply ramp, EN high, no PRE (V) | startup | 0.36 to 0.44 | 0.400 | 0.401 | 0.399 | extracted |
-| Model against transistors on wake-up time, worse range (%) | model | within 15 | -6.2 | +7.3 | +1.4 | model and extracted |
+| Wake-up from EN to VTH within 0.4%, mid code, both ranges, both starts (us) | wake | at most 2 | 0.57 | 0.71 | 0.57 | extracted |
+| Drift of the 0.8 V output, box method, -40 to 85 C at 1.2 V (ppm/C) | tc | at most 60 | 9.3 | 20.2 | 5.8 | extracted |
+| Supply rejection at 10 kHz, VTH at mid code, 0.8 V range (dB) | psrr | at least 40 | 53.2 | 55.2 | 54.5 | extracted |
+| Active current, code 85, 0.8 V range, ladder included (uA) | supply | at most 150 | 137.3 | | | extracted |
+| Power-down current (nA) | supply | at most 500 | | | 67.0 | extracted |
+| Major carry, code 127 to 128, 30 mismatch samples, both ranges (LSB) | carry | within 0.5 | -0.13 to +0.17 | | | extracted |
+| Worst threshold error, codes 32, 85, 128, 171, 224, both ranges (%FS) | channel | within 2 at typical, 5 | 0.21 | 0.38 | -0.09 | extracted |
+| Time from VTH settled to ready, three wake cycles, worst cycle (us) | duty | at least 0 | 1.95 | 1.79 | 1.95 | extracted, wake_seq in Icarus |
+| Core loop phase margin (deg) | loop_core | at least 45 | 69.7 | 75.0 | 63.9 | schematic parts, extracted wiring as loads |
+| Buffer loop phase margin, gain 1 / gain 2, code 85 (deg) | loop_buf | at least 45 | 83.1 / 67.3 | 88.2 / 70.0 | 76.7 / 63.8 | extracted |
+| VBG 20 us after a 100 us supply ramp, EN high, no PRE (V) | startup | 0.36 to 0.44 | 0.400 | 0.401 | 0.398 | extracted |
+| Model against transistors on wake-up time, worse range (%) | model | within 15 | -3.9 | +1.9 | -9.3 | model and extracted |
 | Sequencer testbench failures | seq | 0 | 0 | | | RTL and model in Icarus |
 | Sequencer unknown outputs after reset | seq | 0 | 0 | | | RTL in Icarus |
 | Sequencer worst setup slack, slow and fast Liberty, 5% derate (ns) | flow | at least 0 | 15.09 | | | routed, OpenSTA |
 | Sequencer worst hold slack, slow and fast Liberty, 5% derate (ns) | flow | at least 0 | 0.123 | | | routed, OpenSTA |
 | Sequencer routing violations | flow | 0 | 0 | | | routed |
-| Output noise, 1 kHz to 1 MHz, mid code, 0.8 V range (mVrms, stretch) | noise | at most 0.5 | 0.27 | 0.25 | 0.28 | extracted, .noise estimate |
-| Drift under mismatch, 20 samples (ppm/C, stretch) | tc | at most 100 | 8.8 to 139.5, missed | | | extracted |
+| Output noise, 1 kHz to 1 MHz, mid code, 0.8 V range (mVrms, stretch) | noise | at most 0.5 | 0.23 | 0.21 | 0.25 | extracted, .noise estimate |
+| Drift under mismatch, 20 samples (ppm/C, stretch) | tc | at most 100 | 8.5 to 55.8 | | | extracted |
 
 The sequencer rows are judged once, in the typical column, because their benches simulate no analog corner. The flow times its own slow and fast Liberty corners, and the hold slack is the fast corner's. The carry and drift-under-mismatch figures are the range over their samples at typical.
 
@@ -90,26 +90,28 @@ The project adds rows of its own, which the same runs held:
 
 | Row | Bench | Limit | Typical | Slow | Fast | Simulated on |
 |---|---|---|---|---|---|---|
-| VBG 10 us after a 1 us supply ramp from 0 V, EN high, no PRE (V) | startup_step | 0.36 to 0.44 | 0.400 | 0.401 | 0.399 | extracted |
-| The same, 30 mismatch samples at slow (V) | startup_step | 0.36 to 0.44 | | 0.388 to 0.408 | | extracted |
+| VBG 10 us after a 1 us supply ramp from 0 V, EN high, no PRE (V) | startup_step | 0.36 to 0.44 | 0.400 | 0.401 | 0.398 | extracted |
+| The same, 30 mismatch samples at slow (V) | startup_step | 0.36 to 0.44 | | 0.388 to 0.416 | | extracted |
 | Worst DNL over 256 codes, both ranges (LSB) | model_dac | at most 0.5 | 0.025 | 0.037 | 0.062 | model with transistor bit weights |
-| VBG within 0.1% after EN, bandgap alone (us, signoff/bandgap.toml) | settle | at most 1.2 | 0.62 | 0.57 | 0.65 | extracted |
+| VBG within 0.1% after EN, bandgap alone (us, signoff/bandgap.toml) | settle | at most 1.2 | 0.59 | 0.78 | 0.64 | extracted |
 
-Two more rows hold the skew between NMOS and PMOS that the three corners do not cross, at fs, 1.08 V and -40 C with typical passives (signoff/crossed.toml, extracted bandgap): supply rejection at 10 kHz is 63.9 dB (limit 40 dB), and the drift at 1.2 V is 9.9 ppm/C (limit 60 ppm/C). The other crossed corners are recorded in doc/corners.md.
+Three more rows hold the skew between NMOS and PMOS that the three corners do not cross, at fs, 1.08 V and -40 C with typical passives (signoff/crossed.toml, extracted bandgap): supply rejection at 10 kHz is 52.8 dB (limit 40 dB), the core loop's phase margin 70.3 degrees (limit 45) and the drift at 1.2 V 9.3 ppm/C (limit 60 ppm/C). The other crossed corners are recorded in doc/corners.md, where the core loop's margin is 64.2 to 74.8 degrees.
 
-In the duty bench every cycle settled 0.41 to 0.54 us after its own en rise, and ready came exactly 2.5 us after en. The model bench's own wake-up figures at mid code were 0.410 / 0.452 us (gain 1 / gain 2) at typical, 0.514 / 0.539 us at slow and 0.465 / 0.493 us at fast, against 0.407 / 0.481, 0.505 / 0.503 and 0.458 / 0.494 us for the transistor channel in the same runs.
+The drift under mismatch over 100 samples at typical (doc/mismatch.md) has a mean of 26.3 ppm/C, a sigma of 17.7 ppm/C and a worst sample of 79.1 ppm/C, and the untrimmed VBG at 25 C has a mean of 0.3996 V and a sigma of 5.4 mV (0.387 to 0.416 V).
+
+In the duty bench every cycle settled 0.54 to 0.71 us after its own en rise, and ready came 2.5 us after en. The short sleep is one clock cycle (20 ns), the shortest that wake_seq makes. The model bench's own wake-up figures at mid code were 0.520 / 0.545 us (gain 1 / gain 2) at typical, 0.705 / 0.722 us at slow and 0.495 / 0.516 us at fast, against 0.541 / 0.547, 0.699 / 0.709 and 0.544 / 0.569 us for the transistor channel in the same runs.
 
 ## Curves
 
-The plots are drawn by `make plots` from the wake, tc, psrr and model_dac benches at the three corners, at commit d314c6e, with the gnuplot scripts in scripts/plots.
+The plots are drawn by `make plots` from the wake, tc, psrr and model_dac benches at the three corners, at commit 6f45889 (the circuit of the CI run above), with the gnuplot scripts in scripts/plots.
 
 ![Wake-up at the three corners](plots/wake.png)
 
-Wake-up in the 0.8 V range at mid code, from the sleep operating point (wake bench, first case, extracted bandgap). At the EN edge VREF shows a step of 0.11 to 0.16 V, about 20 ns long, while the buffer's supply switch and bias come on. About 40 ns later the start-up's sink drives VBG close to VDD, and the buffer runs into its upper limit. Once the detector releases the sink, VBG falls through 0.5 V at 0.28 to 0.31 us and settles to 0.4 V (at slow it rings twice on the way down), and VREF leaves its upper limit 0.07 to 0.14 us later. The fall of PRE at 0.5 us leaves no visible step.
+Wake-up in the 0.8 V range at mid code, from the sleep operating point (wake bench, first case, extracted bandgap). At the EN edge VREF shows a step of about 0.1 V, about 20 ns long, while the buffer's supply switch and bias come on. About 40 ns later the start-up's sink drives VBG up to 0.87 V at slow, 0.97 V at typical and 1.08 V at fast, and the buffer runs into its upper limit near VDD. Once the detector releases the sink, VBG falls through 0.5 V at 0.23 to 0.29 us, undershoots to 0.34 to 0.39 V (VREF to 0.70 to 0.80 V) and settles to 0.4 V. The fall of PRE at 0.5 us leaves no visible step.
 
 ![0.8 V output against temperature](plots/tc.png)
 
-VREF in the 0.8 V range at 1.2 V from -40 to 85 C (tc bench, extracted bandgap). The spread between corners is the untrimmed level, which the channel rows hold.
+VREF in the 0.8 V range at 1.2 V from -40 to 85 C (tc bench, extracted bandgap). The spread between corners is the untrimmed level, which the channel rows hold. At 85 C a Q2 unit runs at a VBE of 0.48 V and Q1 at 0.55 V at every corner (tc bench), below the 0.65 to 0.96 V that the kit's VBIC card states as its valid range and inside its Gummel fit (0.3 to 1.04 V), so the hot end of these curves rests on the fit rather than on the card's stated range.
 
 ![Supply rejection](plots/psrr.png)
 
@@ -133,15 +135,15 @@ Every parameter is read from a file that the model bench makes at each corner fr
 
 ## Layout
 
-The bandgap (core, op-amp, start-up and enable inverter) is drawn by layout/bandgap.tcl in Magic and covers 55,739 um2 (signoff/bandgap.toml). The nine npn13G2 units form a 3 by 3 array with Q1 in the middle, the resistor units are interleaved with dummies at both ends, the core mirror is in common centroid and the op-amp's pair is interdigitated. DRC and LVS are clean, and every bench that contains the bandgap simulates its extraction (capacitance only). refbuf, dac_r2r and the comparator load are simulated from their schematics with estimated wire loads, and wake_seq is placed and routed by the stock flow.
+The bandgap (core, op-amp, start-up and enable inverter) is drawn by layout/bandgap.tcl in Magic and covers 75,657 um2 (signoff/bandgap.toml). Its 99 npn13G2 units form one 11 by 9 common-centroid array inside a ring of dummy units, with Q1's nine units in the middle, the 72 units of Q2 around them and the two nine-unit replica groups mirrored about the middle row. The resistor units are interleaved with dummies at both ends, the core mirror is in common centroid and the op-amp's pair and load are interdigitated. DRC and LVS are clean, and every bench that contains the bandgap simulates its extraction (capacitance only). refbuf, dac_r2r and the comparator load are simulated from their schematics with estimated wire loads, and wake_seq is placed and routed by the stock flow.
 
 ![Drawn bandgap](plots/bandgap_layout.png)
 
 ## Notes for use
 
-- VTH is not a threshold until ready. During the first 0.4 us of every wake the start-up holds VBG near VDD less 0.1 V, VREF runs into its upper limit and VTH overshoots to between 1.3 and 2 times its final value (the wake-up plot and the duty bench). The comparator's output must be ignored until ready.
-- PRE arms the start-up and a detector ends the sink, so the width of PRE does not set the wake-up (0.3 to 1 us, doc/pre_sweep.md). Without PRE the core still starts by its detector alone after a supply ramp (startup rows), but the model does not cover that case and waits for PRE.
+- VTH is not a threshold until ready. During the first 0.3 us of every wake the start-up drives VBG to 0.87 to 1.08 V, VREF runs into its upper limit, and VTH peaks at up to 2.76 times its final value from sleep (fast, 0.4 V range, mid code), 1.33 to 1.63 times in the 0.8 V range (wake bench, vth1_peak_ratio, at the three corners; up to 2.78 at the crossed corners in doc/corners.md). Every node stays within the rails. The comparator's output must be ignored until ready.
+- PRE arms the start-up and a detector ends the sink, so the width of PRE moves the wake-up by at most 72 ns over 0.3 to 1 us (doc/pre_sweep.md). The most is at fast with a 0.5 us PRE, whose fall lands just as VTH enters its band. Without PRE the core still starts by its detector alone after a supply ramp (startup rows), but the model does not cover that case and waits for PRE.
 - The 0.4% settling is measured against each wake's own final value. The untrimmed level differs from the ideal code by the figures of the channel rows.
-- The drift under mismatch is a stretch row that is missed (signoff/pending). It is set by the area mismatch of the single Q1 unit.
+- The drift under mismatch (stretch row) is met: 8.5 to 55.8 ppm/C over the 20 samples of CI, and a worst of 79.1 ppm/C over 100 (doc/mismatch.md). The largest single part of its spread is the npn units' area draw, which nine units of Q1 leave at about 23 ppm/C one sigma in the slope (doc/attempts/tc_mismatch-5.md).
 - INL and DNL come from the model with the bit weights of the ladder without mismatch. The major carry under mismatch is the carry row.
 - The output noise is a .noise estimate at the awake operating point, because ngspice's devices are silent in a transient.
