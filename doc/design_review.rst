@@ -183,7 +183,7 @@ and doc/corners.md.
      - The input pair is now 12/3 um, which cut the offset from 3.7 to 1.25 mV. The drift under
        mismatch is now set by the npn area mismatch of the single Q1 unit, which the 3 by 3
        array cannot average (doc/failures/bandgap-npn-mismatch-drift.md).
-     - tc_mismatch stretch row, still missed and listed in signoff/pending
+     - tc_mismatch stretch row, missed until the revision and met since (T2)
    * - S7
      - The buffer's phase margin was a closed-loop estimate, 12 to 15 degrees optimistic.
      - medium

@@ -1,6 +1,6 @@
 # strobe-ref
 
-strobe-ref is the threshold reference for one comparator of a 4-bit flash converter in a spectrometer receiver, on IHP SG13G2. A current-mode (Banba) bandgap on npn13G2 makes 0.4 V, a PMOS-input two-stage Miller buffer scales it by 1 or 2, and an 8-bit voltage-mode R-2R ladder in rppd divides the buffered reference down to the comparator's threshold. The receiver sleeps between scans, so the channel is powered down between them and must give a threshold within 0.4% of its final value 2 us after enable, without trim. A precharge pulse (PRE, 0.5 us from the enable edge) arms the start-up's sink, so the core leaves its zero-current state within tens of nanoseconds of the enable edge, and a detector that compares VA with the VBE of a replica npn ends the sink, whatever the width of PRE.
+strobe-ref is the threshold reference for one comparator of a 4-bit flash converter in a spectrometer receiver, on IHP SG13G2. A current-mode (Banba) bandgap on npn13G2 makes 0.4 V, a PMOS-input two-stage Miller buffer scales it by 1 or 2, and an 8-bit voltage-mode R-2R ladder in rppd divides the buffered reference down to the comparator's threshold. The receiver sleeps between scans, so the channel is powered down between them and must give a threshold within 0.4% of its final value 2 us after enable, without trim. A precharge pulse (PRE, 0.5 us from the enable edge) arms the start-up's sink, so the core leaves its zero-current state within tens of nanoseconds of the enable edge, and a detector that compares VA with the VBE of a nine-unit replica of Q1 ends the sink, whatever the width of PRE.
 
 Supply is 1.08 to 1.32 V on sg13_lv devices, and temperature runs from -40 to 85 C. The wake-up sequencer wake_seq (rtl/wake_seq.sv) drives EN and PRE from a 50 MHz clock and raises ready 2.5 us after enable, and a real-number SystemVerilog model (model/strobe_ref.sv) stands in for the channel in system simulations.
 

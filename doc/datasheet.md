@@ -141,7 +141,7 @@ The bandgap (core, op-amp, start-up and enable inverter) is drawn by layout/band
 
 ## Notes for use
 
-- VTH is not a threshold until ready. During the first 0.3 us of every wake the start-up drives VBG to 0.87 to 1.08 V, VREF runs into its upper limit, and VTH peaks at up to 2.76 times its final value from sleep (fast, 0.4 V range, mid code), 1.33 to 1.63 times in the 0.8 V range (wake bench, vth1_peak_ratio, at the three corners; up to 2.78 at the crossed corners in doc/corners.md). Every node stays within the rails. The comparator's output must be ignored until ready.
+- VTH is not a threshold until ready. During the first 0.3 us of every wake the start-up drives VBG to 0.87 to 1.08 V, VREF runs into its upper limit, and VTH peaks at up to 2.76 times its final value from sleep (fast, 0.4 V range, mid code), 1.33 to 1.63 times in the 0.8 V range (wake bench, vth1_peak_ratio, at the three corners, and up to 2.78 at the crossed corners in doc/corners.md). In the bench's start with every node at the opposite rail, VTH begins at VDD, up to 5.4 times its final value. Every node stays within the rails. The comparator's output must be ignored until ready.
 - PRE arms the start-up and a detector ends the sink, so the width of PRE moves the wake-up by at most 72 ns over 0.3 to 1 us (doc/pre_sweep.md). The most is at fast with a 0.5 us PRE, whose fall lands just as VTH enters its band. Without PRE the core still starts by its detector alone after a supply ramp (startup rows), but the model does not cover that case and waits for PRE.
 - The 0.4% settling is measured against each wake's own final value. The untrimmed level differs from the ideal code by the figures of the channel rows.
 - The drift under mismatch (stretch row) is met: 8.5 to 55.8 ppm/C over the 20 samples of CI, and a worst of 79.1 ppm/C over 100 (doc/mismatch.md). The largest single part of its spread is the npn units' area draw, which nine units of Q1 leave at about 23 ppm/C one sigma in the slope (doc/attempts/tc_mismatch-5.md).
