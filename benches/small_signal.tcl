@@ -108,7 +108,7 @@ if {[catch {
     # Every node is set first. At ff and 85 C the npn models' self-heating can carry Newton's first
     # junction guess away, and a start without nodesets on their thermal nodes then converges, so
     # that start is tried second. A start counts only if no transient fallback was taken.
-    set starts [list all [dict filter $nodes script {node value} {expr {1}}] \
+    set starts [list all $nodes \
         without_thermal [dict filter $nodes script {node value} {expr {![string match *.t $node]}}]]
     set result {}
     foreach {start chosen} $starts {
