@@ -1,7 +1,5 @@
 # Usage: small_signal.tcl DECK RAMP_STEP
 # Runs a small-signal deck (loop gain, supply rejection, noise) at a converged DC operating point.
-# A supply ramp with uic finds the awake state, wrnodev writes every node voltage at its end, and
-# the deck itself then runs from those values as nodesets, with no transient fallback allowed.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts decks.tcl]
@@ -105,9 +103,10 @@ if {[catch {
     }
 
     # OPERATING POINT AND ANALYSIS
-    # Every node is set first. At ff and 85 C the npn models' self-heating can carry Newton's first
-    # junction guess away, and a start without nodesets on their thermal nodes then converges, so
-    # that start is tried second. A start counts only if no transient fallback was taken.
+    # The deck runs with the ramp's final node voltages as nodesets, all of them first. At ff and
+    # 85 C the npn models' self-heating can carry Newton's first junction guess away, and a start
+    # without nodesets on their thermal nodes then converges, so that start is tried second. A start
+    # counts only if no transient fallback was taken and VBG is the ramp's.
     set starts [list all $nodes \
         without_thermal [dict filter $nodes script {node value} {expr {![string match *.t $node]}}]]
     set result {}
