@@ -71,7 +71,7 @@ wake_seq samples wake through two flops and drives en, pre and ready from flops.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit b8bc8d3 on 2026-12-20, which gave SIGNOFF PASS for signoff/strobe_ref.toml, signoff/bandgap.toml and signoff/crossed.toml in 23 minutes on 8 cores. For its first 20 minutes the machine also ran the mismatch record (`make mismatch` on four cores), so the time is an upper bound. Later commits change documents and records only. The bandgap is simulated from its extraction in every bench but loop_core, and refbuf, dac_r2r and the comparator load from their schematics with estimated wire loads, so signoff labels these figures "on the schematic". The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs. doc/datasheet.md gives the same figures with the curves.
+The figures come from `.ci/run` on a clean clone of commit b8bc8d3 on 2026-12-20, which gave SIGNOFF PASS for signoff/strobe_ref.toml, signoff/bandgap.toml and signoff/crossed.toml in 23 minutes on 8 cores. For its first 20 minutes the machine also ran the mismatch record (`make mismatch` on four cores). A second clean-clone run, of commit eba45af, which changes documents and records only, gave SIGNOFF PASS three times with every figure the same in 17 minutes on 8 cores. The bandgap is simulated from its extraction in every bench but loop_core, and refbuf, dac_r2r and the comparator load from their schematics with estimated wire loads, so signoff labels these figures "on the schematic". The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs. doc/datasheet.md gives the same figures with the curves.
 
 | Row | Limit | Typical | Slow | Fast | Simulated on |
 |---|---|---|---|---|---|

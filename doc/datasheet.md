@@ -60,7 +60,7 @@ Every output of wake_seq comes from a flop and is low in reset. A sampled low of
 
 ## Electrical characteristics
 
-Every figure below comes from `.ci/run` on a clean clone of commit b8bc8d3 (2026-12-20, 23 minutes on 8 cores, part of that time shared with another run), which ran `signoff run` on signoff/strobe_ref.toml, signoff/bandgap.toml and signoff/crossed.toml with the verdict SIGNOFF PASS for each. The corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs resistors, capacitors and npn) and fast (ff, 1.32 V, 85 C, bcs). The column "Simulated on" says which netlist or model made the figure: "extracted" is the drawn bandgap's extraction with refbuf, dac_r2r and the comparator load from their schematics, and every figure is a simulation, none a measurement.
+Every figure below comes from `.ci/run` on a clean clone of commit b8bc8d3 (2026-12-20, 23 minutes on 8 cores, part of that time shared with another run), and a second clean-clone run of eba45af gave every figure the same in 17 minutes. Each ran `signoff run` on signoff/strobe_ref.toml, signoff/bandgap.toml and signoff/crossed.toml with the verdict SIGNOFF PASS for each configuration. The corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs resistors, capacitors and npn) and fast (ff, 1.32 V, 85 C, bcs). The column "Simulated on" says which netlist or model made the figure: "extracted" is the drawn bandgap's extraction with refbuf, dac_r2r and the comparator load from their schematics, and every figure is a simulation, none a measurement.
 
 | Row | Bench | Limit | Typical | Slow | Fast | Simulated on |
 |---|---|---|---|---|---|---|
