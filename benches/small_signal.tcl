@@ -5,7 +5,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts decks.tcl]
 
 lassign $argv deck step
-if {$deck eq "" || ![string is double -strict [string map {n e-9 u e-6} $step]]} {
+set seconds [string map {n e-9 u e-6} $step]
+if {$deck eq "" || ![string is double -strict $seconds]} {
     puts stderr "usage: small_signal.tcl DECK RAMP_STEP"
     exit 2
 }
@@ -41,17 +42,7 @@ proc circuit {deck} {
 }
 
 proc write_run {name title body control {includes {}}} {
-    set handle [open [file join $blocks::dir $name.sp] w]
-    puts $handle $title
-    puts $handle ".include $blocks::header"
-    puts $handle ".include $blocks::netlist"
-    foreach include $includes {
-        puts $handle ".include $include"
-    }
-    puts $handle $body
-    puts $handle $control
-    puts $handle ".end"
-    close $handle
+    blocks::write_deck $name $title "$body\n$control\n.end\n" $includes
 }
 
 # Node voltages that wrnodev wrote, as .ic lines, in a dict of node name to value.
@@ -83,7 +74,6 @@ if {[catch {
     # RAMP
     # The npn models' self-heating can stop a ramp with "Timestep too small" as the core turns on.
     # The ramp only has to find the awake state, so it is then run again with a tenth of the step.
-    set seconds [expr {[string map {n e-9 u e-6} $step]}]
     foreach attempt {1 2} {
         set text [format %.3gn [expr {$seconds * 1e9}]]
         write_run ${deck}_ramp $title $body [join [list .control "tran $text 120u 0 $text uic" \

@@ -43,9 +43,6 @@ proc blocks::prepare {} {
 # and netlist, any further includes and the run's own parameters go between it and the body.
 proc blocks::assemble {deck name {params {}} {includes {}}} {
     variable root
-    variable dir
-    variable header
-    variable netlist
     set path [file join $root benches $deck.sp]
     if {![file exists $path]} {
         error "block run deck $path missing"
@@ -53,8 +50,17 @@ proc blocks::assemble {deck name {params {}} {includes {}}} {
     set handle [open $path r]
     set lines [split [read $handle] \n]
     close $handle
+    write_deck $name [lindex $lines 0] [join [lrange $lines 1 end] \n] $includes $params
+}
+
+# Writes NAME.sp in the run folder: the title, signoff's header and netlist, the includes and
+# parameters, then the body as it is.
+proc blocks::write_deck {name title body {includes {}} {params {}}} {
+    variable dir
+    variable header
+    variable netlist
     set handle [open [file join $dir $name.sp] w]
-    puts $handle [lindex $lines 0]
+    puts $handle $title
     puts $handle ".include $header"
     puts $handle ".include $netlist"
     foreach include $includes {
@@ -63,7 +69,7 @@ proc blocks::assemble {deck name {params {}} {includes {}}} {
     dict for {key value} $params {
         puts $handle ".param $key=$value"
     }
-    puts -nonewline $handle [join [lrange $lines 1 end] \n]
+    puts -nonewline $handle $body
     close $handle
 }
 
