@@ -132,8 +132,8 @@ proc measure::enable_settle {times enable output tolerance} {
     return [list [settle_time $times $output $edge $final $tolerance] $final]
 }
 
-# Highest value from time from to the end, over final: the overshoot of a wake-up.
-proc measure::peak_ratio {times values from final} {
+# Highest value from time from to time to (the end by default), over final: the overshoot of a wake-up.
+proc measure::peak_ratio {times values from final {to 1e99}} {
     if {[llength $times] == 0 || [llength $times] != [llength $values]} {
         error "peak_ratio: empty or unequal vectors"
     }
@@ -146,12 +146,13 @@ proc measure::peak_ratio {times values from final} {
             error "peak_ratio: '$v' is not a number"
         }
         if {$t < $from} continue
+        if {$t > $to} break
         if {$peak eq {} || $v > $peak} {
             set peak $v
         }
     }
     if {$peak eq {}} {
-        error "peak_ratio: no sample after $from"
+        error "peak_ratio: no sample from $from to $to"
     }
     return [expr {$peak / $final}]
 }

@@ -88,6 +88,9 @@ proc rawfile::read {path} {
             if {![string is double -strict $value]} {
                 error "raw value '$value' of $name at point $point is not a number: $path"
             }
+            if {[catch {expr {abs(double($value))}} size] || $size > 1.7976931348623157e308} {
+                error "raw value '$value' of $name at point $point is not finite: $path"
+            }
             dict lappend columns $name $value
             incr position
         }

@@ -163,6 +163,13 @@ test peak-order {two unequal peaks give the higher one, in both orders} -body {
         [near [measure::peak_ratio $times {0 0.6 0.2 0.5 0.2 0.2 0.2} 1 0.2] 3.0 1e-9]
 } -result {1 1}
 
+test peak-window {a window that ends before the second peak gives the first, and one over both the second} -body {
+    set times {0 1 2 3 4 5 6}
+    set values {0 0.5 0.2 0.6 0.2 0.2 0.2}
+    list [near [measure::peak_ratio $times $values 1 0.2 2.5] 2.5 1e-9] \
+        [near [measure::peak_ratio $times $values 1 0.2 6] 3.0 1e-9]
+} -result {1 1}
+
 test peak-empty {empty or unequal vectors are an error} -body {
     list [catch {measure::peak_ratio {} {} 0 0.2}] [catch {measure::peak_ratio {0 1 2} {0 1} 0 0.2}]
 } -result {1 1}
@@ -214,6 +221,10 @@ test raw-truncated {a truncated raw file must fail} -body {
 test raw-garbled {a garbled value must fail} -body {
     rawfile::read [file join $cases garbled.raw]
 } -returnCodes error -match glob -result {*not a number*}
+
+test raw-not-finite {a nan where a value belongs must fail} -body {
+    rawfile::read [file join $cases not_finite.raw]
+} -returnCodes error -match glob -result {*not finite*}
 
 test raw-binary {a binary raw file is refused as binary} -body {
     rawfile::read [file join $cases binary.raw]

@@ -91,6 +91,11 @@ set handle [open [file join $folder garbled.raw] w]
 puts $handle [join $garbled \n]
 close $handle
 
+# A failed simulation can write nan or inf where a value belongs.
+set handle [open [file join $folder not_finite.raw] w]
+puts $handle [join [lreplace $lines $target $target "\tnan"] \n]
+close $handle
+
 # MODEL BENCH INPUTS
 # A parameter file whose second pair has lost its value, and model output whose last line has
 # lost its last column.
