@@ -239,7 +239,31 @@ C {devices/lab_pin.sym} 2720 220 0 0 {name=l244 lab=ND}
 C {devices/lab_pin.sym} 2680 250 0 0 {name=l245 lab=ND}
 C {devices/lab_pin.sym} 2720 280 0 0 {name=l246 lab=VSS}
 C {devices/lab_pin.sym} 2720 250 0 0 {name=l247 lab=VSS}
-T {CA 15u x 15u: VA as slow as VE2 (72 units), so VB stays below VA while the core winds down} 2740 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 500 0 0 {name=CA model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+T {CA 8u x 8u: VA nearly as slow as VE2 (72 units) while the core winds down, and no slower while it rises, so the op-amp never pulls GATE up against the kick} 2740 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 500 0 0 {name=CA model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 470 0 0 {name=l250 lab=VA}
 C {devices/lab_pin.sym} 2700 530 0 0 {name=l251 lab=VSS}
+T {L 0.13u: sleep clamp, VA starts every wake at VSS} 40 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2530 0 0 {name=MNAP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2500 0 0 {name=l252 lab=VA}
+C {devices/lab_pin.sym} -20 2530 0 0 {name=l253 lab=ENB}
+C {devices/lab_pin.sym} 20 2560 0 0 {name=l254 lab=VSS}
+C {devices/lab_pin.sym} 20 2530 0 0 {name=l255 lab=VSS}
+T {L 0.13u: sleep clamp, VB starts every wake at VSS} 340 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2530 0 0 {name=MNVP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 2500 0 0 {name=l256 lab=VB}
+C {devices/lab_pin.sym} 280 2530 0 0 {name=l257 lab=ENB}
+C {devices/lab_pin.sym} 320 2560 0 0 {name=l258 lab=VSS}
+C {devices/lab_pin.sym} 320 2530 0 0 {name=l259 lab=VSS}
+T {L 0.13u: sleep clamp, VR starts every wake at VSS} 640 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2530 0 0 {name=MNRP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 2500 0 0 {name=l260 lab=VR}
+C {devices/lab_pin.sym} 580 2530 0 0 {name=l261 lab=ENB}
+C {devices/lab_pin.sym} 620 2560 0 0 {name=l262 lab=VSS}
+C {devices/lab_pin.sym} 620 2530 0 0 {name=l263 lab=VSS}
+T {L 0.13u: sleep clamp, ND starts every wake at VSS} 940 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2530 0 0 {name=MNDP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 2500 0 0 {name=l264 lab=ND}
+C {devices/lab_pin.sym} 880 2530 0 0 {name=l265 lab=ENB}
+C {devices/lab_pin.sym} 920 2560 0 0 {name=l266 lab=VSS}
+C {devices/lab_pin.sym} 920 2530 0 0 {name=l267 lab=VSS}

@@ -58,14 +58,14 @@ C {devices/lab_pin.sym} 20 220 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l34 lab=N1}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l35 lab=OUT}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l36 lab=VDD}
-T {L 0.13u: sleep pull-up, held about 0.1 us past enable} 340 290 0 0 0.2 0.2 {}
+T {L 0.13u: sleep pull-up, held about 50 ns past enable} 340 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 250 0 0 {name=MPU1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 220 0 0 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l38 lab=ENL}
 C {devices/lab_pin.sym} 320 280 0 0 {name=l39 lab=N1}
 C {devices/lab_pin.sym} 320 250 0 0 {name=l40 lab=VDD}
-T {L 0.13u: sleep pull-up} 640 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=MPU2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 1u: sleep pull-up, GATE back at VDD within 20 ns} 640 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=MPU2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l42 lab=EN}
 C {devices/lab_pin.sym} 620 280 0 0 {name=l43 lab=OUT}
@@ -130,8 +130,8 @@ C {sg13g2_pr/rppd.sym} 1500 1050 0 0 {name=RT6 w=0.5u l=40u model=rppd body=VSS 
 C {devices/lab_pin.sym} 1500 1020 0 0 {name=l110 lab=rt5}
 C {devices/lab_pin.sym} 1500 1080 0 0 {name=l111 lab=TS}
 T {as RT1} 1540 1090 0 0 0.2 0.2 {}
-T {L 30u: ENL rises slowly, so N1 is pulled up even when it woke low} 0 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MPL l=30u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L 15u: ENL rises over about 50 ns, long enough to pull N1 up when it woke low and short enough to let the op-amp meet the kick} 0 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MPL l=15u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1270 0 0 {name=l200 lab=VDD}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l201 lab=ENB}
 C {devices/lab_pin.sym} 20 1330 0 0 {name=l202 lab=ENL}
@@ -152,3 +152,15 @@ T {as CC1} 2440 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 1050 0 0 {name=CC2 model=cap_cmim w=25.5u l=25.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 1020 0 0 {name=l300 lab=NZ}
 C {devices/lab_pin.sym} 2400 1080 0 0 {name=l301 lab=OUT}
+T {L 0.13u: sleep pull-up, CC starts every wake with no charge} 40 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1580 0 0 {name=MPUZ l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1550 0 0 {name=l302 lab=VDD}
+C {devices/lab_pin.sym} -20 1580 0 0 {name=l303 lab=EN}
+C {devices/lab_pin.sym} 20 1610 0 0 {name=l304 lab=NZ}
+C {devices/lab_pin.sym} 20 1580 0 0 {name=l305 lab=VDD}
+T {L 0.13u: sleep pull-up of the load's gates} 340 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1580 0 0 {name=MPUD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1550 0 0 {name=l306 lab=VDD}
+C {devices/lab_pin.sym} 280 1580 0 0 {name=l307 lab=EN}
+C {devices/lab_pin.sym} 320 1610 0 0 {name=l308 lab=ND}
+C {devices/lab_pin.sym} 320 1580 0 0 {name=l309 lab=VDD}

@@ -34,9 +34,9 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=PREB}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=PRE}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-T {W/L 1/160 of a core leg: VR 58 to 98 mV below VA when awake} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPR l=4.8u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDD}
+T {W/L 1/17 of a core leg while armed: the detector releases once Q1 carries more than this, near 0.7 of its final current} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPR l=4u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=RS}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=GATE}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=VR}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 1220 720 0 0 {name=l113 lab=DN}
 C {devices/lab_pin.sym} 1180 750 0 0 {name=l114 lab=Y}
 C {devices/lab_pin.sym} 1220 780 0 0 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 1220 750 0 0 {name=l116 lab=VSS}
-T {L 0.13u: detector cuts the arm at SN, so SN alone sets the release ramp} 1540 790 0 0 0.2 0.2 {}
+T {L 0.13u: detector cuts the arm at SN} 1540 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 750 0 0 {name=MPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 720 0 0 {name=l117 lab=SP}
 C {devices/lab_pin.sym} 1480 750 0 0 {name=l118 lab=DN}
@@ -214,10 +214,10 @@ C {devices/lab_pin.sym} 320 970 0 0 {name=l133 lab=SD}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l134 lab=DN}
 C {devices/lab_pin.sym} 320 1030 0 0 {name=l135 lab=VSS}
 C {devices/lab_pin.sym} 320 1000 0 0 {name=l136 lab=VSS}
-T {as MNTD: sink ramps down over about 0.4 us, so the op-amp keeps GATE} 640 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MNDL l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 0.13u: with MND, ends the sink within 10 ns of detection, before GATE passes its final level} 640 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MNDL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 970 0 0 {name=l137 lab=SN}
-C {devices/lab_pin.sym} 580 1000 0 0 {name=l138 lab=NT}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l138 lab=DN}
 C {devices/lab_pin.sym} 620 1030 0 0 {name=l139 lab=SD}
 C {devices/lab_pin.sym} 620 1000 0 0 {name=l140 lab=VSS}
 T {L 0.13u: sleep clamp} 940 1040 0 0 0.2 0.2 {}
@@ -226,8 +226,8 @@ C {devices/lab_pin.sym} 920 970 0 0 {name=l141 lab=SN}
 C {devices/lab_pin.sym} 880 1000 0 0 {name=l142 lab=ENB}
 C {devices/lab_pin.sym} 920 1030 0 0 {name=l143 lab=VSS}
 C {devices/lab_pin.sym} 920 1000 0 0 {name=l144 lab=VSS}
-T {W/L 1/8: sink 16 to 20 uA} 1240 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MNK l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 0.3/10: 1 to 4 uA from the conduction edge on, so GATE moves no faster than the op-amp can follow} 1240 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MNK l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 970 0 0 {name=l145 lab=GATE}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l146 lab=SN}
 C {devices/lab_pin.sym} 1220 1030 0 0 {name=l147 lab=KS}
@@ -238,3 +238,81 @@ C {devices/lab_pin.sym} 1520 970 0 0 {name=l149 lab=KS}
 C {devices/lab_pin.sym} 1480 1000 0 0 {name=l150 lab=EN}
 C {devices/lab_pin.sym} 1520 1030 0 0 {name=l151 lab=VSS}
 C {devices/lab_pin.sym} 1520 1000 0 0 {name=l152 lab=VSS}
+T {L 0.13u: replica current off once detected, so VR falls to the floor and only a collapse re-arms} 1840 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1250 0 0 {name=MPRS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1220 0 0 {name=l153 lab=VDD}
+C {devices/lab_pin.sym} 1780 1250 0 0 {name=l154 lab=DN}
+C {devices/lab_pin.sym} 1820 1280 0 0 {name=l155 lab=RS}
+C {devices/lab_pin.sym} 1820 1250 0 0 {name=l156 lab=VDD}
+T {L 0.13u: sleep clamp, every wake starts with VR at VSS} 2140 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1250 0 0 {name=MNRC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1220 0 0 {name=l157 lab=VR}
+C {devices/lab_pin.sym} 2080 1250 0 0 {name=l158 lab=ENB}
+C {devices/lab_pin.sym} 2120 1280 0 0 {name=l159 lab=VSS}
+C {devices/lab_pin.sym} 2120 1250 0 0 {name=l160 lab=VSS}
+T {L 0.13u: sleep clamp, every wake starts with NT at VSS} 40 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MNTC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l161 lab=NT}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l162 lab=ENB}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l163 lab=VSS}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l164 lab=VSS}
+T {L 0.13u: sleep clamp of the replica floor string, so every wake starts alike} 40 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1780 0 0 {name=MNCFA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1750 0 0 {name=l165 lab=FA}
+C {devices/lab_pin.sym} -20 1780 0 0 {name=l166 lab=ENB}
+C {devices/lab_pin.sym} 20 1810 0 0 {name=l167 lab=VSS}
+C {devices/lab_pin.sym} 20 1780 0 0 {name=l168 lab=VSS}
+T {L 0.13u: sleep clamp of the replica floor string, so every wake starts alike} 340 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1780 0 0 {name=MNCFB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1750 0 0 {name=l169 lab=FB}
+C {devices/lab_pin.sym} 280 1780 0 0 {name=l170 lab=ENB}
+C {devices/lab_pin.sym} 320 1810 0 0 {name=l171 lab=VSS}
+C {devices/lab_pin.sym} 320 1780 0 0 {name=l172 lab=VSS}
+T {L 0.13u: sleep clamp of the replica floor string, so every wake starts alike} 640 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1780 0 0 {name=MNCFC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1750 0 0 {name=l173 lab=FC}
+C {devices/lab_pin.sym} 580 1780 0 0 {name=l174 lab=ENB}
+C {devices/lab_pin.sym} 620 1810 0 0 {name=l175 lab=VSS}
+C {devices/lab_pin.sym} 620 1780 0 0 {name=l176 lab=VSS}
+T {L 0.13u: sleep clamp of the tail floor string} 940 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1780 0 0 {name=MNCTT l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 1750 0 0 {name=l177 lab=TT}
+C {devices/lab_pin.sym} 880 1780 0 0 {name=l178 lab=ENB}
+C {devices/lab_pin.sym} 920 1810 0 0 {name=l179 lab=VSS}
+C {devices/lab_pin.sym} 920 1780 0 0 {name=l180 lab=VSS}
+T {L 0.13u: sleep clamp of the tail floor string} 1240 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1780 0 0 {name=MNCTU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1750 0 0 {name=l181 lab=TU}
+C {devices/lab_pin.sym} 1180 1780 0 0 {name=l182 lab=ENB}
+C {devices/lab_pin.sym} 1220 1810 0 0 {name=l183 lab=VSS}
+C {devices/lab_pin.sym} 1220 1780 0 0 {name=l184 lab=VSS}
+T {W/L 1/8: fast kick, 16 to 20 uA, through MPG} 1540 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1780 0 0 {name=MNK2 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1750 0 0 {name=l185 lab=KD}
+C {devices/lab_pin.sym} 1480 1780 0 0 {name=l186 lab=SN}
+C {devices/lab_pin.sym} 1520 1810 0 0 {name=l187 lab=KS}
+C {devices/lab_pin.sym} 1520 1780 0 0 {name=l188 lab=VSS}
+T {stops the fast kick once GATE is within a threshold of VG, near the core's conduction edge} 1840 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1780 0 0 {name=MPG l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1750 0 0 {name=l189 lab=GATE}
+C {devices/lab_pin.sym} 1780 1780 0 0 {name=l190 lab=VG}
+C {devices/lab_pin.sym} 1820 1810 0 0 {name=l191 lab=KD}
+C {devices/lab_pin.sym} 1820 1780 0 0 {name=l192 lab=VDD}
+T {VG two diode drops below VDD, so the stop tracks the PMOS threshold and VDD} 2140 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1780 0 0 {name=MPG1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1750 0 0 {name=l193 lab=VDD}
+C {devices/lab_pin.sym} 2080 1780 0 0 {name=l194 lab=VG1}
+C {devices/lab_pin.sym} 2120 1810 0 0 {name=l195 lab=VG1}
+C {devices/lab_pin.sym} 2120 1780 0 0 {name=l196 lab=VDD}
+T {as MPG1} 2440 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1780 0 0 {name=MPG2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1750 0 0 {name=l197 lab=VG1}
+C {devices/lab_pin.sym} 2380 1780 0 0 {name=l198 lab=VG}
+C {devices/lab_pin.sym} 2420 1810 0 0 {name=l199 lab=VG}
+C {devices/lab_pin.sym} 2420 1780 0 0 {name=l200 lab=VDD}
+T {L 30u: bias of the diodes, off in sleep} 40 2070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2030 0 0 {name=MNGB l=30u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2000 0 0 {name=l201 lab=VG}
+C {devices/lab_pin.sym} -20 2030 0 0 {name=l202 lab=EN}
+C {devices/lab_pin.sym} 20 2060 0 0 {name=l203 lab=VSS}
+C {devices/lab_pin.sym} 20 2030 0 0 {name=l204 lab=VSS}

@@ -553,11 +553,14 @@ set rows [list \
         {amp_load {mos $P 4 2 4 {amp_nd amp_nd VDD VDD} {amp_nd VDD amp_n1 VDD amp_nd}}} \
         {amp_mp3 {mos $P 6 2 4 {GATE amp_n1 VDD VDD}}} \
         {amp_mpu1 {mos $P 0.3 0.13 1 {amp_n1 amp_enl VDD VDD}}} \
-        {amp_mpl {mos $P 0.3 30 1 {amp_enl ENB VDD VDD}}} \
-        {amp_mpu2 {mos $P 0.3 0.13 1 {GATE amp_en VDD VDD}}} \
+        {amp_mpl {mos $P 0.3 15 1 {amp_enl ENB VDD VDD}}} \
+        {amp_mpu2 {mos $P 1 0.13 1 {GATE amp_en VDD VDD}}} \
+        {amp_mpuz {mos $P 0.3 0.13 1 {amp_nz amp_en VDD VDD}}} \
+        {amp_mpud {mos $P 0.3 0.13 1 {amp_nd amp_en VDD VDD}}} \
         {start_mpe {mos $P 0.3 0.13 1 {start_enb EN VDD VDD}}} \
         {start_mpi {mos $P 0.3 30 1 {start_preb PRE VDD VDD}}} \
-        {start_mpr {mos $P 0.3 4.8 1 {start_vr GATE VDD VDD}}} \
+        {start_mpr {mos $P 0.6 4 1 {start_vr GATE start_rs VDD}}} \
+        {start_mprs {mos $P 0.3 0.13 1 {start_rs start_dn VDD VDD}}} \
         {start_mpt {mos $P 0.3 8 1 {start_nt GATE VDD VDD}}} \
         {start_mpls {mos $P 0.5 0.13 1 {start_vl start_enb VDD VDD}}} \
         {start_load {mos $P 1 1 2 {start_dm start_dm start_vl VDD} {start_dm start_vl start_x}}} \
@@ -567,6 +570,9 @@ set rows [list \
         {start_mpen {mos $P 0.5 0.13 1 {start_sa start_enb VDD VDD}}} \
         {start_mpp {mos $P 0.5 0.13 1 {start_sp start_preb start_sa VDD}}} \
         {start_mpw {mos $P 0.3 10 1 {start_sp VSS start_sa VDD}}} \
+        {start_mpg {mos $P 1 0.5 1 {start_kd start_vg GATE VDD}}} \
+        {start_mpg1 {mos $P 0.3 1 1 {start_vg1 start_vg1 VDD VDD}}} \
+        {start_mpg2 {mos $P 0.3 1 1 {start_vg start_vg start_vg1 VDD}}} \
     ]] \
     [list pmos_floor [list \
         {start_mpf1 {mos $P 0.3 30 1 {start_fa start_enb VDD VDD}}} \
@@ -587,6 +593,10 @@ set rows [list \
         {core_mnip {mos $N 0.3 0.13 1 {IBN ENB VSS VSS}}} \
         {core_mncp {mos $N 0.3 0.13 1 {core_vc ENB VSS VSS}}} \
         {core_mnbp {mos $N 0.3 0.13 1 {VBG ENB VSS VSS}}} \
+        {core_mnap {mos $N 0.3 0.13 1 {VA ENB VSS VSS}}} \
+        {core_mnvp {mos $N 0.3 0.13 1 {VB ENB VSS VSS}}} \
+        {core_mnrp {mos $N 0.3 0.13 1 {core_vr ENB VSS VSS}}} \
+        {core_mndp {mos $N 0.3 0.13 1 {core_nd ENB VSS VSS}}} \
         {amp_mne {mos $N 0.3 0.13 1 {amp_en ENB VSS VSS}}} \
         {amp_mnl {mos $N 0.3 0.13 1 {amp_enl ENB VSS VSS}}} \
         {amp_mcl {mos $N 2 2 1 {VSS amp_enl VSS VSS}}} \
@@ -599,6 +609,8 @@ set rows [list \
         {start_mne {mos $N 0.3 0.13 1 {start_enb EN VSS VSS}}} \
         {start_mni {mos $N 0.3 0.13 1 {start_preb PRE VSS VSS}}} \
         {start_mntd {mos $N 0.5 0.5 1 {start_nt start_nt VSS VSS}}} \
+        {start_mntc {mos $N 0.3 0.13 1 {start_nt start_enb VSS VSS}}} \
+        {start_mnrc {mos $N 0.3 0.13 1 {start_vr start_enb VSS VSS}}} \
         {start_mnt {mos $N 0.5 0.5 1 {start_cs start_nt start_ts VSS}}} \
         {start_mnts {mos $N 0.3 0.13 1 {start_ts EN VSS VSS}}} \
         {start_mntb {mos $N 1.5 0.5 1 {start_cs start_nt start_bs VSS}}} \
@@ -608,10 +620,17 @@ set rows [list \
         {start_mny {mos $N 1 0.5 1 {start_y start_nt start_ts VSS}}} \
         {start_mnyi {mos $N 0.3 0.13 1 {start_dn start_y VSS VSS}}} \
         {start_mnd {mos $N 0.5 0.13 1 {start_sd start_dn VSS VSS}}} \
-        {start_mndl {mos $N 0.5 0.5 1 {start_sn start_nt start_sd VSS}}} \
+        {start_mndl {mos $N 0.5 0.13 1 {start_sn start_dn start_sd VSS}}} \
         {start_mnc {mos $N 0.3 0.13 1 {start_sn start_enb VSS VSS}}} \
-        {start_mnk {mos $N 0.5 4 1 {GATE start_sn start_ks VSS}}} \
+        {start_mnk {mos $N 0.3 10 1 {GATE start_sn start_ks VSS}}} \
         {start_mnks {mos $N 1 0.13 1 {start_ks EN VSS VSS}}} \
+        {start_mnk2 {mos $N 0.5 4 1 {start_kd start_sn start_ks VSS}}} \
+        {start_mngb {mos $N 0.3 30 1 {start_vg EN VSS VSS}}} \
+        {start_mncfa {mos $N 0.3 0.13 1 {start_fa start_enb VSS VSS}}} \
+        {start_mncfb {mos $N 0.3 0.13 1 {start_fb start_enb VSS VSS}}} \
+        {start_mncfc {mos $N 0.3 0.13 1 {start_fc start_enb VSS VSS}}} \
+        {start_mnctt {mos $N 0.3 0.13 1 {start_tt start_enb VSS VSS}}} \
+        {start_mnctu {mos $N 0.3 0.13 1 {start_tu start_enb VSS VSS}}} \
     ]] \
     [list tap_top [list {tap_npn_top {tap 101 VSS}}]] \
     {*}[npn_rows $npn_map] \
@@ -619,7 +638,7 @@ set rows [list \
     [list res [resistors res $ladder]] \
     [list res_aux [resistors res_aux $auxiliary]] \
     [list tap_res [list {tap_res {tap 50 VSS}}]] \
-    [list cap [list {amp_cc1 {mim 25.5 25.5 {amp_nz GATE}}} {amp_cc2 {mim 25.5 25.5 {amp_nz GATE}}} {core_ca {mim 15 15 {VA VSS}}}]] \
+    [list cap [list {amp_cc1 {mim 25.5 25.5 {amp_nz GATE}}} {amp_cc2 {mim 25.5 25.5 {amp_nz GATE}}} {core_ca {mim 8 8 {VA VSS}}}]] \
 ]
 set rows [subst $rows]
 draw $rows {VDD VSS EN PRE VBG IBN} {PRE start_preb}
