@@ -638,7 +638,7 @@ set rows [list \
     [list res [resistors res $ladder]] \
     [list res_aux [resistors res_aux $auxiliary]] \
     [list tap_res [list {tap_res {tap 50 VSS}}]] \
-    [list cap [list {amp_cc1 {mim 25.5 25.5 {amp_nz GATE}}} {amp_cc2 {mim 25.5 25.5 {amp_nz GATE}}} {core_ca {mim 8 8 {VA VSS}}}]] \
+    [list cap [list {amp_cc1 {mim 25.5 25.5 {amp_nz GATE}}} {amp_cc2 {mim 25.5 25.5 {amp_nz GATE}}} {core_ca {mim 18 18 {VA VSS}}}]] \
 ]
 set rows [subst $rows]
 draw $rows {VDD VSS EN PRE VBG IBN} {PRE start_preb}
