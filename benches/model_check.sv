@@ -26,6 +26,31 @@ module model_check;
         .vbg(vbg_reset), .vref(vref_reset), .vth(vth_reset)
     );
 
+    // b never driven, with en and pre known from time 0
+    logic [7:0] b_floating;
+    real        vbg_floating, vref_floating, vth_floating;
+    logic       en_floating = 1'b0, pre_floating = 1'b0;
+
+    strobe_ref #(.PARAMS(`MODEL_PARAMS)) dut_floating (
+        .en(en_floating), .pre(pre_floating), .range(1'b1), .b(b_floating), .vdd(1.2), .temp(25.0),
+        .vbg(vbg_floating), .vref(vref_floating), .vth(vth_floating)
+    );
+
+    // range made unknown late in time step 0, after two delta cycles
+    logic range_late = 1'b1;
+    real  vbg_late, vref_late, vth_late;
+
+    strobe_ref #(.PARAMS(`MODEL_PARAMS)) dut_late (
+        .en(1'b0), .pre(1'b0), .range(range_late), .b(8'd128), .vdd(1.2), .temp(25.0),
+        .vbg(vbg_late), .vref(vref_late), .vth(vth_late)
+    );
+
+    initial begin
+        #0;
+        #0;
+        range_late = 1'bz;
+    end
+
     // FAILURES
     int    failures = 0;
     int    cases = 0;
@@ -132,6 +157,29 @@ module model_check;
         if (!is_nan(vth_reset) || dut_reset.error_count != 1)
             fail($sformatf("en unknown again after reset: VTH %g V and %0d errors", vth_reset, dut_reset.error_count));
         en_reset = 1'b0;
+        #1;
+        pre_reset = 1'bz;
+        #1;
+        if (!is_nan(vth_reset) || dut_reset.error_count != 2)
+            fail($sformatf("pre unknown again after reset: VTH %g V and %0d errors", vth_reset, dut_reset.error_count));
+        pre_reset = 1'b0;
+
+        begin_case("b never driven, through a whole wake");
+        if (!is_nan(vth_floating) || dut_floating.error_count != 1)
+            fail($sformatf("at power-up: VTH %g V and %0d errors where NaN and 1 were expected",
+                           vth_floating, dut_floating.error_count));
+        en_floating = 1'b1;
+        pre_floating = 1'b1;
+        #500;
+        pre_floating = 1'b0;
+        #2400;
+        if (!is_nan(vbg_floating) || !is_nan(vth_floating) || dut_floating.error_count != 1)
+            fail($sformatf("after a wake: VBG %g V, VTH %g V and %0d errors where NaN and 1 were expected",
+                           vbg_floating, vth_floating, dut_floating.error_count));
+
+        begin_case("range made unknown later in time step 0");
+        if (!is_nan(vth_late) || dut_late.error_count != 1)
+            fail($sformatf("VTH %g V and %0d errors where NaN and 1 were expected", vth_late, dut_late.error_count));
 
         begin_case("clean wake, 0.8 V range, code 128");
         wake();
@@ -186,13 +234,34 @@ module model_check;
         unknown_case();
         recover("temperature = NaN");
 
+        begin_case("VDD = +Inf");
+        vdd = $bitstoreal(64'h7ff0_0000_0000_0000);
+        unknown_case();
+        recover("VDD = +Inf");
+
+        begin_case("VDD = -Inf");
+        vdd = $bitstoreal(64'hfff0_0000_0000_0000);
+        unknown_case();
+        recover("VDD = -Inf");
+
+        begin_case("temperature = +Inf");
+        temp = $bitstoreal(64'h7ff0_0000_0000_0000);
+        unknown_case();
+        recover("temperature = +Inf");
+
+        begin_case("temperature = -Inf");
+        temp = $bitstoreal(64'hfff0_0000_0000_0000);
+        unknown_case();
+        recover("temperature = -Inf");
+
+        // Leaving the range and falling below vdd_min each give their own warning.
         begin_case("VDD = -1.2 V");
         vdd = -1.2;
         #1;
         expect_zero();
         #200;
         expect_zero();
-        expect_counts(0, 1);
+        expect_counts(0, 2);
         recover("VDD = -1.2 V");
 
         begin_case("VDD below the minimum");
@@ -202,13 +271,26 @@ module model_check;
         vdd = dut.vdd_min - 0.01;
         #200;
         expect_zero();
-        expect_counts(0, 1);
+        expect_counts(0, 2);
         vdd = 1.2;
         #2000;
         expect_awake();
         if (is_nan(vth) || vth - vth_clean > 0.004 * vth_clean || vth_clean - vth > 0.004 * vth_clean)
             fail($sformatf("VTH %.5f V 2 us after VDD came back, against %.5f V", vth, vth_clean));
         recover("VDD below the minimum");
+
+        begin_case("VDD from 1.2 to 0.5 V in 50 mV steps while awake");
+        for (int step = 1; step <= 14; step++) begin
+            vdd = 1.2 - 0.05 * step;
+            #50;
+            if (vdd >= dut.vdd_min && (is_nan(vbg) || vbg < 0.3))
+                fail($sformatf("VBG %g V at VDD %.2f V, above vdd_min_v", vbg, vdd));
+            if (vdd < 1.08 && vdd >= dut.vdd_min)
+                expect_counts(0, 1);
+        end
+        expect_zero();
+        expect_counts(0, 2);
+        recover("VDD from 1.2 to 0.5 V");
 
         begin_case("VDD = 1.4 V, above 1.32 V");
         vdd = 1.4;

@@ -138,54 +138,70 @@ module strobe_ref #(
     endfunction
 
     // INPUT CHECKS
-    // An unknown input gives one error for each change of the set of unknown inputs, and NaN on
-    // every output while it lasts. The state is cleared, so the channel wakes again from EN and PRE.
-    // Inputs that are unknown from time 0, as a sequencer's flops are before their reset, give NaN
-    // but no error until the set changes. A supply or temperature outside the operating range gives
-    // one warning for each excursion. The counts are read by the model's own testbench.
+    // An unknown input (X or Z on a pin, or a non-finite vdd or temp) gives one error for each
+    // change of the set of unknown inputs, and NaN on every output while it lasts. The state is
+    // cleared, so the channel wakes again from EN and PRE. en and pre come from a sequencer's flops,
+    // which are X until its reset, so each is exempt from the error until it first has a known
+    // value. A supply or temperature outside the operating range gives one warning for each
+    // excursion, and a supply below vdd_min, where VBG collapses, one more. The counts are read by
+    // the testbenches.
     logic  unknown = 1'b0;
     logic  collapsed = 1'b0;                 // VDD below vdd_min
     logic  supply_out = 1'b0, temp_out = 1'b0;
-    string unknown_names = "";
+    bit    en_known = 0, pre_known = 0;      // each has had a known value
+    bit    judging = 0;                      // time step 0 is over
+    string reported = "";                    // the unknown inputs last reported
     int    error_count = 0;
     int    warning_count = 0;
     real   nan = $bitstoreal(64'h7ff8_0000_0000_0000);
 
-    function automatic string unknown_list();
+    function automatic bit finite(input real value);
+        return value - value == 0.0;
+    endfunction
+
+    // Every unknown input, or with judged set only those that give an error.
+    function automatic string unknown_list(input bit judged);
         string names;
         names = "";
-        if ($isunknown(en)) names = {names, " en"};
-        if ($isunknown(pre)) names = {names, " pre"};
+        if ($isunknown(en) && (!judged || en_known)) names = {names, " en"};
+        if ($isunknown(pre) && (!judged || pre_known)) names = {names, " pre"};
         if ($isunknown(range)) names = {names, " range"};
         if ($isunknown(b)) names = {names, " b"};
-        if (vdd != vdd) names = {names, " vdd"};
-        if (temp != temp) names = {names, " temp"};
+        if (!finite(vdd)) names = {names, " vdd"};
+        if (!finite(temp)) names = {names, " temp"};
         return names;
     endfunction
 
-    task automatic check_inputs(input bit power_up);
+    task automatic check_inputs();
         string names;
         logic  out;
-        names = unknown_list();
-        if (names != "" && names != unknown_names && !power_up) begin
-            error_count++;
-            $error("strobe_ref: unknown input:%s at %.1f ns, outputs are NaN", names, $realtime);
-        end
-        unknown_names = names;
-        unknown = names != "";
+        if (!$isunknown(en)) en_known = 1;
+        if (!$isunknown(pre)) pre_known = 1;
+        unknown = unknown_list(0) != "";
+        if (!judging) return;
 
-        out = vdd < VDD_LOW || vdd > VDD_HIGH;
+        names = unknown_list(1);
+        if (names != "" && names != reported) begin
+            error_count++;
+            $error("strobe_ref: unknown input:%s at %.3f ns, outputs are NaN", names, $realtime);
+        end
+        reported = names;
+
+        out = finite(vdd) && (vdd < VDD_LOW || vdd > VDD_HIGH);
         if (out && !supply_out) begin
             warning_count++;
-            if (vdd < vdd_min)
-                $warning("strobe_ref: VDD %.3f V below %.3f V, VBG collapses to 0 V", vdd, vdd_min);
-            else
-                $warning("strobe_ref: VDD %.3f V outside %.2f to %.2f V", vdd, VDD_LOW, VDD_HIGH);
+            $warning("strobe_ref: VDD %.3f V outside %.2f to %.2f V", vdd, VDD_LOW, VDD_HIGH);
         end
         supply_out = out;
-        collapsed = vdd < vdd_min;
 
-        out = temp < TEMP_LOW || temp > TEMP_HIGH;
+        out = finite(vdd) && vdd < vdd_min;
+        if (out && !collapsed) begin
+            warning_count++;
+            $warning("strobe_ref: VDD %.3f V below vdd_min_v %.3f V, VBG collapses to 0 V", vdd, vdd_min);
+        end
+        collapsed = out;
+
+        out = finite(temp) && (temp < TEMP_LOW || temp > TEMP_HIGH);
         if (out && !temp_out) begin
             warning_count++;
             $warning("strobe_ref: temperature %.1f C outside %.0f to %.0f C", temp, TEMP_LOW, TEMP_HIGH);
@@ -193,11 +209,15 @@ module strobe_ref #(
         temp_out = out;
     endtask
 
-    // Parameters are read at time 0, so the first check waits for the end of that time step.
-    initial #0 check_inputs(1);
+    // Ports and parameters settle in no fixed order during time step 0, so the outputs follow every
+    // change from time 0 and the first judgement is made 1 ps later.
+    always @(en or pre or range or b or vdd or temp) check_inputs();
 
-    always @(en or pre or range or b or vdd or temp)
-        if ($realtime > 0) check_inputs(0);
+    initial begin
+        #0.001;
+        judging = 1;
+        check_inputs();
+    end
 
     // WAKE-UP
     // The start-up sink is armed by PRE, so the wake is timed from the first instant at which EN and
@@ -229,7 +249,7 @@ module strobe_ref #(
     always #(STEP_NS) begin
         if (unknown) begin
             sleep();
-        end else if (!en) begin
+        end else if (en !== 1'b1) begin
             core = 0.0;
             buffer = 0.0;
             ladder = 0.0;

@@ -33,19 +33,25 @@ Without PRE the model stays asleep and warns. The circuit still starts then, by 
 
 ## Unknown and out-of-range inputs
 
-An unknown input (X or Z on en, pre, range or any bit of b, or NaN on vdd or temp) raises `$error` and drives VBG, VREF and VTH to NaN for as long as it lasts. The error is given once for each change of the set of unknown inputs, not at every step. The state is cleared, as in sleep, so after the inputs are known again the channel needs a new EN and PRE to wake. Inputs that are unknown from time zero, as the outputs of wake_seq are until its reset, give NaN but no error until the set of unknown inputs changes, because the seq bench would otherwise fail on every power-up.
+An unknown input (X or Z on en, pre, range or any bit of b, or NaN or an infinite value on vdd or temp) raises `$error` and drives VBG, VREF and VTH to NaN for as long as it lasts. The error is given once for each change of the set of unknown inputs, not at every step. The state is cleared, as in sleep, so after the inputs are known again the channel needs a new EN and PRE to wake.
 
-A supply outside 1.08 to 1.32 V or a temperature outside -40 to 85 C gives one `$warning` for each excursion. Outside that range the equations are extrapolated and have not been compared with the transistors.
+en and pre are exempt from the error until each first has a known value. They come from wake_seq's flops, which are X until its reset, so an unknown en or pre at power-up is the normal state of a system simulation and not a fault. The outputs are NaN until then all the same. Every other pin must be known from the start: one that is unknown when the inputs are first judged, 1 ps into the simulation, or that becomes unknown later, raises the error. The first judgement waits 1 ps because ports and the parameter file settle in no fixed order during time step 0.
+
+Icarus's `$error` leaves vvp's exit status at 0, so a testbench sees the model's errors only by reading its count or its output. The seq bench does both: seq_tb fails on a non-zero `error_count` and on every NaN sample of VBG or VTH, and benches/seq.tcl fails on any line that starts with ERROR. Without the exemption for en and pre the seq bench would therefore fail at every power-up, before wake_seq's reset.
+
+A supply outside 1.08 to 1.32 V or a temperature outside -40 to 85 C gives one `$warning` for each excursion. Outside that range the equations are extrapolated and have not been compared with the transistors. A supply below `vdd_min_v` gives a warning of its own, because VBG collapses there, so a supply that falls from 1.2 to 0.5 V while awake gives two.
 
 | Input | Result |
 |---|---|
-| en, pre, range or b unknown | error, outputs NaN, state cleared |
-| vdd or temp NaN | error, outputs NaN, state cleared |
-| vdd below `vdd_min_v` | warning, outputs 0 V |
-| vdd between `vdd_min_v` and 1.08 V, or above 1.32 V | warning, equations extrapolated |
+| range or b unknown, at any time | error, outputs NaN, state cleared |
+| en or pre unknown after its first known value | error, outputs NaN, state cleared |
+| en or pre unknown before its first known value | outputs NaN, no error |
+| vdd or temp NaN, +Inf or -Inf | error, outputs NaN, state cleared |
+| vdd below 1.08 V or above 1.32 V | warning, equations extrapolated |
+| vdd below `vdd_min_v` | a further warning, outputs 0 V |
 | temp below -40 C or above 85 C | warning, equations extrapolated |
 
-The model counts its errors and warnings in `error_count` and `warning_count`. The testbench benches/model_check.sv reads them, runs one case for each row above (b[7], RANGE, EN and PRE unknown, NaN on VDD and on temperature, VDD of -1.2 V, just below the minimum and 1.4 V, 500 C and -60 C), the power-up case, and a clean wake after each, and prints every failure. `make model_check` runs it and fails on any failure, on a missing tool or file, or when the testbench does not reach its end. `make test` runs it before signoff.
+The model counts its errors and warnings in `error_count` and `warning_count`. The testbench benches/model_check.sv reads them and runs one case for each row above: b[7], RANGE, EN and PRE unknown, NaN, +Inf and -Inf on VDD and on temperature, VDD of -1.2 V, just below the minimum, falling from 1.2 to 0.5 V in 50 mV steps while awake, and 1.4 V, 500 C and -60 C. It also holds the power-up cases (en and pre unknown until a reset, then each unknown again, b never driven through a whole wake, and range made unknown late in time step 0), and a clean wake after each case. `make model_check` runs it and fails on any failure, on a missing tool or file, or when the testbench does not reach its end. `make test` runs it before signoff.
 
 ## Parameters
 
