@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] .. scripts seq_log.tcl]
+
 proc abort {message {log ""}} {
     puts stderr "seq: $message"
     if {$log ne "" && [file exists $log]} {
@@ -9,7 +11,8 @@ proc abort {message {log ""}} {
 }
 
 # Compiles and runs one testbench, and returns its figures as a dict. The model reads its
-# parameter file by a path from the project's root, so vvp runs there.
+# parameter file by a path from the project's root, so vvp runs there. vvp's exit status ignores
+# $error, so a line that starts with ERROR fails the bench.
 proc simulate {top sources names} {
     global folder
 
@@ -24,25 +27,15 @@ proc simulate {top sources names} {
     }
 
     set channel [open $log]
-    set lines [split [read $channel] \n]
+    set text [read $channel]
     close $channel
 
-    set figures [dict create]
-    set finished 0
-    foreach line $lines {
-        if {[regexp {^(\w+) = (\d+)$} $line -> name value]} {
-            if {[dict exists $figures $name]} { abort "$top printed $name twice" $log }
-            dict set figures $name $value
-        } elseif {$line eq "$top finished"} {
-            set finished 1
-        } elseif {$line ne ""} {
-            puts $line
-        }
+    if {[catch {seq_log::read $top $text $names} result]} {
+        abort $result $log
     }
-
-    if {!$finished} { abort "$top did not reach its end" $log }
-    foreach name $names {
-        if {![dict exists $figures $name]} { abort "$top printed no $name" $log }
+    lassign $result figures other
+    foreach line $other {
+        puts $line
     }
     return $figures
 }
@@ -60,9 +53,10 @@ foreach tool {iverilog vvp} {
 }
 
 # TESTBENCHES
-set bench [simulate seq_tb {rtl/wake_seq.sv model/strobe_ref.sv benches/seq_tb.sv} {failures}]
+set bench [simulate seq_tb {rtl/wake_seq.sv model/strobe_ref.sv benches/seq_tb.sv} {failures model_errors}]
 set reset [simulate seq_reset_tb {rtl/wake_seq.sv benches/seq_reset_tb.sv} {unknown_outputs failures}]
 
 # FIGURES
 puts "failures = [expr {[dict get $bench failures] + [dict get $reset failures]}]"
 puts "unknown_outputs = [dict get $reset unknown_outputs]"
+puts "model_errors = [dict get $bench model_errors]"

@@ -39,6 +39,24 @@ module seq_tb;
         $display("FAIL at %.1f ns, %s: %s", $realtime, case_name, message);
     endfunction
 
+    // NAN OUTPUTS
+    // NaN compares false with every tolerance, so each NaN sample of VBG or VTH is a failure of
+    // its own. Only the first few are printed.
+    int nan_samples = 0;
+
+    function automatic bit is_nan(input real value);
+        return value != value;
+    endfunction
+
+    always @(negedge clk)
+        if (is_nan(vbg) || is_nan(vth)) begin
+            nan_samples++;
+            if (nan_samples <= 5)
+                fail($sformatf("VBG %g V, VTH %g V", vbg, vth));
+            else
+                failures++;
+        end
+
     // OUTPUT EDGES
     real en_rise = 0.0, en_fall = 0.0, ready_rise = 0.0;
 
@@ -114,6 +132,13 @@ module seq_tb;
         real full_scale, ideal;
 
         if (window_ready_cycle != 0) begin
+            if (is_nan(window_vth_final))
+                fail($sformatf("window from %.1f ns: final VTH is NaN", window_en_rise));
+            foreach (vth_ready[i])
+                if (is_nan(vth_ready[i])) begin
+                    fail($sformatf("window from %.1f ns: ready high with VTH NaN", window_en_rise));
+                    break;
+                end
             foreach (vth_ready[i])
                 if (window_vth_final != 0.0)
                     worst_error = max(worst_error, magnitude(vth_ready[i] / window_vth_final - 1.0));
@@ -468,10 +493,12 @@ module seq_tb;
         cycles(5);
         expect_low("end");
         if (closed_cycles.size() < 20) fail($sformatf("only %0d windows seen", closed_cycles.size()));
+        if (channel.error_count != 0) fail($sformatf("the model raised %0d errors", channel.error_count));
 
-        $display("seq_tb: %0d windows, %0d failed checks, VTH within %.2e%% of final while ready",
-                 closed_cycles.size(), failures, 100.0 * worst_error);
+        $display("seq_tb: %0d windows, %0d failed checks, %0d NaN samples, VTH within %.2e%% of final while ready",
+                 closed_cycles.size(), failures, nan_samples, 100.0 * worst_error);
         $display("failures = %0d", failures);
+        $display("model_errors = %0d", channel.error_count);
         $display("seq_tb finished");
         $finish;
     end
