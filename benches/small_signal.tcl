@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts decks.tcl]
+source [file join $root scripts op_state.tcl]
 
 lassign $argv deck step
 set seconds [string map {n e-9 u e-6} $step]
@@ -96,7 +97,11 @@ if {[catch {
     # The deck runs with the ramp's final node voltages as nodesets, all of them first. At ff and
     # 85 C the npn models' self-heating can carry Newton's first junction guess away, and a start
     # without nodesets on their thermal nodes then converges, so that start is tried second. A start
-    # counts only if no transient fallback was taken and VBG is the ramp's.
+    # counts only if no transient fallback was taken and every main net is within 1 mV of the
+    # ramp's end. The main nets are checked right after op, and the run stops there when one is off,
+    # so that no analysis runs at the wrong state.
+    set resolved [op_state::resolve $deck $nodes]
+    set control [op_state::insert $control $resolved $nodes]
     set starts [list all $nodes \
         without_thermal [dict filter $nodes script {node value} {expr {![string match *.t $node]}}]]
     set result {}
@@ -108,26 +113,29 @@ if {[catch {
         }
         close $handle
         write_run $deck $title $body $control [list $path]
-        if {[catch {blocks::ngspice $deck} text]} {
-            puts stderr "start '$start': $text"
-            continue
+
+        # A run that failed after op still has its log, and the state it reached comes first.
+        if {[catch {blocks::ngspice $deck} message]} {
+            set handle [open [file join $blocks::dir $deck.log] r]
+            set text [read $handle]
+            close $handle
+        } else {
+            set text $message
+            set message {}
         }
-        if {[string match "*Transient op*" $text]} {
-            puts stderr "start '$start': the operating point fell back to a transient"
-            continue
+        set causes [op_state::judge $text $message $resolved $nodes "at the ramp's end" values]
+        if {$causes eq {} && (![regexp -line {^vbg_op_v = (\S+)$} $text -> solved]
+                || ![string is double -strict $solved])} {
+            lappend causes "the deck printed no operating point"
         }
-        if {![regexp -line {^vbg_op_v = (\S+)$} $text -> solved] || ![string is double -strict $solved]} {
-            puts stderr "start '$start': the deck printed no operating point"
-            continue
-        }
-        set shift [expr {abs($solved - $vbg)}]
-        if {$shift > 1e-3} {
-            puts stderr "start '$start': the operating point has VBG = $solved V, $shift V from the ramp's end"
+        if {$causes ne {}} {
+            puts stderr "start '$start': [join $causes {; }]"
             continue
         }
         set result $text
         puts "dc_start = [expr {$start eq "all" ? 1 : 2}]"
-        puts [format "op_shift_uv = %.3f" [expr {$shift * 1e6}]]
+        puts [format "op_shift_uv = %.3f" [expr {abs($solved - $vbg) * 1e6}]]
+        puts [format "op_net_shift_uv = %.3f" [expr {[op_state::worst_shift $resolved $nodes $values] * 1e6}]]
         break
     }
     if {$result eq {}} {
