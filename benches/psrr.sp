@@ -5,7 +5,10 @@ strobe-ref supply rejection at 10 kHz, mid code, 0.8 V range
 * SUPPLIES AND PINS
 * Only VDD carries the AC signal. The pin drivers and the comparator's VDDC stay quiet.
 * Each supply ramps for the wake-up transient, and its DC value serves every other analysis.
-Vdd vdd 0 DC {vdd} AC 1 PWL(0 0 100u {vdd})
+* VDD comes through 5 Ohm, about the supply rail and bond wire that one channel shares with the
+* receiver, and the rejection is taken against the VDD pin, not the ideal source.
+Vdd vdd_source 0 DC {vdd} AC 1 PWL(0 0 100u {vdd})
+Rvdd vdd_source vdd 5
 Vddc vddc 0 DC {vdd} PWL(0 0 100u {vdd})
 Vhigh high 0 DC {vdd} PWL(0 0 100u {vdd})
 Ren high en 1k
@@ -43,9 +46,9 @@ if abs(vth_op - 0.4) < 0.04
 end
 
 ac lin 1 10k 10k
-let psrr = -db(v(vth))
-let gate_follow = mag(v(xdut.xbandgap.gate))
-let vbg_rejection = -db(v(vbg))
+let psrr = -db(v(vth)/v(vdd))
+let gate_follow = mag(v(xdut.xbandgap.gate)/v(vdd))
+let vbg_rejection = -db(v(vbg)/v(vdd))
 let psrr_10k = psrr
 let follow_10k = gate_follow
 let vbg_10k = vbg_rejection
@@ -60,7 +63,7 @@ echo "vbg_psrr_db = $&vbg_10k"
 * SWEEP FOR THE DATASHEET
 ac dec 10 100 10meg
 set sweep_plot = $curplot
-let rejection = -db(v(vth))
+let rejection = -db(v(vth)/v(vdd))
 let hz = real(frequency)
 setplot new
 let freq = {$sweep_plot}.hz
