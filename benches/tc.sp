@@ -67,20 +67,18 @@ let hot_mv = const.cascode[length(const.cascode) - 1] * 1e3
 echo "r4_drain_minus_va_cold_mv = $&cold_mv"
 echo "r4_drain_minus_va_hot_mv = $&hot_mv"
 
-* NPN BIAS AT 85 C
-* The model card states 0.65 to 0.96 V as its valid VBE range, and its Gummel fit starts at 0.3 V.
-let vbe_q1_hot = const.vbe1[length(const.vbe1) - 1]
-let vbe_q2_hot = const.vbe2[length(const.vbe2) - 1]
-echo "vbe_q1_hot_v = $&vbe_q1_hot"
-echo "vbe_q2_hot_v = $&vbe_q2_hot"
-
+* SWEEP FOR THE POST SCRIPT AND THE DATASHEET
+* VBE of Q1 and of a Q2 unit go with it, and tc_post.tcl prints them at 25 and 85 C. The model
+* card states 0.65 to 0.96 V as its valid VBE range, and its Gummel fit starts at 0.3 V.
 setplot new
 let temp = const.temps
 let vref = const.vrefs
 let vbg = const.vbgs
-settype voltage vref vbg
+let vbe_q1 = const.vbe1
+let vbe_q2 = const.vbe2
+settype voltage vref vbg vbe_q1 vbe_q2
 setscale temp
 set filetype=ascii
-write tc.raw vref vbg
+write tc.raw vref vbg vbe_q1 vbe_q2
 .endc
 .end

@@ -13,7 +13,19 @@ set room [lsearch -exact -real $temperatures 25]
 if {$room < 0} {
     error "tc sweep has no point at 25 C"
 }
+set hot [lsearch -exact -real $temperatures 85]
+if {$hot < 0} {
+    error "tc sweep has no point at 85 C"
+}
 
 puts [format "tc_ppm = %.3f" [measure::box_drift $temperatures [rawfile::column $raw v(vref)]]]
 puts [format "tc_vbg_ppm = %.3f" [measure::box_drift $temperatures [rawfile::column $raw v(vbg)]]]
 puts [format "vbg_25c_v = %.5f" [lindex [rawfile::column $raw v(vbg)] $room]]
+
+# NPN BIAS
+# Against the model card's stated valid VBE range of 0.65 to 0.96 V
+foreach {device column} {q1 v(vbe_q1) q2 v(vbe_q2)} {
+    set values [rawfile::column $raw $column]
+    puts [format "vbe_%s_room_v = %.4f" $device [lindex $values $room]]
+    puts [format "vbe_%s_hot_v = %.4f" $device [lindex $values $hot]]
+}

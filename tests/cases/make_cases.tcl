@@ -164,3 +164,23 @@ while {![string match "\t*" [lindex $lines $target]]} {
 set handle [open [file join $folder duty_garbled.raw] w]
 puts $handle [join [lreplace $lines $target $target "\t1.2e-0.1"] \n]
 close $handle
+
+# TC SWEEP
+# The tc bench's 15 temperatures, with VREF, VBG and the VBE of Q1 and of a Q2 unit falling by
+# 1.8 and 2.0 mV/C from 0.637 and 0.582 V at 25 C. tc_no_room.raw lacks the point at 25 C.
+proc tc_rows {temperatures} {
+    set rows {}
+    foreach temperature $temperatures {
+        set dt [expr {$temperature - 25.0}]
+        lappend rows [list $temperature [expr {0.8 * (1.0 - 1e-6 * $dt ** 2)}] \
+            [expr {0.4 * (1.0 - 1e-6 * $dt ** 2)}] [expr {0.637 - 0.0018 * $dt}] [expr {0.582 - 0.002 * $dt}]]
+    }
+    return $rows
+}
+set names {temp v(vref) v(vbg) v(vbe_q1) v(vbe_q2)}
+write_raw [file join $folder tc_sweep.raw] "Transient Analysis" $names \
+    [tc_rows {-40 -30 -20 -10 0 10 20 25 30 40 50 60 70 80 85}]
+write_raw [file join $folder tc_no_room.raw] "Transient Analysis" $names \
+    [tc_rows {-40 -30 -20 -10 0 10 20 30 40 50 60 70 80 85}]
+write_raw [file join $folder tc_no_vbe.raw] "Transient Analysis" {temp v(vref) v(vbg)} \
+    [lmap row [tc_rows {-40 -30 -20 -10 0 10 20 25 30 40 50 60 70 80 85}] {lrange $row 0 2}]
