@@ -94,22 +94,34 @@ proc blocks::ngspice {name} {
 }
 
 # strobe_ref as the product defines it, without its include of the schematic bandgap, because the
-# netlist from signoff already holds the bandgap's extraction. Written to the run folder.
+# netlist from signoff already holds the bandgap's extraction, and without its nodesets. ngspice
+# takes a nodeset as the initial condition of a transient with uic, and the benches' ramps start
+# from 0 V, while their op gets a nodeset on every node from the ramp. Written to the run folder.
 proc blocks::strobe_ref_file {} {
     variable root
     variable dir
     set handle [open [file join $root spice strobe_ref.spice] r]
     set text [read $handle]
     close $handle
-    set kept {}
-    foreach line [lrange [split $text \n] 1 end] {
-        if {[string match -nocase ".include*" [string trim $line]]} continue
-        lappend kept $line
-    }
     set path [file join $dir strobe_ref.spice]
     set handle [open $path w]
-    puts $handle "* strobe_ref without its bandgap include"
-    puts $handle [join $kept \n]
+    puts $handle "* strobe_ref without its bandgap include and its nodesets"
+    puts $handle [without_nodesets [join [lrange [split $text \n] 1 end] \n] 1]
     close $handle
     return $path
+}
+
+# TEXT less its .nodeset lines with their continuations, and with includes also less its
+# .include lines.
+proc blocks::without_nodesets {text {includes 0}} {
+    set kept {}
+    set dropping 0
+    foreach line [split $text \n] {
+        set trimmed [string tolower [string trim $line]]
+        if {$dropping && [string match "+*" $trimmed]} continue
+        set dropping [string match ".nodeset*" $trimmed]
+        if {$dropping || ($includes && [string match ".include*" $trimmed])} continue
+        lappend kept $line
+    }
+    return [join $kept \n]
 }

@@ -9,4 +9,11 @@ xcore VDD VSS ENB GATE VA VB VBG IBN bgr_core
 xamp VDD VSS ENB VB VA GATE bgr_opamp
 xstart VDD VSS EN PRE GATE VA bgr_startup
 
+* OPERATING POINT
+* The awake state at the slow corner, for a plain op with EN high. ngspice scopes nodesets in a
+* subcircuit to each instance. The start-up's nets need nodesets too before the op converges at
+* every corner without the transient fallback (doc/failures/bench-plain-op.md).
+.nodeset v(GATE)=0.4358 v(VA)=0.7328 v(VB)=0.7325 v(VBG)=0.4009 v(IBN)=0.4706
++ v(xamp.N1)=0.6016
+
 .ends

@@ -21,4 +21,10 @@ Cw_ibn IBN VSS 30f
 Cw_vref VREF VSS 30f
 Cw_vth VTH VSS 20f
 Cw_enb ENB VSS 20f
+
+* OPERATING POINT
+* refbuf's nets in the awake state at the slow corner, for a plain op with EN high. BFB sits at
+* 0.4 V in either range, and VREF, which does not, has no nodeset.
+.nodeset v(BFB)=0.4016 v(xbuffer.OUT1)=0.4533 v(xbuffer.PBIAS)=0.5305 v(xbuffer.TAIL)=0.8861
++ v(xbuffer.MIR)=0.3597 v(xbuffer.NCAS)=0.4135
 .ends strobe_ref
