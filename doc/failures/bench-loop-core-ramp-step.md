@@ -10,7 +10,7 @@ The four benches now take their small-signal figures at a DC operating point. Ea
 
 - The deck's supplies are PWL ramps from 0 to VDD in 100 us that also carry a DC value of VDD.
 - A first run replaces the deck's control section with a transient of the ramp with `uic`, which needs no operating point, and `wrnodev` writes every node voltage at 120 us, in the awake state.
-- The second run is the deck itself, with those voltages as `.nodeset` lines. Its `op`, `ac` and `noise` converge from them by Newton iteration or by gmin stepping. A run whose log shows the transient fallback is refused, and so is one whose VBG differs from the ramp's end by more than 1 mV.
+- The second run is the deck itself, with those voltages as `.nodeset` lines. Its `op`, `ac` and `noise` converge from them by Newton iteration or by gmin stepping. A run whose log shows the transient fallback is refused, and so is one in which any main net (VDD, VBG, VA, VB, GATE, IBN, bgr_opamp's N1 and OUT, refbuf's OUT1, VREF and VTH, those the deck has) differs from the ramp's end by more than 1 mV.
 
 The nodesets hold every node, the npn models' thermal nodes included. At ff, 1.32 V, 85 C that start still failed in loop_core, because ngspice starts each npn's junctions at its critical voltage, whose dissipation carries the thermal node away (doc/failures/bench-nodeset-convergence.md). A second start without nodesets on the thermal nodes converges there, so the bench tries it when the first fails, and prints which start it used (dc_start).
 

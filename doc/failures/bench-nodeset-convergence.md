@@ -21,3 +21,10 @@ psrr, loop_buf and noise simulate the extracted bandgap, whose npn instances are
 After CC grew to 2 pF and the bench's loads were taken from the redrawn bandgap, the same 44 nets and thermal nodes failed at ff, 1.32 V, 85 C (every stepping and the transient fallback), and without the thermal nodesets ff, 1.08 V, 85 C failed instead. A scratch run with the npn models' self-heating switched off converged at once, so the thermal nodes are the cause: ngspice starts each npn13G2 at its critical junction voltage, about 1 V, and 99 units dissipating at that bias overflow their temperature before the iteration settles.
 
 The four small-signal benches now take every node voltage at the ramp's end with `wrnodev` and hold them all as nodesets (benches/small_signal.tcl). That start converged by Newton iteration at ten of the eleven corners of loop_core and at every corner of psrr, loop_buf and noise. At ff, 1.32 V, 85 C loop_core converges from a second start with the thermal nodes left free, which the bench tries when the first fails, and which it reports as dc_start = 2. A start counts only if no transient fallback was taken and VBG is within 1 mV of the ramp's end.
+
+## What the refused first start at ff is
+
+At ff, 1.32 V, 85 C the first start of loop_core is refused because it lands on the zero-current state. Newton iteration, both gmin steppings and source stepping fail from the full nodesets, and ngspice's transient fallback then solves the circuit with every PWL supply at its time-0 value of 0 V. Until small_signal.tcl compared the main nets right after op, the deck ran on into its AC analyses at that state, and the log named only the failed `meas ugf`.
+
+The bench now checks VDD, VBG, VA, VB, GATE, IBN, bgr_opamp's N1 and OUT, and for the channel decks VREF, VTH and refbuf's OUT1, each against the ramp's end within 1 mV, right after op, and ends the run there when one is off. `signoff sim signoff/strobe_ref.toml loop_core --corner fast` at commit 05eb9b5 logs the first start as "the operating point fell back to a transient; operating point is the zero-current state: VDD 0 V against 1.32 V at the ramp's end, VBG -7.843e-08 V against 0.3984 V at the ramp's end, ... GATE 0.01115 V against 0.7746 V at the ramp's end, ...", and the second start converges with pm_deg 63.9155, as before the change.
+
