@@ -107,7 +107,7 @@ Notes on the figures:
 - The drift under mismatch over 100 samples (doc/mismatch.md) has a mean of 26.3 ppm/C, a sigma of 17.7 and a worst sample of 79.1 ppm/C. Its first 20 samples are the 20 of CI.
 - The sequencer rows simulate no analog corner, so they are judged once. The flow times its own slow and fast Liberty corners.
 
-The planted faults are caught in the same run: refbuf's range switches with swapped gates (tests/faults/range_switch_swap.patch) fail function_typical with 87.8 %FS, an MSB ladder unit drawn 301 um long in place of 310 um (tests/faults/msb_leg_length.patch) moves the model's bit weights and fails model_dnl with 1.81 to 1.84 LSB at the three corners, a count in wake_seq that is not cleared when wake drops (tests/faults/wake_seq_count_kept.patch) fails seq_bench with 106 failures, and every npn unit's base drawn to the Q2 node (tests/faults/q1_base_to_q2.patch) fails the bandgap's LVS. Every open item, with its figure and reason, is in `signoff/pending`, which is empty.
+The planted faults are caught in the same run: refbuf's range switches with swapped gates (tests/faults/range_switch_swap.patch) fail function_typical with 87.8 %FS, an MSB ladder unit drawn 301 um long in place of 310 um (tests/faults/msb_leg_length.patch) moves the model's bit weights and fails model_dnl with 1.81 to 1.84 LSB at the three corners, a count in wake_seq that is not cleared when wake drops (tests/faults/wake_seq_count_kept.patch) fails seq_bench with 106 failures, and every npn unit's base drawn to the Q2 node (tests/faults/q1_base_to_q2.patch) fails the bandgap's LVS. `signoff/pending` holds every open item with its reason: the rows T4, T8 and E3 to E5 of doc/design_review.rst, which stay open until refbuf and dac_r2r are drawn, as rows of the project's own, and the op_bandgap row, whose plain op of the bandgap alone still falls back to a transient at typical and slow.
 
 ## Use
 
