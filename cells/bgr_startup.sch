@@ -226,8 +226,8 @@ C {devices/lab_pin.sym} 920 970 0 0 {name=l141 lab=SN}
 C {devices/lab_pin.sym} 880 1000 0 0 {name=l142 lab=ENB}
 C {devices/lab_pin.sym} 920 1030 0 0 {name=l143 lab=VSS}
 C {devices/lab_pin.sym} 920 1000 0 0 {name=l144 lab=VSS}
-T {W/L 0.3/10: 1 to 4 uA from the conduction edge on, so GATE moves no faster than the op-amp can follow} 1240 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MNK l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 0.3/7: sink 2 to 6 uA, so GATE slews at about 1 V/us, no faster than the op-amp can follow once VA wakes its tail} 1240 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MNK l=7u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 970 0 0 {name=l145 lab=GATE}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l146 lab=SN}
 C {devices/lab_pin.sym} 1220 1030 0 0 {name=l147 lab=KS}
@@ -286,33 +286,3 @@ C {devices/lab_pin.sym} 1220 1750 0 0 {name=l181 lab=TU}
 C {devices/lab_pin.sym} 1180 1780 0 0 {name=l182 lab=ENB}
 C {devices/lab_pin.sym} 1220 1810 0 0 {name=l183 lab=VSS}
 C {devices/lab_pin.sym} 1220 1780 0 0 {name=l184 lab=VSS}
-T {W/L 1/8: fast kick, 16 to 20 uA, through MPG} 1540 1820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1780 0 0 {name=MNK2 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 1750 0 0 {name=l185 lab=KD}
-C {devices/lab_pin.sym} 1480 1780 0 0 {name=l186 lab=SN}
-C {devices/lab_pin.sym} 1520 1810 0 0 {name=l187 lab=KS}
-C {devices/lab_pin.sym} 1520 1780 0 0 {name=l188 lab=VSS}
-T {stops the fast kick once GATE is within a threshold of VG, near the core's conduction edge} 1840 1820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1780 0 0 {name=MPG l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1750 0 0 {name=l189 lab=GATE}
-C {devices/lab_pin.sym} 1780 1780 0 0 {name=l190 lab=VG}
-C {devices/lab_pin.sym} 1820 1810 0 0 {name=l191 lab=KD}
-C {devices/lab_pin.sym} 1820 1780 0 0 {name=l192 lab=VDD}
-T {VG two diode drops below VDD, so the stop tracks the PMOS threshold and VDD} 2140 1820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1780 0 0 {name=MPG1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 1750 0 0 {name=l193 lab=VDD}
-C {devices/lab_pin.sym} 2080 1780 0 0 {name=l194 lab=VG1}
-C {devices/lab_pin.sym} 2120 1810 0 0 {name=l195 lab=VG1}
-C {devices/lab_pin.sym} 2120 1780 0 0 {name=l196 lab=VDD}
-T {as MPG1} 2440 1820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1780 0 0 {name=MPG2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 1750 0 0 {name=l197 lab=VG1}
-C {devices/lab_pin.sym} 2380 1780 0 0 {name=l198 lab=VG}
-C {devices/lab_pin.sym} 2420 1810 0 0 {name=l199 lab=VG}
-C {devices/lab_pin.sym} 2420 1780 0 0 {name=l200 lab=VDD}
-T {L 30u: bias of the diodes, off in sleep} 40 2070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2030 0 0 {name=MNGB l=30u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2000 0 0 {name=l201 lab=VG}
-C {devices/lab_pin.sym} -20 2030 0 0 {name=l202 lab=EN}
-C {devices/lab_pin.sym} 20 2060 0 0 {name=l203 lab=VSS}
-C {devices/lab_pin.sym} 20 2030 0 0 {name=l204 lab=VSS}

@@ -570,9 +570,6 @@ set rows [list \
         {start_mpen {mos $P 0.5 0.13 1 {start_sa start_enb VDD VDD}}} \
         {start_mpp {mos $P 0.5 0.13 1 {start_sp start_preb start_sa VDD}}} \
         {start_mpw {mos $P 0.3 10 1 {start_sp VSS start_sa VDD}}} \
-        {start_mpg {mos $P 1 0.5 1 {start_kd start_vg GATE VDD}}} \
-        {start_mpg1 {mos $P 0.3 1 1 {start_vg1 start_vg1 VDD VDD}}} \
-        {start_mpg2 {mos $P 0.3 1 1 {start_vg start_vg start_vg1 VDD}}} \
     ]] \
     [list pmos_floor [list \
         {start_mpf1 {mos $P 0.3 30 1 {start_fa start_enb VDD VDD}}} \
@@ -622,10 +619,8 @@ set rows [list \
         {start_mnd {mos $N 0.5 0.13 1 {start_sd start_dn VSS VSS}}} \
         {start_mndl {mos $N 0.5 0.13 1 {start_sn start_dn start_sd VSS}}} \
         {start_mnc {mos $N 0.3 0.13 1 {start_sn start_enb VSS VSS}}} \
-        {start_mnk {mos $N 0.3 10 1 {GATE start_sn start_ks VSS}}} \
+        {start_mnk {mos $N 0.3 7 1 {GATE start_sn start_ks VSS}}} \
         {start_mnks {mos $N 1 0.13 1 {start_ks EN VSS VSS}}} \
-        {start_mnk2 {mos $N 0.5 4 1 {start_kd start_sn start_ks VSS}}} \
-        {start_mngb {mos $N 0.3 30 1 {start_vg EN VSS VSS}}} \
         {start_mncfa {mos $N 0.3 0.13 1 {start_fa start_enb VSS VSS}}} \
         {start_mncfb {mos $N 0.3 0.13 1 {start_fb start_enb VSS VSS}}} \
         {start_mncfc {mos $N 0.3 0.13 1 {start_fc start_enb VSS VSS}}} \
