@@ -10,12 +10,12 @@ xamp VDD VSS ENB VB VA GATE bgr_opamp
 xstart VDD VSS EN PRE GATE VA bgr_startup
 
 * OPERATING POINT
-* The awake state at the typical corner, for a plain op with EN high. ngspice scopes nodesets in a
-* subcircuit to each instance. The start-up's detector needs its released state as well, or the op
-* falls back to a transient (doc/failures/bench-plain-op.md).
-.nodeset v(GATE)=0.5998 v(VA)=0.6374 v(VB)=0.6370 v(VBG)=0.3999 v(IBN)=0.4257
-+ v(xamp.N1)=0.7931
-+ v(xstart.VR)=0.5464 v(xstart.FB)=0.9822 v(xstart.FC)=0.8337 v(xstart.NT)=0.2817
-+ v(xstart.TU)=0.8809 v(xstart.CS)=0.3799 v(xstart.DM)=0.8027 v(xstart.RS)=0.7750
+* The awake state at the slow corner, for a plain op with EN high. ngspice scopes nodesets in a
+* subcircuit to each instance. The start-up's detector needs its released state as well (VR and
+* NT at their levels, X and DN high, SN low), or the op falls back to a transient
+* (doc/failures/bench-plain-op.md).
+.nodeset v(GATE)=0.4358 v(VA)=0.7328 v(VB)=0.7325 v(VBG)=0.4009 v(IBN)=0.4706
++ v(xamp.N1)=0.6016 v(xstart.VR)=0.6630 v(xstart.NT)=0.3825 v(xstart.X)=1.0
++ v(xstart.DN)=1.0 v(xstart.SN)=0
 
 .ends
