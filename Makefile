@@ -17,7 +17,8 @@ SEQUENCER := build/duty/duty_seq.vvp
 comma := ,
 space := $(empty) $(empty)
 
-CROSSINGS := sf_cold,fs_cold,sf_hot,fs_hot,ff_low,ss_high,ss_bcs,ff_wcs
+CROSSINGS := sf_cold,fs_cold,sf_hot,fs_hot,ff_low,ss_high,ss_bcs,ff_wcs,sf_mix,fs_mix
+MIXED := sf_mix,fs_mix
 
 .PHONY: all wake seq flow netlists layout sequencer plots pre_sweep crossed test unit signoff pending \
 	clean mismatch model_params model_params_files model_check linearity wake_overlay
@@ -74,13 +75,18 @@ pre_sweep: netlists layout
 	  signoff sim $(CONFIG) wake --corner typical,slow,fast --at gain=1,2 --at tpre=300n,500n,1u \
 	    -j $(RECORD_JOBS) --out build/pre_sweep; } 2>&1 | tee build/records/pre_sweep.txt
 
+# crossed also wakes the bandgap at the mixed corners on its schematic, where a start-up that
+# re-arms on its own ringing showed first.
 crossed: netlists layout
 	@mkdir -p build/records
 	{ date -u; git rev-parse --short HEAD; \
 	  signoff sim signoff/crossed.toml startup_step loop_core psrr tc --corner $(CROSSINGS) \
 	    -j $(RECORD_JOBS) --out build/crossed/bandgap; \
 	  signoff sim signoff/crossed.toml wake loop_buf carry --corner $(CROSSINGS) --at gain=1,2 \
-	    -j $(RECORD_JOBS) --out build/crossed/channel; } 2>&1 | tee build/records/crossed.txt
+	    -j $(RECORD_JOBS) --out build/crossed/channel; \
+	  signoff sim signoff/crossed.toml toggle --corner $(MIXED) -j $(RECORD_JOBS) --out build/crossed/toggle; \
+	  signoff sim signoff/crossed.toml toggle --corner $(MIXED) --schematic -j $(RECORD_JOBS) \
+	    --out build/crossed/toggle_schematic; } 2>&1 | tee build/records/crossed.txt
 
 # mismatch runs the tc bench at typical over 100 mismatch samples and writes doc/mismatch.md.
 mismatch: netlists layout

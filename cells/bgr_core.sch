@@ -239,8 +239,8 @@ C {devices/lab_pin.sym} 2720 220 0 0 {name=l244 lab=ND}
 C {devices/lab_pin.sym} 2680 250 0 0 {name=l245 lab=ND}
 C {devices/lab_pin.sym} 2720 280 0 0 {name=l246 lab=VSS}
 C {devices/lab_pin.sym} 2720 250 0 0 {name=l247 lab=VSS}
-T {CA 18u x 18u: with the drawn wiring, VA as slow as VE2 (72 units and about 0.45 pF of wire), so the op-amp sees no false error while the core rises or winds down} 2740 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 500 0 0 {name=CA model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+T {CA 19u x 19u: with the drawn wiring, VA as slow as VE2 (72 units and about 0.45 pF of wire), so the op-amp sees no false error while the core rises or winds down} 2740 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 500 0 0 {name=CA model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 470 0 0 {name=l250 lab=VA}
 C {devices/lab_pin.sym} 2700 530 0 0 {name=l251 lab=VSS}
 T {L 0.13u: sleep clamp, VA starts every wake at VSS} 40 2570 0 0 0.2 0.2 {}

@@ -202,8 +202,8 @@ C {devices/lab_pin.sym} 2120 720 0 0 {name=l125 lab=SA}
 C {devices/lab_pin.sym} 2080 750 0 0 {name=l126 lab=PREB}
 C {devices/lab_pin.sym} 2120 780 0 0 {name=l127 lab=SP}
 C {devices/lab_pin.sym} 2120 750 0 0 {name=l128 lab=VDD}
-T {L 10u: slow arm without PRE} 40 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPW l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L 1u: arms the kick within 20 ns without PRE too, because the kick itself is weak} 40 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPW l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l129 lab=SA}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l130 lab=VSS}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l131 lab=SP}

@@ -569,7 +569,7 @@ set rows [list \
         {start_mpd {mos $P 0.5 0.13 1 {start_sn start_dn start_sp VDD}}} \
         {start_mpen {mos $P 0.5 0.13 1 {start_sa start_enb VDD VDD}}} \
         {start_mpp {mos $P 0.5 0.13 1 {start_sp start_preb start_sa VDD}}} \
-        {start_mpw {mos $P 0.3 10 1 {start_sp VSS start_sa VDD}}} \
+        {start_mpw {mos $P 0.3 1 1 {start_sp VSS start_sa VDD}}} \
     ]] \
     [list pmos_floor [list \
         {start_mpf1 {mos $P 0.3 30 1 {start_fa start_enb VDD VDD}}} \
@@ -633,7 +633,7 @@ set rows [list \
     [list res [resistors res $ladder]] \
     [list res_aux [resistors res_aux $auxiliary]] \
     [list tap_res [list {tap_res {tap 50 VSS}}]] \
-    [list cap [list {amp_cc1 {mim 25.5 25.5 {amp_nz GATE}}} {amp_cc2 {mim 25.5 25.5 {amp_nz GATE}}} {core_ca {mim 18 18 {VA VSS}}}]] \
+    [list cap [list {amp_cc1 {mim 25.5 25.5 {amp_nz GATE}}} {amp_cc2 {mim 25.5 25.5 {amp_nz GATE}}} {core_ca {mim 19 19 {VA VSS}}}]] \
 ]
 set rows [subst $rows]
 draw $rows {VDD VSS EN PRE VBG IBN} {PRE start_preb}
