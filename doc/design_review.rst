@@ -322,6 +322,98 @@ collapsed and restarted every 0.5 us. CA, 0.34 pF on VA, balances the two nodes
 (doc/failures/bandgap-q2-array-collapse.md). The tc bench, which wakes the channel at every
 temperature from -40 to 85 C, covers it.
 
+Review of the revised bandgap
+-----------------------------
+
+The revised bandgap was reviewed from a clean-clone CI run of bbaa971, from single-corner runs of
+copies of the project's decks on the schematic and on the extraction, and from the same decks run
+on a public Banba bandgap on this kit. A fourth part of the review, on the plan for fifteen
+ladders on one reference, found V11. Figures below name their runs, and the start-up's are from
+`signoff sim` of signoff/bandgap.toml and signoff/crossed.toml on the extraction at the commit
+that the README's CI run names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - After a 200 ns sleep at sf, 1.08 V, -40 C with resistors and npn wcs and capacitors bcs,
+       the schematic core fell into a relaxation oscillation (VBG 0.15 to 0.84 V every 0.11 us)
+       because VR kept its charge through the sleep and the detector re-armed on the ringing.
+       On the extraction VBG peaked at 2.2 to 2.7 times its final value at every corner.
+     - high
+     - Every start-up node that holds charge is clamped in sleep, and so are VA, VB, the core
+       replica's node and the op-amp's ND and NZ. The replica current stops once the detector
+       has released, so VR falls to the floor's level and only a collapse re-arms the kick. The
+       kick is a 0.3/7 um sink released at once, ENL holds N1 for about 50 ns, and CA is 19 um
+       so that VA is as slow as the drawn VE2 (doc/failures/bgr-startup-rearm-ringing.md,
+       bgr-startup-kick-overshoot.md).
+     - toggle rows at typical, slow and fast (signoff/bandgap.toml) and at sf_mix and fs_mix
+       (signoff/crossed.toml), toggle_short over 20 samples at fs_mix, the dip bench, the
+       kick_length fault, and the schematic toggle in `make crossed`
+   * - V2
+     - Without PRE the schematic bandgap took 1.327 us to 0.1% at slow.
+     - medium
+     - The arm without PRE goes through a 0.3/1 um PMOS, so the weak kick starts within tens of
+       nanoseconds either way.
+     - toggle_nopre and toggle_nopre_mix rows, each wake to 1.2 us
+   * - V3
+     - The npn units run below the card's stated 0.65 V of VBE at 25 C too.
+     - low
+     - The tc bench prints VBE of Q1 and of a Q2 unit at 25 and 85 C, and the datasheet states
+       that the curves from room temperature up rest on the card's Gummel fit.
+     - tc bench (vbe_q1_room_v, vbe_q2_room_v), tests/tc_post.test
+   * - V4
+     - The sequencer bench passed a channel whose outputs were NaN.
+     - high
+     - NaN samples of VTH and VBG and any model error fail seq_tb, and seq.tcl fails on an ERROR
+       line or an unparsed figure. The raw-file reader refuses nan and inf values.
+     - seq_bench row, tests/seq.test (RANGE driven to z must fail), tests/measure.test
+   * - V5
+     - The model exempted every pin unknown from time 0, for ever.
+     - medium
+     - Only en and pre are exempt, each until it is first known, and pins are judged from 1 ps
+       after time 0 (doc/failures/model-unknown-exemption.md).
+     - model_check (40 cases)
+   * - V6
+     - The model missed a supply collapse and a non-finite supply or temperature.
+     - medium
+     - A warning of its own below vdd_min_v, and a non-finite vdd or temp counts as unknown.
+     - model_check
+   * - V7
+     - The small-signal benches compared only VBG with the ramp's end.
+     - medium
+     - Every main net (VBG, VA, VB, GATE, IBN, N1, OUT, refbuf's OUT1, VREF, VTH) is checked
+       right after op, and the run stops there, so the log names the state.
+     - loop_core, loop_buf, psrr, noise rows, tests/op_state.test
+   * - V8
+     - The psrr deck's supply was ideal.
+     - low
+     - VDD through 5 Ohm, with the rejection taken at the VDD pin.
+     - psrr row
+   * - V9
+     - A plain op of the bandgap, as an integrator runs it, fell back to a transient.
+     - high
+     - Nodesets in spice/bandgap.spice on the main nets and on the start-up detector's released
+       state, and in spice/strobe_ref.spice on refbuf's nets (doc/failures/bench-plain-op.md).
+     - op_bandgap and op_channel rows at typical, slow and fast
+   * - V10
+     - The README said nothing was open while T4, T8 and E3 to E5 were.
+     - low
+     - signoff/pending holds a row of the project's own for each of them.
+     - signoff/pending
+   * - V11
+     - The ladder's bit drivers turned a leg's pull-down on while its gate still conducted, and a
+       255-to-0 step drew 3.74 pC from VREF at fast.
+     - medium
+     - Break-before-make drivers in every bit slice (doc/failures/dac-driver-overlap.md).
+     - dac_step_charge row at typical, slow and fast
+
 Departures from the plan
 ------------------------
 
