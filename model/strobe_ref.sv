@@ -56,7 +56,7 @@ module strobe_ref #(
 
     // CORE
     real start_ns, release_ns;               // EN edge to the core leaving zero, and to the detector's release
-    real kick_drop;                          // VDD less the level the start-up sink drives VBG to
+    real kick_drop;                          // VDD less the level the start-up leaves VBG at
     real core_rise, core_slew, core_tau_ns;  // V/ns, V/ns, ns
     real vbg_t0, vbg_vdd0;
     real vbg_c[3], vbg_d[3];                 // VBG and its supply sensitivity, polynomials in T - vbg_t0
@@ -273,7 +273,7 @@ module strobe_ref #(
 
         since = $realtime - armed_at;
 
-        // core: zero until the sink acts, driven high by the sink, then the loop takes over
+        // core: zero until the sink acts, then to the level the start-up leaves it at, then the loop
         if (since < start_ns)
             core = 0.0;
         else if (since < release_ns)

@@ -73,12 +73,14 @@ proc blocks::core {} {
     set startup [model_fit::startup $times $vbg $edge $final]
     # The time constant is the one with which the model's slew and exponential reach the 0.4% band
     # when the block does. The fall of PRE disturbs VBG by about 0.5% at 0.5 us, an event of its
-    # own that the model leaves out, so the block's settling is read before it. At slow the core
-    # is still recovering from its undershoot when PRE falls, and its settling is then read over
-    # the whole run, the small step at PRE's fall included.
+    # own that the model leaves out, so the block's settling is read before it. Where the core is
+    # released after PRE falls, or is still recovering then, its settling is read over the whole
+    # run, the small step at PRE's fall included.
     set release [expr {$edge + [dict get $startup release]}]
     lassign [model_fit::window $times $vbg 0 [expr {$edge + $pre}]] early_times early_vbg
-    if {[catch {measure::settle_time $early_times $early_vbg $release $final $tolerance} settled]} {
+    if {$release >= $edge + $pre} {
+        set settled [measure::settle_time $times $vbg $release $final $tolerance]
+    } elseif {[catch {measure::settle_time $early_times $early_vbg $release $final $tolerance} settled]} {
         if {![string match "*never settled*" $settled]} {
             error $settled
         }
@@ -233,7 +235,11 @@ proc blocks::model_params {target} {
     foreach select {0 1} {
         set buffer [buffer $select [dict get $startup kick]]
         dict set params buf_gain_r$select [dict get $buffer gain]
-        dict set params buf_overload_drop_r${select}_v [expr {$vdd - [dict get $buffer overload]}]
+        # The buffer's upper limit counts only where it held VREF below gain times the start-up's
+        # level. With a level below the final value it never does, and the limit is VDD.
+        set overload [dict get $buffer overload]
+        set limited [expr {$overload < [dict get $buffer gain] * [dict get $startup kick] - 0.02}]
+        dict set params buf_overload_drop_r${select}_v [expr {$limited ? $vdd - $overload : 0.0}]
         dict set params buf_recovery_r${select}_ns [expr {[dict get $buffer recovery] * 1e9}]
         dict set params buf_slew_r${select}_v_per_us [expr {[dict get $buffer slew] * 1e-6}]
         dict set params buf_tau_r${select}_ns [expr {[dict get $buffer tau] * 1e9}]

@@ -114,23 +114,57 @@ proc model_fit::equivalent_tau {delta rate epsilon duration} {
     return [expr {sqrt($low * $high)}]
 }
 
-# Start-up of the core after the EN edge: the time at which VBG leaves zero, the level the sink
-# drives it to, and its rise, release and fall, each read as a straight slew line.
+# Start-up of the core after the EN edge: the time at which VBG leaves zero, the level the start-up
+# leaves it at, and its rise, release and final approach, each read as a straight slew line. A
+# kick that drives VBG above 1.2 times its final value is the level, and the approach is the fall
+# from it. Otherwise the approach is the last rise through 80% of the final value, from the lowest
+# point before it: the dip where the detector releases the kick, or the rise itself.
 proc model_fit::startup {times values edge final} {
     set stop [lindex $times end]
     set rise_mid [crossing $times $values [expr {0.5 * $final}] $edge rise]
-    lassign [peak $times $values $rise_mid $stop] kick kick_time
-    if {$kick < 1.2 * $final} {
-        error "startup: VBG peaks at $kick, no start-up excursion above $final to fit"
+    lassign [peak $times $values $rise_mid $stop] top top_time
+    if {$top >= 1.2 * $final} {
+        set rise [slew $times $values 0.0 $top $edge]
+        set fall [slew $times $values $top $final $top_time]
+        set kick $top
+    } else {
+        set level [expr {0.8 * $final}]
+        set ups [lmap t [measure::edges $times $values $level rising] {
+            if {$t < $rise_mid} continue
+            set t
+        }]
+        if {$ups eq {}} {
+            error "startup: VBG never rises through 80% of $final after $rise_mid"
+        }
+        set up [lindex $ups end]
+        set from $rise_mid
+        foreach t [measure::edges $times $values $level falling] {
+            if {$t > $rise_mid && $t < $up} {set from $t}
+        }
+        lassign [trough $times $values $from $up] kick kick_time
+        set rise [slew $times $values 0.0 $kick $edge]
+        set fall [slew $times $values $kick $final $kick_time]
     }
-    set rise [slew $times $values 0.0 $kick $edge]
-    set fall [slew $times $values $kick $final $kick_time]
     return [dict create \
         start [expr {[dict get $rise departure] - $edge}] \
         rise_rate [dict get $rise rate] \
         kick $kick \
         release [expr {[dict get $fall departure] - $edge}] \
         fall_rate [dict get $fall rate]]
+}
+
+# Lowest value within [from, to] and its time, the interpolated value at from included.
+proc model_fit::trough {times values from to} {
+    set best [measure::sample_at $times $values $from]
+    set when $from
+    foreach t $times v $values {
+        if {$t < $from || $t > $to} continue
+        if {$v < $best} {
+            set best $v
+            set when $t
+        }
+    }
+    return [list $best $when]
 }
 
 # Coefficients c0 c1 c2 of c0 + c1 (x - x0) + c2 (x - x0)^2 through three points.

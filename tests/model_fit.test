@@ -68,10 +68,34 @@ test startup-lines {start, kick, release and both rates of a piecewise-linear st
         [near [dict get $fit fall_rate] 8e6 0.01]
 } -result {1 1 1 1 1}
 
-test startup-no-kick {a start-up with no excursion above the final value fails} -body {
+test startup-no-kick {a plain rise to the final value is read as a rise to half of it and an approach from there} -body {
     lassign [sampled 1e-6 0.5e-9 {expr {$t < 40e-9 ? 0.0 : min(30e6 * ($t - 40e-9), 0.4)}}] times values
+    set fit [model_fit::startup $times $values 0 0.4]
+    list [near [dict get $fit start] 40e-9 0.01] [near [dict get $fit kick] 0.2 0.01] \
+        [near [dict get $fit rise_rate] 30e6 0.01] [near [dict get $fit release] 46.67e-9 0.01] \
+        [near [dict get $fit fall_rate] 30e6 0.01]
+} -result {1 1 1 1 1}
+
+# 0 V until 40 ns, up at 20 V/us to 0.39 V, down at 10 V/us from 300 ns to 0.25 V, up at 2 V/us
+# from 400 ns to 0.4 V
+proc dip_wave {t} {
+    if {$t < 40e-9} {return 0.0}
+    if {$t < 300e-9} {return [expr {min(20e6 * ($t - 40e-9), 0.39)}]}
+    if {$t < 400e-9} {return [expr {max(0.39 - 10e6 * ($t - 300e-9), 0.25)}]}
+    return [expr {min(0.25 + 2e6 * ($t - 400e-9), 0.4)}]
+}
+
+test startup-dip {a start-up released into a dip below its final value: the dip is the level and the last rise the approach} -body {
+    lassign [sampled 1.5e-6 0.5e-9 {dip_wave $t}] times values
+    set fit [model_fit::startup $times $values 0 0.4]
+    list [near [dict get $fit start] 40e-9 0.01] [near [dict get $fit kick] 0.25 0.001] \
+        [near [dict get $fit release] 400e-9 0.01] [near [dict get $fit fall_rate] 2e6 0.01]
+} -result {1 1 1 1}
+
+test startup-never-up {a start-up that never rises through 80% of its final value fails} -body {
+    lassign [sampled 1e-6 0.5e-9 {expr {$t < 40e-9 ? 0.0 : min(30e6 * ($t - 40e-9), 0.3)}}] times values
     model_fit::startup $times $values 0 0.4
-} -returnCodes error -match glob -result {*no start-up excursion*}
+} -returnCodes error -match glob -result {*never rises through 80%*}
 
 # VBG POLYNOMIAL
 test quadratic-back {coefficients of 0.4 - 1e-6 (T - 25) - 1e-7 (T - 25)^2 from -40, 25 and 85 C} -body {

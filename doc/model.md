@@ -22,10 +22,10 @@ The model's timing comes from the parameter file alone. The files are made at th
 
 With EN low all three outputs are 0 V and the state is cleared, so every wake starts alike. The wake is timed from the first instant at which EN and PRE are both high (t = 0 below).
 
-- Start-up: VBG stays at 0 V until `start_ns`, then rises at `core_rise_v_per_us` towards VDD - `kick_drop_v`, the level to which the start-up's sink drives it.
-- Core loop: from `release_ns`, when the detector ends the sink, VBG settles to its final value with dv/dt = (VBG_final - v) / `core_tau_ns`, limited to `core_slew_v_per_us`.
+- Start-up: VBG stays at 0 V until `start_ns`, then rises at `core_rise_v_per_us` towards VDD - `kick_drop_v`, the level at which the start-up leaves it. With the present start-up that level is below the final value: it is the dip where the detector releases the kick.
+- Core loop: from `release_ns`, the start of VBG's final approach, VBG settles to its final value with dv/dt = (VBG_final - v) / `core_tau_ns`, limited to `core_slew_v_per_us`.
 - Final value: VBG_final = sum over k of (`vbg_c<k>` + `vbg_d<k>` (VDD - `vbg_vdd0_v`)) (T - `vbg_t0_c`)^k, for k = 0, 1, 2.
-- Buffer: VREF follows min(G VBG, VDD - `buf_overload_drop_r<r>_v`) directly until `release_ns` + `buf_recovery_r<r>_ns`, because the buffer is overloaded while the sink holds VBG high. It then settles towards G VBG at `buf_slew_r<r>_v_per_us` and `buf_tau_r<r>_ns`. G is `buf_gain_r<r>`, and r is 0 for RANGE low and 1 for RANGE high.
+- Buffer: VREF follows min(G VBG, VDD - `buf_overload_drop_r<r>_v`) directly until `release_ns` + `buf_recovery_r<r>_ns`, because the buffer is overloaded while a kick holds VBG above its final value (with the present start-up it is not, and the recovery is the buffer's own delay). It then settles towards G VBG at `buf_slew_r<r>_v_per_us` and `buf_tau_r<r>_ns`. G is `buf_gain_r<r>`, and r is 0 for RANGE low and 1 for RANGE high.
 - DAC: VTH settles to VREF times the sum of `dac_w<k>_r<r>` over the bits that are set, with the ladder's time constant `dac_tau_ns`.
 - Minimum supply: below `vdd_min_v` VBG collapses to 0 V, and VREF and VTH with it. When VDD comes back the wake carries on from the collapsed state, so VBG regrows at the core's slew and time constant. The circuit's VBG rises gradually over the few hundred millivolts of supply below `vdd_min_v`, which the model leaves out.
 
@@ -70,7 +70,7 @@ Each block run is a plain ngspice deck beside the benches, with its title line. 
 
 | Parameters | Block run | Rule |
 |---|---|---|
-| start_ns, core_rise_v_per_us, kick_drop_v, release_ns, core_slew_v_per_us | bandgap from its sleep operating point, EN and a 0.5 us PRE, with a 100 fF stand-in for the buffer input and a copy of the buffer's bias mirror on IBN | the rise and the fall after the peak are each read between their 80% and 20% points, and start and release are where those straight lines leave 0 V and the peak |
+| start_ns, core_rise_v_per_us, kick_drop_v, release_ns, core_slew_v_per_us | bandgap from its sleep operating point, EN and a 0.5 us PRE, with a 100 fF stand-in for the buffer input and a copy of the buffer's bias mirror on IBN | the rise and the final approach are each read between their 80% and 20% points, and start and release are where those straight lines leave 0 V and the level. The level is the peak where VBG goes above 1.2 times its final value, and otherwise the lowest point before VBG's last rise through 80% of its final value |
 | core_tau_ns | the same run, before PRE falls | the time constant with which the slew-then-exponential equation reaches the 0.4% band when VBG does |
 | vbg_c0..2, vbg_d0..2 | the same bandgap at -40, 25 and 85 C, each at 1.08 and 1.32 V | quadratics through the mean of the two supplies and through their slope |
 | vdd_min_v | bandgap with EN high and no PRE, supply ramped from 0 V to the corner's supply in 100 us | supply at which VBG first comes within 5% of its value at the end of the run |
