@@ -2,11 +2,10 @@ R-2R full-scale code steps, charge drawn from VREF, with the bandgap, refbuf and
 
 .include spice/bandgap.spice
 
-* Code 255 is set before enable. The code falls to 0 at tfall and returns to 255 at trise.
+* Code 255 is set before enable. The code falls to 0 at 2 us and returns to 255 at 3 us, the
+* edges that the measurements below are taken from.
 .param tedge=100p
 .param ten=200n
-.param tfall=2u
-.param trise=3u
 .param vfs={0.4*gain}
 
 * SUPPLIES
@@ -27,7 +26,7 @@ XMenp enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMenn enb en 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 * CODE PINS
-Vcode code_s 0 PWL(0 {vdd} {tfall} {vdd} {tfall+tedge} 0 {trise} 0 {trise+tedge} {vdd})
+Vcode code_s 0 PWL(0 {vdd} 2u {vdd} {2u+tedge} 0 3u 0 {3u+tedge} {vdd})
 Rb0 code_s b0 1k
 Rb1 code_s b1 1k
 Rb2 code_s b2 1k
@@ -55,8 +54,7 @@ Cw_enb enb 0 20f
 * COMPARATOR LOAD
 * the reference input follows the ideal threshold of each code
 Ibias vddc ibias 10u
-Vinn vinn_s 0 PWL(0 {vfs*255/256} {tfall} {vfs*255/256} {tfall+tedge} 0 {trise} 0
-+ {trise+tedge} {vfs*255/256})
+Vinn vinn_s 0 PWL(0 {vfs*255/256} 2u {vfs*255/256} {2u+tedge} 0 3u 0 {3u+tedge} {vfs*255/256})
 Rinn vinn_s vinn 10k
 Xcmp vddc 0 vth vinn outp outn ibias cmp_pair
 
