@@ -21,13 +21,13 @@ Iinj 0 gate dc 0 ac 0
 * WIRE AND NEXT-STAGE LOADS
 * The parts are simulated from their schematics, so the wiring capacitance of the drawn bandgap's
 * extraction (to VSS plus coupling) is added here, with the buffer's input and bias on VBG and IBN.
-Cgate gate 0 119f
-Cout out 0 119f
-Cva va 0 152f
-Cvb vb 0 71f
-Cve2 xcore.ve2 0 446f
-Cvbg vbg 0 102f
-Cibn ibn 0 94f
+Cgate gate 0 115f
+Cout out 0 115f
+Cva va 0 178f
+Cvb vb 0 77f
+Cve2 xcore.ve2 0 435f
+Cvbg vbg 0 116f
+Cibn ibn 0 101f
 
 .control
 * OPERATING POINT

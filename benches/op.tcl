@@ -64,22 +64,8 @@ proc awake_state {deck title body} {
         puts stderr "$deck: ramp in steps of $text: $message"
         set step [expr {$step / 10}]
     }
-    set path [file join $blocks::dir ${deck}_ramp.ic]
-    if {![file exists $path]} {
-        error "$deck: the ramp wrote no node voltages"
-    }
-    set handle [open $path r]
-    set nodes [dict create]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^\.ic\s+v\((\S+)\)\s*=\s*(\S+)} $line -> node value]} {
-            if {![string is double -strict $value]} {
-                error "$deck: '$line' holds no number"
-            }
-            dict set nodes $node $value
-        }
-    }
-    close $handle
-    if {![dict exists $nodes vbg] || abs([dict get $nodes vbg] - 0.4) > 0.04} {
+    set nodes [blocks::ramp_end [file join $blocks::dir ${deck}_ramp.ic]]
+    if {abs([dict get $nodes vbg] - 0.4) > 0.04} {
         error "$deck: the ramp did not end in the awake state"
     }
     return $nodes

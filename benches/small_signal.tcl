@@ -46,27 +46,6 @@ proc write_run {name title body control {includes {}}} {
     blocks::write_deck $name $title "$body\n$control\n.end\n" $includes
 }
 
-# Node voltages that wrnodev wrote, as .ic lines, in a dict of node name to value.
-proc ramp_end {path} {
-    if {![file exists $path]} {
-        error "the ramp wrote no node voltages ($path)"
-    }
-    set handle [open $path r]
-    set nodes [dict create]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^\.ic\s+v\((\S+)\)\s*=\s*(\S+)} $line -> node value]} {
-            if {![string is double -strict $value]} {
-                error "$path: '$line' holds no number"
-            }
-            dict set nodes $node $value
-        }
-    }
-    close $handle
-    if {![dict exists $nodes vbg]} {
-        error "$path holds no voltage of vbg"
-    }
-    return $nodes
-}
 
 if {[catch {
     blocks::prepare
@@ -87,7 +66,7 @@ if {[catch {
         set seconds [expr {$seconds / 10}]
     }
     puts [format "ramp_step_ns = %.3g" [expr {$seconds * 1e9}]]
-    set nodes [ramp_end [file join $blocks::dir ${deck}_ramp.ic]]
+    set nodes [blocks::ramp_end [file join $blocks::dir ${deck}_ramp.ic]]
     set vbg [dict get $nodes vbg]
     if {abs($vbg - 0.4) > 0.04} {
         error "the ramp ended at VBG = $vbg V, not in the awake state"

@@ -125,3 +125,25 @@ proc blocks::without_nodesets {text {includes 0}} {
     }
     return [join $kept \n]
 }
+
+# Node voltages that wrnodev wrote, as .ic lines, in a dict of node name to value.
+proc blocks::ramp_end {path} {
+    if {![file exists $path]} {
+        error "the ramp wrote no node voltages ($path)"
+    }
+    set handle [open $path r]
+    set nodes [dict create]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^\.ic\s+v\((\S+)\)\s*=\s*(\S+)} $line -> node value]} {
+            if {![string is double -strict $value]} {
+                error "$path: '$line' holds no number"
+            }
+            dict set nodes $node $value
+        }
+    }
+    close $handle
+    if {![dict exists $nodes vbg]} {
+        error "$path holds no voltage of vbg"
+    }
+    return $nodes
+}
