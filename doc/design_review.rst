@@ -408,11 +408,17 @@ that the README's CI run names.
      - signoff/pending holds a row of the project's own for each of them.
      - signoff/pending
    * - V11
-     - The ladder's bit drivers turned a leg's pull-down on while its gate still conducted, and a
-       255-to-0 step drew 3.74 pC from VREF at fast.
-     - medium
-     - Break-before-make drivers in every bit slice (doc/failures/dac-driver-overlap.md).
-     - dac_step_charge row at typical, slow and fast
+     - The ladder's bit drivers turned a leg's pull-down on while its gate's NMOS half still
+       conducted. From an ideal VREF at fast a 255-to-0 step drew 3.74 pC. On refbuf, VREF fell to
+       VSS in the 0.4 V range at every corner, while the charge stayed at 0.10 to 0.34 pC.
+     - high
+     - Break-before-make drivers, PD = NOT(ON or (B and EN)) and ONB = NAND(B, EN, PDB), in eight
+       identical slices (doc/failures/dac-driver-overlap.md). The 255-to-0 charge is now -0.021
+       to 0.179 pC and VREF's dip 97 to 364 mV.
+     - dac_step bench at typical, slow, fast and the eight crossings. The dac_step_charge row did
+       not fail on the old drivers, because VREF collapsed and little charge crossed the probe,
+       so only the printed dip shows this fault on the real buffer.
+
 
 Departures from the plan
 ------------------------
