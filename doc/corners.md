@@ -1,5 +1,7 @@
 # Crossed corners
 
+This record was made on the bandgap before its start-up was revised for bounded overshoot (commit 66e2e5c and after), and `make crossed` has not been run again since; the mixed corners sf_mix and fs_mix, which it now covers, are held in CI by the rows of signoff/crossed.toml instead.
+
 The locked corners put slow NMOS with slow PMOS, low supply with cold and fast with hot. We also ran each block's shortest bench at the corners below, which the specification's ranges allow but the locked corners do not cross. They are defined in signoff/crossed.toml and run by `make crossed` outside CI. Every figure here is from that run on 2026-12-20, at commit f3e5d66 (`make crossed RECORD_JOBS=4`), with the bandgap simulated from its extraction, loop_core on its parts' schematics with the extraction's wiring loads, and the other blocks from their schematics (the record is build/records/crossed.txt).
 
 | Corner | MOS | Supply (V) | Temperature (C) | Resistors, capacitors, npn |

@@ -55,7 +55,7 @@ Every output of wake_seq comes from a flop and is low in reset. A sampled low of
 | Supply VDD | 1.08 to 1.32 V |
 | Temperature | -40 to 85 C |
 | VTH load | one comparator input (the cmp_pair preamplifier of the benches) |
-| PRE width | 0.3 to 1 us from EN's rise (doc/pre_sweep.md) |
+| PRE width | 0 or 0.3 to 1 us from EN's rise; the start-up is armed within about 20 ns of EN either way |
 | Sequencer clock | 50 MHz |
 
 ## Electrical characteristics

@@ -1,5 +1,7 @@
 # PRE-width sweep
 
+This record was made on the start-up before its revision for bounded overshoot (commit 66e2e5c and after) and has not been run again on the present one, whose weak kick is armed within about 20 ns of the enable edge with or without PRE (the toggle bench holds both cases).
+
 PRE arms the start-up's sink, and only the detector ends it, so the wake-up must not depend much on how long PRE stays high. `make pre_sweep` runs the wake bench with PRE of 0.3, 0.5 and 1 us at the three corners, in both ranges, with the bandgap simulated from its extraction. The figures below are from that run on 2026-12-20 at commit 6f45889 (`make pre_sweep RECORD_JOBS=7`, record: build/records/pre_sweep.txt), the circuit of the revised bandgap. Each is the wake-up time from the EN edge to VTH within 0.4% of its final value, for the start from sleep and, after the slash, for the start with every node at the opposite rail.
 
 | Corner | Range | PRE 0.3 us | PRE 0.5 us | PRE 1 us |
