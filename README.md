@@ -1,6 +1,6 @@
 # strobe-ref
 
-strobe-ref is the threshold reference for one comparator of a 4-bit flash converter in a spectrometer receiver, on IHP SG13G2. A current-mode (Banba) bandgap on npn13G2 makes 0.4 V, a PMOS-input two-stage Miller buffer scales it by 1 or 2, and an 8-bit voltage-mode R-2R ladder in rppd divides the buffered reference down to the comparator's threshold. The receiver sleeps between scans, so the channel is powered down between them and must give a threshold within 0.4% of its final value 2 us after enable, without trim. A precharge pulse (PRE, 0.5 us from the enable edge) arms the start-up's sink, so the core leaves its zero-current state within tens of nanoseconds of the enable edge, and a detector that compares VA with the VBE of a nine-unit replica of Q1 ends the sink, whatever the width of PRE.
+strobe-ref is the threshold reference for one comparator of a 4-bit flash converter in a spectrometer receiver, on IHP SG13G2. A current-mode (Banba) bandgap on npn13G2 makes 0.4 V, a PMOS-input two-stage Miller buffer scales it by 1 or 2, and an 8-bit voltage-mode R-2R ladder in rppd divides the buffered reference down to the comparator's threshold. The receiver sleeps between scans, so the channel is powered down between them and must give a threshold within 0.4% of its final value 2 us after enable, without trim. The start-up arms a weak sink on the core's mirror gate at every enable edge, with or without the precharge pulse (PRE, 0.5 us from the enable edge), and a detector that compares VA with the VBE of a nine-unit replica of Q1 ends it once Q1 carries about two thirds of its final current. Every node that could hold charge through a sleep is reset while EN is low, so every wake starts alike, and the detector has hysteresis, so it re-arms only when the core has collapsed.
 
 Supply is 1.08 to 1.32 V on sg13_lv devices, and temperature runs from -40 to 85 C. The wake-up sequencer wake_seq (rtl/wake_seq.sv) drives EN and PRE from a 50 MHz clock and raises ready 2.5 us after enable, and a real-number SystemVerilog model (model/strobe_ref.sv) stands in for the channel in system simulations.
 
@@ -41,23 +41,35 @@ EN high enables the channel, RANGE high selects the 0.8 V range and B7 is the MS
 `bandgap` (core, op-amp, start-up and enable inverter) is drawn by layout/bandgap.tcl, a Magic script that `make` runs from build/layout. It places the kit's generated MOS, rppd and MIM devices and the kit's npn13G2 cell by coordinates, row by row, and draws its own wires. Every pin is lifted to Metal2 and runs straight into the channel beside its row, where each net has its own Metal3 track, and nets that meet several channels are joined by a Metal4 trunk of their own. PRE and the start-up's inverted PRE keep an empty track and trunk slot on each side, because their edges otherwise coupled into GATE and moved VBG when PRE fell.
 
 - The 99 npn13G2 units form one array of 11 columns by 9 rows in common centroid, inside a ring of dummy units with every terminal on VSS and with substrate ties above and below. Q1's nine units are the 3 by 3 block in the middle and Q2's 72 units fill the rest. The nine units of the cascode replica (Q5) and the nine of the start-up replica (QR) are mirror images of each other about the middle row, and each of the four groups has its centroid on the centre unit. Every unit reaches its nets in the same way, by a Metal2 stub, a Metal3 track in its channel and a Metal4 trunk, so neither Q1's nor Q2's base or emitter path is favoured.
-- CA (VA to VSS, 15 by 15 um) sits beside the op-amp's compensation capacitor.
+- CA (VA to VSS, 19 by 19 um) sits beside the op-amp's compensation capacitor. Its size balances VA against the Q2 node VE2 with the drawn wiring on both.
 - The units of R2a, R2b, R1 and R4 are interleaved in one array about its middle, with a dummy at each end. The replica R2a and the op-amp's resistors form a second array, also with end dummies.
 - The core mirror (MP1 to MP4) is one array of 2.5 by 4 um fingers in common centroid, with the replica and bias legs at its ends. The op-amp's input pair and its load are each interdigitated ABBA.
 - Every port is labelled on its Metal4 trunk. Magic writes rppd without its EXTBlock layer, so the script writes one small GDS cell per resistor size that carries it, reads it back read-only and places it over each resistor.
 
 signoff/bandgap.toml (kind analog) runs DRC, LVS and extraction of the block and holds its own row, VBG within 0.1% of its final value at most 1.2 us after the EN edge. In signoff/strobe_ref.toml `bandgap` carries its layout key, so every bench that includes it simulates the extracted netlist, the wake-up row included. loop_core instantiates the parts and breaks the loop between them, so it stays on their schematics and carries the extracted wiring capacitance as bench loads. `make plots` draws doc/plots/bandgap_layout.png from the built GDS.
 
-In the clean-clone CI run of commit b8bc8d3 (see Results), signoff/bandgap.toml passed with zero DRC errors, an LVS match and the layout fault caught, and VBG settled in 0.59, 0.78 and 0.64 us at typical, slow and fast. The block is 75,657 um², of which the npn array with its dummy ring and ties is about 101 by 143 um. Its extraction gives this wiring capacitance on the nets that loop_core loads. The total includes the coupling to every other net, and loop_core takes the totals.
+In the clean-clone CI run of commit dac7514 (see Results), signoff/bandgap.toml passed with zero DRC errors, an LVS match, both faults caught (the layout fault by LVS, the start-up fault by the toggle peak row) and every row held, and VBG settled in 0.91, 1.10 and 0.97 us at typical, slow and fast. The block is 71,230 um², of which the npn array with its dummy ring and ties is about 101 by 143 um. Its extraction gives this wiring capacitance on the nets that loop_core loads (summed from the extracted netlist of the toggle bench at commit 66e2e5c, which has the same layout). The total includes the coupling to every other net, and loop_core takes the totals.
 
 | Net | To VSS (fF) | Total (fF) |
 |---|---|---|
-| GATE | 58.5 | 237.9 |
-| VA | 62.4 | 151.7 |
-| VB | 21.3 | 71.2 |
-| VBG | 27.0 | 52.2 |
-| IBN | 9.8 | 63.6 |
-| VE2 (Q2) | 345.0 | 445.6 |
+| GATE | 57.5 | 230.1 |
+| VA | 96.8 | 177.7 |
+| VB | 33.0 | 76.5 |
+| VBG | 11.1 | 65.8 |
+| IBN | 9.0 | 71.3 |
+| VE2 (Q2) | 363.7 | 435.4 |
+
+## Start-up after any sleep
+
+bgr_startup kicks the core with one weak sink (W/L 0.3/7 um, 2 to 6 uA) on GATE, which moves GATE at about 1 V/us, no faster than bgr_opamp can follow once VA wakes its tail. The sink is armed at every enable edge, at once with PRE and within about 20 ns without it. The detector compares VA with VR, the VBE of a nine-unit replica fed from GATE at 1/17 of a core leg, and ends the sink at once when Q1 carries more than that, near two thirds of its final current. Once released, the replica's current is switched off, so VR falls to the level its floor string gives it, about VT ln 10 lower, and only a core that has collapsed towards zero current re-arms the sink.
+
+- Every node that could hold charge through a sleep is clamped while EN is low: VR, the detector's tail bias NT and the internal nodes of both floor strings in bgr_startup, VA, VB and the cascode replica's node in bgr_core, and the load's gates (ND) and the Miller node (NZ) in bgr_opamp, whose output pull-up is also wider so that GATE is back at VDD within 20 ns. A wake after a sleep of 200 ns or 1 us then looks exactly like the first, and one after 20 ns close to it.
+- ENL holds the op-amp's first-stage output at VDD for about 50 ns after enable, long enough to pull it up when it woke low, and short enough that the op-amp meets the kick instead of winding up against it.
+- CA on VA is sized against VE2 with the drawn wiring on both, so that the op-amp sees no false error while the core rises. It sets the trade between the peak at the mixed corners and the wake at slow (doc/failures/bgr-startup-kick-overshoot.md).
+
+The toggle bench (benches/toggle.sp) runs the extracted bandgap through four wakes of 3 us in one transient: from the sleep operating point and after sleeps of 20 ns, 200 ns and 1 us, once with PRE and once without, and prints each wake's settling to 0.1% (the last time VBG is outside its band, so a late re-arm shows) and its peak over its final value. Rows of the project's own hold every wake to 1.2 us and the peak to 1.3 times the final value, at typical, slow and fast in signoff/bandgap.toml and at the mixed corners sf_mix and fs_mix (sf or fs, 1.08 V, -40 C, resistors and npn wcs, capacitors bcs) in signoff/crossed.toml. There a shorter deck (benches/toggle_short.sp, a first wake and one after 200 ns, with PRE) runs over 20 mismatch samples at fs_mix. The dip bench (benches/dip.sp) holds EN high while VDD falls to 0.6 V for 1 us, and its row holds VBG back within 0.1% of its final value 2 us after the supply returns. A planted fault (tests/faults/kick_length.patch) draws the sink at L 0.7 um, and the toggle peak row must fail.
+
+The hand-written levels carry nodesets on the main nets, on the start-up detector's released state and on refbuf's nets, which ngspice scopes to each instance, so that a plain `op`, as an integrator runs it, reaches the awake state. The op bench (benches/op.tcl) runs it on the leaf schematics and refuses the transient fallback. The channel's op converges at typical, slow and fast. The bandgap's alone converges at typical and slow, and falls back at fast, which is open (signoff/pending).
 
 ## Sequencer, model and duty-cycled run
 
@@ -71,43 +83,55 @@ wake_seq samples wake through two flops and drives en, pre and ready from flops.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit b8bc8d3 on 2026-12-20, which gave SIGNOFF PASS for signoff/strobe_ref.toml, signoff/bandgap.toml and signoff/crossed.toml in 23 minutes on 8 cores. For its first 20 minutes the machine also ran the mismatch record (`make mismatch` on four cores). A second clean-clone run, of commit eba45af, which changes documents and records only, gave SIGNOFF PASS three times with every figure the same in 17 minutes on 8 cores. The bandgap is simulated from its extraction in every bench but loop_core, and refbuf, dac_r2r and the comparator load from their schematics with estimated wire loads, so signoff labels these figures "on the schematic". The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs. doc/datasheet.md gives the same figures with the curves.
+The figures come from `.ci/run` on a clean clone of commit dac7514 on 2026-12-20, with the machine otherwise idle, which gave SIGNOFF PASS for signoff/bandgap.toml and signoff/strobe_ref.toml and SIGNOFF OPEN for signoff/crossed.toml, whose one open row is on the pending list, in 74 minutes on 8 cores, far over the 30 minutes the project aims at. It also failed signoff/strobe_ref.toml on two items that now stand on the pending list: the plain op of the bandgap alone, which fell back to a transient at slow and fast, and the msb_leg_length fault, whose model_dac run at fast could not be parsed. The nodesets of spice/bandgap.spice were changed after it, and converge at typical and slow in scratch runs of the op bench's deck, not at fast. The commits after it change documents, loop_core's bench loads (taken from the new extraction) and the one parser of the ramp's node voltages that the small-signal and op benches share, and their figures are named below where they differ. The bandgap is simulated from its extraction in every bench but loop_core and op, and refbuf, dac_r2r and the comparator load from their schematics with estimated wire loads, so signoff labels these figures "on the schematic". The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs. doc/datasheet.md gives the same figures with the curves.
 
 | Row | Limit | Typical | Slow | Fast | Simulated on |
 |---|---|---|---|---|---|
-| Wake-up to 0.4%, mid code, both ranges, both starts (us) | at most 2 | 0.57 | 0.71 | 0.57 | extracted bandgap |
+| Wake-up to 0.4%, mid code, both ranges, both starts (us) | at most 2 | 0.89 | 1.07 | 0.83 | extracted bandgap |
 | Drift of the 0.8 V output, box method (ppm/C) | at most 60 | 9.3 | 20.2 | 5.8 | extracted bandgap |
-| Supply rejection at 10 kHz, VTH (dB) | at least 40 | 53.2 | 55.2 | 54.5 | extracted bandgap |
-| Active current, code 85, 0.8 V range (uA) | at most 150 | 137.3 | | | extracted bandgap |
-| Power-down current (nA) | at most 500 | | | 67.0 | extracted bandgap |
-| Major carry 127 to 128, 30 mismatch samples, both ranges (LSB) | within 0.5 | -0.13 to +0.17 | | | extracted bandgap |
+| Supply rejection at 10 kHz, VTH, VDD through 5 Ohm (dB) | at least 40 | 53.2 | 55.3 | 54.9 | extracted bandgap |
+| Active current, code 85, 0.8 V range (uA) | at most 150 | 137.1 | | | extracted bandgap |
+| Power-down current (nA) | at most 500 | | | 76.8 | extracted bandgap |
+| Major carry 127 to 128, 30 mismatch samples, both ranges (LSB) | within 0.5 | -0.16 to +0.14 | | | extracted bandgap |
 | Worst threshold error, 5 codes, both ranges (%FS) | within 2 (typical), 5 | 0.21 | 0.38 | -0.09 | extracted bandgap |
-| VTH settled before ready, duty-cycled run, worst of 3 cycles (us) | at least 0 | 1.95 | 1.79 | 1.95 | extracted bandgap, wake_seq in Icarus |
-| Core loop phase margin (deg) | at least 45 | 69.7 | 75.0 | 63.9 | schematic parts, extracted wiring as loads |
-| Buffer loop phase margin, gain 1 / 2 (deg) | at least 45 | 83.1 / 67.3 | 88.2 / 70.0 | 76.7 / 63.8 | extracted bandgap |
+| VTH settled before ready, duty-cycled run, worst of 3 cycles (us) | at least 0 | 1.60 | 1.42 | 1.64 | extracted bandgap, wake_seq in Icarus |
+| Core loop phase margin (deg) | at least 45 | 70.6 | 76.3 | 64.5 | schematic parts, extracted wiring as loads |
+| Buffer loop phase margin, gain 1 / 2 (deg) | at least 45 | 83.6 / 67.5 | 88.8 / 70.2 | 77.1 / 64.0 | extracted bandgap |
 | VBG 20 us after a 100 us supply ramp (V) | 0.36 to 0.44 | 0.400 | 0.401 | 0.398 | extracted bandgap |
-| Model against transistors, wake-up time (%) | within 15 | -3.9 | +1.9 | -9.3 | model, extracted bandgap |
+| Model against transistors, wake-up time (%) | within 15 | +1.6 | +12.6 | +1.8 | | extracted bandgap |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
 | Sequencer setup / hold slack at slow and fast, 5% derate (ns) | at least 0 | 15.09 / 0.123 | | | routed, OpenSTA |
 | Sequencer routing violations | 0 | 0 | | | routed |
-| VBG 10 us after a 1 us supply ramp, from 0 V (V, own row) | 0.36 to 0.44 | 0.400 | 0.401 | 0.398 | extracted bandgap |
-| The same, 30 mismatch samples at slow (V, own row) | 0.36 to 0.44 | | 0.388 to 0.416 | | extracted bandgap |
-| Worst DNL, 256 codes, both ranges (LSB, own row) | at most 0.5 | 0.025 | 0.037 | 0.062 | model, transistor bit weights |
-| VBG within 0.1% after EN, bandgap alone (us, signoff/bandgap.toml) | at most 1.2 | 0.59 | 0.78 | 0.64 | extracted bandgap |
+| VBG 10 us after a 1 us supply ramp, from 0 V (V, own row) | 0.36 to 0.44 | 0.400 | 0.401 | 0.398 | | extracted bandgap |
+| The same, 30 mismatch samples at slow (V, own row) | 0.36 to 0.44 | | 0.390 to 0.408 | | extracted bandgap |
+| Worst DNL, 256 codes, both ranges (LSB, own row) | at most 0.5 | 0.025 | 0.037 | 0.062 | | model, transistor bit weights |
+| Plain op of the channel, awake (own row) | 1 | 1 | 1 | 1 | leaf schematics |
+| Charge from VREF on a 255-to-0 step, one ladder, both ranges (pC, own row) | within 0.4 | -0.009 to +0.104 | -0.021 to +0.041 | +0.028 to +0.179 | | extracted bandgap |
 | Output noise, 1 kHz to 1 MHz, .noise estimate (mVrms, stretch) | at most 0.5 | 0.23 | 0.21 | 0.25 | extracted bandgap |
-| Drift under mismatch, 20 samples (ppm/C, stretch) | at most 100 | 8.5 to 55.8 | | | extracted bandgap |
+| Drift under mismatch, 20 samples (ppm/C, stretch) | at most 100 | 7.7 to 51.3 | | | extracted bandgap |
 
-signoff/crossed.toml held psrr_fs_cold (52.8 dB), pm_core_fs_cold (70.3 degrees) and tc_fs (9.3 ppm/C) at fs, 1.08 V, -40 C. The bandgap alone draws 44.3 uA at typical (startup_step bench) against its share of 45 uA. The model bench's own wake-up figures, the duty bench's cycles and the sequencer's flow figures are in the datasheet. doc/corners.md, doc/mismatch.md, doc/pre_sweep.md and doc/linearity.md are recorded make targets, not CI. Each names the commit it was made at.
+The bandgap's own configuration, signoff/bandgap.toml, holds these rows on the extraction. Each toggle figure is the worst of its four wakes.
+
+| Row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| VBG within 0.1% after EN, settle bench (us) | at most 1.2 | 0.91 | 1.10 | 0.97 |
+| Toggle, with PRE, every wake settled to its end (us) | at most 1.2 | 0.93 | 1.10 | 1.02 |
+| Toggle, without PRE (us) | at most 1.2 | 0.95 | 1.15 | 1.03 |
+| Toggle, peak of VBG over final, with / without PRE | at most 1.3 | 1.112 / 1.063 | 1.110 / 1.082 | 1.111 / 1.071 |
+| Supply dip to 0.6 V for 1 us, VBG back within 0.1% after VDD returns (us) | at most 2 | 0.48 | 0.59 | 0.39 |
+
+signoff/crossed.toml held psrr_fs_cold (52.7 dB), pm_core_fs_cold (71.6 degrees) and tc_fs (9.3 ppm/C) at fs, 1.08 V, -40 C, and at the mixed corners sf_mix and fs_mix every toggle wake settled in 0.79 to 0.83 us with PRE and 0.80 to 0.83 us without, with peaks of 1.270 / 1.290 and 1.249 / 1.268. Over 20 mismatch samples at fs_mix the short toggle deck settled in 0.72 to 0.88 us, but its peak reached 1.239 to 1.338, over 1.3 in 4 samples, which is the open row. The bandgap alone draws 44.1 uA at typical (startup_step bench) against its share of 45 uA. The model bench's own wake-up figures, the duty bench's cycles and the sequencer's flow figures are in the datasheet. doc/corners.md, doc/mismatch.md, doc/pre_sweep.md and doc/linearity.md are recorded make targets, not CI. Each names the commit it was made at, and doc/corners.md and doc/pre_sweep.md were made before the start-up's revision and have not been run again.
 
 Notes on the figures:
-- The wake-up figure is the worse of two starts: from the sleep operating point, and from every high-impedance node at the rail opposite its sleep level. The width of PRE moves it by at most 72 ns between 0.3 and 1 us (doc/pre_sweep.md).
-- loop_core breaks the core loop at GATE with the IBN path live, on the parts' schematics, with the wiring capacitance of the drawn bandgap's extraction added as bench loads. loop_buf breaks the buffer loop between FB and INN with the same double-injection probe.
-- loop_core, loop_buf, psrr and noise are linearised at a converged DC operating point. benches/small_signal.tcl runs each deck's supply ramp once with uic, writes every node voltage at its end, and runs the deck's op and its AC or noise analysis from those nodesets. A run that falls back to ngspice's transient operating point, or whose VBG differs from the ramp's end by more than 1 mV, is refused (doc/failures/bench-loop-core-ramp-step.md). loop_core at fast converged from the second start, without nodesets on the npn thermal nodes (doc/failures/bench-nodeset-convergence.md).
+- The wake-up figure is the worse of two starts: from the sleep operating point, and from every high-impedance node at the rail opposite its sleep level. From sleep VTH peaks at 1.00 to 1.06 times its final value. From the opposite rail it starts at VDD, up to 5.4 times its final value in the 0.4 V range.
+- The wake-up at slow, 1.07 us in the 0.4 V range, is over the 1.0 us that the start-up's revision aimed to keep it at, and stands on the pending list.
+- loop_core breaks the core loop at GATE with the IBN path live, on the parts' schematics, with the wiring capacitance of the drawn bandgap's extraction added as bench loads. loop_buf breaks the buffer loop between FB and INN with the same double-injection probe. The run used loop_core's loads from the extraction before the start-up's revision. Commit 51ae644 takes them from the new extraction, and loop_core was not run again after it.
+- loop_core, loop_buf, psrr and noise are linearised at a converged DC operating point. benches/small_signal.tcl runs each deck's supply ramp once with uic, writes every node voltage at its end, runs the deck's op from those nodesets and refuses the start unless VDD, VBG, VA, VB, GATE, IBN, the op-amp's N1 and OUT, refbuf's first stage, VREF and VTH (those the deck has) are within 1 mV of the ramp's end, before any AC or noise analysis (doc/failures/bench-loop-core-ramp-step.md, bench-nodeset-convergence.md).
 - The noise figure is a small-signal estimate from .noise at the awake operating point.
-- The drift under mismatch over 100 samples (doc/mismatch.md) has a mean of 26.3 ppm/C, a sigma of 17.7 and a worst sample of 79.1 ppm/C. Its first 20 samples are the 20 of CI.
+- The drift under mismatch over 100 samples (doc/mismatch.md, made before the start-up's revision, which leaves the awake circuit's DC path as it was but for the sleep clamps) has a mean of 26.3 ppm/C, a sigma of 17.7 and a worst sample of 79.1 ppm/C.
 - The sequencer rows simulate no analog corner, so they are judged once. The flow times its own slow and fast Liberty corners.
 
-The planted faults are caught in the same run: refbuf's range switches with swapped gates (tests/faults/range_switch_swap.patch) fail function_typical with 87.8 %FS, an MSB ladder unit drawn 301 um long in place of 310 um (tests/faults/msb_leg_length.patch) moves the model's bit weights and fails model_dnl with 1.81 to 1.84 LSB at the three corners, a count in wake_seq that is not cleared when wake drops (tests/faults/wake_seq_count_kept.patch) fails seq_bench with 106 failures, and every npn unit's base drawn to the Q2 node (tests/faults/q1_base_to_q2.patch) fails the bandgap's LVS. `signoff/pending` holds every open item with its reason: the rows T4, T8 and E3 to E5 of doc/design_review.rst, which stay open until refbuf and dac_r2r are drawn, as rows of the project's own, and the op_bandgap row, whose plain op of the bandgap alone still falls back to a transient at typical and slow.
+The planted faults in the same run: refbuf's range switches with swapped gates (tests/faults/range_switch_swap.patch) failed function_typical, a count in wake_seq that is not cleared when wake drops (tests/faults/wake_seq_count_kept.patch) failed seq_bench, every npn unit's base drawn to the Q2 node (tests/faults/q1_base_to_q2.patch) failed the bandgap's LVS, and the start-up's kick drawn at L 0.7 um (tests/faults/kick_length.patch) failed toggle_pre_peak. The MSB ladder unit drawn 301 um long (tests/faults/msb_leg_length.patch) was not counted, because its model_dac run at fast gave no value, and stands on the pending list. `signoff/pending` holds every open item with its reason: the rows T4, T8 and E3 to E5 of doc/design_review.rst, which stay open until refbuf and dac_r2r are drawn, the toggle peak over 20 mismatch samples at fs_mix with its three recorded attempts (doc/attempts/toggle_short_peak-1.md to -3.md), the wake-up at slow against the revision's 1.0 us, the plain op of the bandgap alone at fast, and the msb_leg_length fault.
 
 ## Use
 

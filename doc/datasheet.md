@@ -60,58 +60,66 @@ Every output of wake_seq comes from a flop and is low in reset. A sampled low of
 
 ## Electrical characteristics
 
-Every figure below comes from `.ci/run` on a clean clone of commit b8bc8d3 (2026-12-20, 23 minutes on 8 cores, part of that time shared with another run), and a second clean-clone run of eba45af gave every figure the same in 17 minutes. Each ran `signoff run` on signoff/strobe_ref.toml, signoff/bandgap.toml and signoff/crossed.toml with the verdict SIGNOFF PASS for each configuration. The corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs resistors, capacitors and npn) and fast (ff, 1.32 V, 85 C, bcs). The column "Simulated on" says which netlist or model made the figure: "extracted" is the drawn bandgap's extraction with refbuf, dac_r2r and the comparator load from their schematics, and every figure is a simulation, none a measurement.
+Every figure below comes from `.ci/run` on a clean clone of commit dac7514 (2026-12-20, 74 minutes on 8 cores with the machine otherwise idle), which ran `signoff run` on signoff/strobe_ref.toml, signoff/bandgap.toml and signoff/crossed.toml. signoff/bandgap.toml passed. signoff/crossed.toml is open on one row, and signoff/strobe_ref.toml failed on the plain op of the bandgap alone and on one planted fault whose run could not be parsed, which now stand on the pending list with the crossed row. The corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs resistors, capacitors and npn) and fast (ff, 1.32 V, 85 C, bcs). The column "Simulated on" says which netlist or model made the figure: "extracted" is the drawn bandgap's extraction with refbuf, dac_r2r and the comparator load from their schematics, and every figure is a simulation, none a measurement.
 
 | Row | Bench | Limit | Typical | Slow | Fast | Simulated on |
 |---|---|---|---|---|---|---|
-| Wake-up from EN to VTH within 0.4%, mid code, both ranges, both starts (us) | wake | at most 2 | 0.57 | 0.71 | 0.57 | extracted |
+| Wake-up from EN to VTH within 0.4%, mid code, both ranges, both starts (us) | wake | at most 2 | 0.89 | 1.07 | 0.83 | extracted |
+| Peak of VTH over its final value from sleep, 0.4 / 0.8 V range | wake | | 1.026 / 1.027 | 1.001 / 1.002 | 1.064 / 1.064 | extracted |
 | Drift of the 0.8 V output, box method, -40 to 85 C at 1.2 V (ppm/C) | tc | at most 60 | 9.3 | 20.2 | 5.8 | extracted |
-| Supply rejection at 10 kHz, VTH at mid code, 0.8 V range (dB) | psrr | at least 40 | 53.2 | 55.2 | 54.5 | extracted |
-| Active current, code 85, 0.8 V range, ladder included (uA) | supply | at most 150 | 137.3 | | | extracted |
-| Power-down current (nA) | supply | at most 500 | | | 67.0 | extracted |
-| Major carry, code 127 to 128, 30 mismatch samples, both ranges (LSB) | carry | within 0.5 | -0.13 to +0.17 | | | extracted |
+| Supply rejection at 10 kHz, VTH at mid code, 0.8 V range, VDD through 5 Ohm (dB) | psrr | at least 40 | 53.2 | 55.3 | 54.9 | extracted |
+| Active current, code 85, 0.8 V range, ladder included (uA) | supply | at most 150 | 137.1 | | | extracted |
+| Power-down current (nA) | supply | at most 500 | | | 76.8 | extracted |
+| Major carry, code 127 to 128, 30 mismatch samples, both ranges (LSB) | carry | within 0.5 | -0.16 to +0.14 | | | extracted |
 | Worst threshold error, codes 32, 85, 128, 171, 224, both ranges (%FS) | channel | within 2 at typical, 5 | 0.21 | 0.38 | -0.09 | extracted |
-| Time from VTH settled to ready, three wake cycles, worst cycle (us) | duty | at least 0 | 1.95 | 1.79 | 1.95 | extracted, wake_seq in Icarus |
-| Core loop phase margin (deg) | loop_core | at least 45 | 69.7 | 75.0 | 63.9 | schematic parts, extracted wiring as loads |
-| Buffer loop phase margin, gain 1 / gain 2, code 85 (deg) | loop_buf | at least 45 | 83.1 / 67.3 | 88.2 / 70.0 | 76.7 / 63.8 | extracted |
+| Time from VTH settled to ready, three wake cycles, worst cycle (us) | duty | at least 0 | 1.60 | 1.42 | 1.64 | extracted, wake_seq in Icarus |
+| Core loop phase margin (deg) | loop_core | at least 45 | 70.6 | 76.3 | 64.5 | schematic parts, extracted wiring as loads |
+| Buffer loop phase margin, gain 1 / gain 2, code 85 (deg) | loop_buf | at least 45 | 83.6 / 67.5 | 88.8 / 70.2 | 77.1 / 64.0 | extracted |
 | VBG 20 us after a 100 us supply ramp, EN high, no PRE (V) | startup | 0.36 to 0.44 | 0.400 | 0.401 | 0.398 | extracted |
-| Model against transistors on wake-up time, worse range (%) | model | within 15 | -3.9 | +1.9 | -9.3 | model and extracted |
+| Model against transistors on wake-up time, worse range (%) | model | within 15 | +1.6 | +12.6 | +1.8 | | model and extracted |
 | Sequencer testbench failures | seq | 0 | 0 | | | RTL and model in Icarus |
 | Sequencer unknown outputs after reset | seq | 0 | 0 | | | RTL in Icarus |
 | Sequencer worst setup slack, slow and fast Liberty, 5% derate (ns) | flow | at least 0 | 15.09 | | | routed, OpenSTA |
 | Sequencer worst hold slack, slow and fast Liberty, 5% derate (ns) | flow | at least 0 | 0.123 | | | routed, OpenSTA |
 | Sequencer routing violations | flow | 0 | 0 | | | routed |
 | Output noise, 1 kHz to 1 MHz, mid code, 0.8 V range (mVrms, stretch) | noise | at most 0.5 | 0.23 | 0.21 | 0.25 | extracted, .noise estimate |
-| Drift under mismatch, 20 samples (ppm/C, stretch) | tc | at most 100 | 8.5 to 55.8 | | | extracted |
+| Drift under mismatch, 20 samples (ppm/C, stretch) | tc | at most 100 | 7.7 to 51.3 | | | extracted |
 
 The sequencer rows are judged once, in the typical column, because their benches simulate no analog corner. The flow times its own slow and fast Liberty corners, and the hold slack is the fast corner's. The carry and drift-under-mismatch figures are the range over their samples at typical.
 
-The project adds rows of its own, which the same runs held:
+The project adds rows of its own, which the same runs held but for the one on the pending list:
 
 | Row | Bench | Limit | Typical | Slow | Fast | Simulated on |
 |---|---|---|---|---|---|---|
-| VBG 10 us after a 1 us supply ramp from 0 V, EN high, no PRE (V) | startup_step | 0.36 to 0.44 | 0.400 | 0.401 | 0.398 | extracted |
-| The same, 30 mismatch samples at slow (V) | startup_step | 0.36 to 0.44 | | 0.388 to 0.416 | | extracted |
-| Worst DNL over 256 codes, both ranges (LSB) | model_dac | at most 0.5 | 0.025 | 0.037 | 0.062 | model with transistor bit weights |
-| VBG within 0.1% after EN, bandgap alone (us, signoff/bandgap.toml) | settle | at most 1.2 | 0.59 | 0.78 | 0.64 | extracted |
+| VBG 10 us after a 1 us supply ramp from 0 V, EN high, no PRE (V) | startup_step | 0.36 to 0.44 | 0.400 | 0.401 | 0.398 | | extracted |
+| The same, 30 mismatch samples at slow (V) | startup_step | 0.36 to 0.44 | | 0.390 to 0.408 | | extracted |
+| Worst DNL over 256 codes, both ranges (LSB) | model_dac | at most 0.5 | 0.025 | 0.037 | 0.062 | | model with transistor bit weights |
+| Plain op of the channel reaches the awake state (the bandgap alone: pending at fast) | op | 1 | 1 | 1 | 1 | leaf schematics |
+| Charge from VREF on a 255-to-0 code step, one ladder, both ranges (pC) | dac_step | within 0.4 | -0.009 to +0.104 | -0.021 to +0.041 | +0.028 to +0.179 | | extracted |
+| VBG within 0.1% after EN, bandgap alone (us, signoff/bandgap.toml) | settle | at most 1.2 | 0.91 | 1.10 | 0.97 | extracted |
+| Worst of four wakes (first, after 20 ns, 200 ns and 1 us of sleep), each settled to 0.1% to its end, with PRE / without (us) | toggle | at most 1.2 | 0.93 / 0.95 | 1.10 / 1.15 | 1.02 / 1.03 | extracted |
+| Highest VBG over its final value in those wakes, with PRE / without | toggle | at most 1.3 | 1.112 / 1.063 | 1.110 / 1.082 | 1.111 / 1.071 | extracted |
+| VBG back within 0.1% after a dip of VDD to 0.6 V for 1 us with EN high (us) | dip | at most 2 | 0.48 | 0.59 | 0.39 | extracted |
 
-Three more rows hold the skew between NMOS and PMOS that the three corners do not cross, at fs, 1.08 V and -40 C with typical passives (signoff/crossed.toml, extracted bandgap): supply rejection at 10 kHz is 52.8 dB (limit 40 dB), the core loop's phase margin 70.3 degrees (limit 45) and the drift at 1.2 V 9.3 ppm/C (limit 60 ppm/C). The other crossed corners are recorded in doc/corners.md, where the core loop's margin is 64.2 to 74.8 degrees.
+Three more rows hold the skew between NMOS and PMOS that the three corners do not cross, at fs, 1.08 V and -40 C with typical passives (signoff/crossed.toml): supply rejection at 10 kHz is 52.7 dB (limit 40 dB), the core loop's phase margin 71.6 degrees (limit 45) and the drift at 1.2 V 9.3 ppm/C (limit 60 ppm/C). At the mixed corners sf_mix and fs_mix (sf or fs, 1.08 V, -40 C, resistors and npn wcs, capacitors bcs) the toggle wakes settle in 0.79 to 0.83 us and peak at 1.249 to 1.290 times their final value. Over 20 mismatch samples at fs_mix a wake after a 200 ns sleep settles in 0.72 to 0.88 us and peaks at 1.239 to 1.338, over 1.3 in 4 samples. That row is open (signoff/pending). doc/corners.md records the other crossed corners as they were before the start-up's revision.
 
-The drift under mismatch over 100 samples at typical (doc/mismatch.md) has a mean of 26.3 ppm/C, a sigma of 17.7 ppm/C and a worst sample of 79.1 ppm/C, and the untrimmed VBG at 25 C has a mean of 0.3996 V and a sigma of 5.4 mV (0.387 to 0.416 V).
+The drift under mismatch over 100 samples at typical (doc/mismatch.md, made before the start-up's revision) has a mean of 26.3 ppm/C, a sigma of 17.7 ppm/C and a worst sample of 79.1 ppm/C, and the untrimmed VBG at 25 C has a mean of 0.3996 V and a sigma of 5.4 mV (0.387 to 0.416 V).
 
-In the duty bench every cycle settled 0.54 to 0.71 us after its own en rise, and ready came 2.5 us after en. The short sleep is one clock cycle (20 ns), the shortest that wake_seq makes. The model bench's own wake-up figures at mid code were 0.520 / 0.545 us (gain 1 / gain 2) at typical, 0.705 / 0.722 us at slow and 0.495 / 0.516 us at fast, against 0.541 / 0.547, 0.699 / 0.709 and 0.544 / 0.569 us for the transistor channel in the same runs.
+In the duty bench ready came 2.5 us after en, and VTH had settled 1.42 us or more before it. The short sleep is one clock cycle (20 ns), the shortest that wake_seq makes. The model bench's own wake-up figures at mid code were 0.876 / 0.902 us (gain 1 / gain 2) at typical, 1.081 / 1.103 us at slow and 0.829 / 0.848 us at fast, against 0.878 / 0.888, 1.071 / 0.980 and 0.826 / 0.833 us for the transistor channel in the same runs.
+
+A plain `op` of spice/strobe_ref.spice with EN high and PRE low converges to the awake state at typical, slow and fast without the transient fallback, and one of spice/bandgap.spice alone at typical and slow but not at fast, because the hand-written levels carry nodesets on the awake state: spice/bandgap.spice on GATE, VA, VB, VBG, IBN, the op-amp's first-stage output and the start-up detector's released state, and spice/strobe_ref.spice on refbuf's nets. ngspice applies them to each instance. Check the log for "Transient op". If it appears, or VBG is not near 0.400 V, the solution is not the awake state; then ramp the supply from 0 V with EN high in a transient, write the node voltages at its end with `wrnodev` and use them as nodesets. ngspice takes `.nodeset` values as initial conditions in a transient with `uic`, so a power-up from 0 V with `uic` needs the nodeset lines removed or `.ic` lines of its own.
 
 ## Curves
 
-The plots are drawn by `make plots` from the wake, tc, psrr and model_dac benches at the three corners, at commit 6f45889 (the circuit of the CI run above), with the gnuplot scripts in scripts/plots.
+The wake, tc and psrr plots are drawn with `make plots`' gnuplot scripts (scripts/plots) from the raw files of those benches in the clean-clone CI run of dac7514. The INL and DNL plot is from `make linearity` at commit 0ddf76a, before the ladder's drivers changed, and was not drawn again. The drivers do not touch the legs, so the static weights are expected to stay as they were, and model_dnl of the CI run above gives the worst DNL on the new ladder.
 
 ![Wake-up at the three corners](plots/wake.png)
 
-Wake-up in the 0.8 V range at mid code, from the sleep operating point (wake bench, first case, extracted bandgap). At the EN edge VREF shows a step of about 0.1 V, about 20 ns long, while the buffer's supply switch and bias come on. About 40 ns later the start-up's sink drives VBG up to 0.87 V at slow, 0.97 V at typical and 1.08 V at fast, and the buffer runs into its upper limit near VDD. Once the detector releases the sink, VBG falls through 0.5 V at 0.23 to 0.29 us, undershoots to 0.34 to 0.39 V (VREF to 0.70 to 0.80 V) and settles to 0.4 V. The fall of PRE at 0.5 us leaves no visible step.
+Wake-up in the 0.8 V range at mid code, from the sleep operating point (wake bench, first case, extracted bandgap, from the raw files of the clean-clone CI run named above). At the EN edge VREF shows a step of about 0.13 V, about 20 ns long, while the buffer's supply switch and bias come on. The start-up's weak kick then brings VBG up to a first level of 0.25 to 0.4 V within 0.1 to 0.3 us, and the op-amp carries it on towards 0.4 V. When the detector releases the kick, at about 0.35 us at fast, 0.5 us at typical and 0.8 us at slow, VBG dips to 0.25 to 0.3 V for about 0.1 us and then settles. VREF follows twice VBG and peaks at 0.85 V at fast. The fall of PRE at 0.5 us leaves no visible step.
 
 ![0.8 V output against temperature](plots/tc.png)
 
-VREF in the 0.8 V range at 1.2 V from -40 to 85 C (tc bench, extracted bandgap). The spread between corners is the untrimmed level, which the channel rows hold. At 85 C a Q2 unit runs at a VBE of 0.48 V and Q1 at 0.55 V at every corner (tc bench), below the 0.65 to 0.96 V that the kit's VBIC card states as its valid range and inside its Gummel fit (0.3 to 1.04 V), so the hot end of these curves rests on the fit rather than on the card's stated range.
+VREF in the 0.8 V range at 1.2 V from -40 to 85 C (tc bench, extracted bandgap). The spread between corners is the untrimmed level, which the channel rows hold. At 25 C a Q2 unit runs at a VBE of 0.58 V and Q1 at 0.64 V, and at 85 C at 0.48 and 0.55 V, at every corner (tc bench). Both are below the 0.65 to 0.96 V that the kit's VBIC card states as its valid range and inside its Gummel fit (0.3 to 1.04 V), so these curves from about room temperature upward rest on the fit rather than on the card's stated range.
 
 ![Supply rejection](plots/psrr.png)
 
@@ -135,14 +143,14 @@ Every parameter is read from a file that the model bench makes at each corner fr
 
 ## Layout
 
-The bandgap (core, op-amp, start-up and enable inverter) is drawn by layout/bandgap.tcl in Magic and covers 75,657 um2 (signoff/bandgap.toml). Its 99 npn13G2 units form one 11 by 9 common-centroid array inside a ring of dummy units, with Q1's nine units in the middle, the 72 units of Q2 around them and the two nine-unit replica groups mirrored about the middle row. The resistor units are interleaved with dummies at both ends, the core mirror is in common centroid and the op-amp's pair and load are interdigitated. DRC and LVS are clean, and every bench that contains the bandgap simulates its extraction (capacitance only). refbuf, dac_r2r and the comparator load are simulated from their schematics with estimated wire loads, and wake_seq is placed and routed by the stock flow.
+The bandgap (core, op-amp, start-up and enable inverter) is drawn by layout/bandgap.tcl in Magic and covers 71,230 um2 (signoff/bandgap.toml, clean-clone CI run of dac7514). Its 99 npn13G2 units form one 11 by 9 common-centroid array inside a ring of dummy units, with Q1's nine units in the middle, the 72 units of Q2 around them and the two nine-unit replica groups mirrored about the middle row. The resistor units are interleaved with dummies at both ends, the core mirror is in common centroid and the op-amp's pair and load are interdigitated. DRC and LVS are clean, and every bench that contains the bandgap simulates its extraction (capacitance only). refbuf, dac_r2r and the comparator load are simulated from their schematics with estimated wire loads, and wake_seq is placed and routed by the stock flow.
 
 ![Drawn bandgap](plots/bandgap_layout.png)
 
 ## Notes for use
 
-- VTH is not a threshold until ready. During the first 0.3 us of every wake the start-up drives VBG to 0.87 to 1.08 V, VREF runs into its upper limit, and VTH peaks at up to 2.76 times its final value from sleep (fast, 0.4 V range, mid code), 1.33 to 1.63 times in the 0.8 V range (wake bench, vth1_peak_ratio, at the three corners, and up to 2.78 at the crossed corners in doc/corners.md). In the bench's start with every node at the opposite rail, VTH begins at VDD, up to 5.4 times its final value. Every node stays within the rails. The comparator's output must be ignored until ready.
-- PRE arms the start-up and a detector ends the sink, so the width of PRE moves the wake-up by at most 72 ns over 0.3 to 1 us (doc/pre_sweep.md). The most is at fast with a 0.5 us PRE, whose fall lands just as VTH enters its band. Without PRE the core still starts by its detector alone after a supply ramp (startup rows), but the model does not cover that case and waits for PRE.
+- VTH is not a threshold until ready. During a wake VBG and VTH rise in steps and dip once when the start-up's detector releases its kick, and VTH's peak over its final value is given in the wake table below. In the bench's start with every node at the opposite rail, VTH begins at VDD, up to about 5 times its final value in the 0.4 V range. Every node stays within the rails. The comparator's output must be ignored until ready.
+- PRE is optional for the bandgap. Its start-up arms a weak kick at every enable edge, within about 20 ns without PRE, and the detector alone ends it. The toggle rows hold every wake to 1.2 us with and without PRE. The model does not cover a start without PRE and waits for PRE.
 - The 0.4% settling is measured against each wake's own final value. The untrimmed level differs from the ideal code by the figures of the channel rows.
 - The drift under mismatch (stretch row) is met: 8.5 to 55.8 ppm/C over the 20 samples of CI, and a worst of 79.1 ppm/C over 100 (doc/mismatch.md). The largest single part of its spread is the npn units' area draw, which nine units of Q1 leave at about 23 ppm/C one sigma in the slope (doc/attempts/tc_mismatch-5.md).
 - INL and DNL come from the model with the bit weights of the ladder without mismatch. The major carry under mismatch is the carry row.
