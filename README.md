@@ -125,7 +125,7 @@ signoff/crossed.toml held psrr_fs_cold (52.7 dB), pm_core_fs_cold (71.6 degrees)
 Notes on the figures:
 - The wake-up figure is the worse of two starts: from the sleep operating point, and from every high-impedance node at the rail opposite its sleep level. From sleep VTH peaks at 1.00 to 1.06 times its final value. From the opposite rail it starts at VDD, up to 5.4 times its final value in the 0.4 V range.
 - The wake-up at slow, 1.07 us in the 0.4 V range, is over the 1.0 us that the start-up's revision aimed to keep it at, and stands on the pending list.
-- loop_core breaks the core loop at GATE with the IBN path live, on the parts' schematics, with the wiring capacitance of the drawn bandgap's extraction added as bench loads. loop_buf breaks the buffer loop between FB and INN with the same double-injection probe. The run used loop_core's loads from the extraction before the start-up's revision. Commit 51ae644 takes them from the new extraction, and loop_core was not run again after it.
+- loop_core breaks the core loop at GATE with the IBN path live, on the parts' schematics, with the wiring capacitance of the drawn bandgap's extraction added as bench loads. loop_buf breaks the buffer loop between FB and INN with the same double-injection probe. The run used loop_core's loads from the extraction before the start-up's revision. Commit 51ae644 takes them from the new extraction, and `signoff sim signoff/strobe_ref.toml loop_core op` on c1d4d63 then gave 70.6, 76.3 and 64.5 degrees at typical, slow and fast, and op_bandgap awake at typical and slow and not at fast.
 - loop_core, loop_buf, psrr and noise are linearised at a converged DC operating point. benches/small_signal.tcl runs each deck's supply ramp once with uic, writes every node voltage at its end, runs the deck's op from those nodesets and refuses the start unless VDD, VBG, VA, VB, GATE, IBN, the op-amp's N1 and OUT, refbuf's first stage, VREF and VTH (those the deck has) are within 1 mV of the ramp's end, before any AC or noise analysis (doc/failures/bench-loop-core-ramp-step.md, bench-nodeset-convergence.md).
 - The noise figure is a small-signal estimate from .noise at the awake operating point.
 - The drift under mismatch over 100 samples (doc/mismatch.md, made before the start-up's revision, which leaves the awake circuit's DC path as it was but for the sleep clamps) has a mean of 26.3 ppm/C, a sigma of 17.7 and a worst sample of 79.1 ppm/C.
