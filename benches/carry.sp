@@ -3,26 +3,26 @@ R-2R major carry with the bandgap, refbuf and the comparator load
 .include spice/bandgap.spice
 
 * SUPPLIES
-* VDD ramps from 0 V with every node at 0 V, as in the startup_step bench, so that the
-* bandgap leaves its zero-current state by itself.
-Vdd vdd 0 PWL(0 0 1u {vdd})
+Vdd vdd 0 {vdd}
 Vssdac vssdac 0 0 ; ladder current is read on the DAC's own ground
 Vddc vddc 0 {vdd}
 
 * CONTROL PINS
-Ren vdd en 1k
-Venb enbsrc 0 0
+* The channel wakes from its sleep operating point with a 0.5 us precharge, as in the wake bench.
+Ven ensrc 0 PWL(0 0 100n 0 100.1n {vdd})
+Ren ensrc en 1k
+Venb enbsrc 0 PWL(0 {vdd} 100n {vdd} 100.1n 0)
 Renb enbsrc enb 1k
-Vpre presrc 0 0
+Vpre presrc 0 PWL(0 0 100n 0 100.1n {vdd} 600n {vdd} 600.1n 0)
 Rpre presrc pre 1k
 Vrange rangesrc 0 {(gain - 1) * vdd}
 Rrange rangesrc range 1k
 
 * CODE PINS
-* code 0 until 15 us, then 127, 128 and 255 for 3 us each
+* code 0 until 3 us, then 127, 128 and 255 for 1.5 us each
 .param tedge=100p
-Vlow lowsrc 0 PWL(0 0 15u 0 {15u+tedge} {vdd} 18u {vdd} {18u+tedge} 0 21u 0 {21u+tedge} {vdd})
-Vmsb msbsrc 0 PWL(0 0 18u 0 {18u+tedge} {vdd})
+Vlow lowsrc 0 PWL(0 0 3u 0 {3u+tedge} {vdd} 4.5u {vdd} {4.5u+tedge} 0 6u 0 {6u+tedge} {vdd})
+Vmsb msbsrc 0 PWL(0 0 4.5u 0 {4.5u+tedge} {vdd})
 Rb0 lowsrc b0 1k
 Rb1 lowsrc b1 1k
 Rb2 lowsrc b2 1k
@@ -48,25 +48,23 @@ Cw_enb enb 0 20f
 * COMPARATOR LOAD
 * the reference input follows the ideal threshold of each code, so the pair sits at its decision point
 Ibias vddc ibias 10u
-Vinn vinnsrc 0 PWL(0 0 15u 0 {15u+tedge} {0.4*gain*127/256} 18u {0.4*gain*127/256}
-+ {18u+tedge} {0.4*gain*128/256} 21u {0.4*gain*128/256} {21u+tedge} {0.4*gain*255/256})
+Vinn vinnsrc 0 PWL(0 0 3u 0 {3u+tedge} {0.4*gain*127/256} 4.5u {0.4*gain*127/256}
++ {4.5u+tedge} {0.4*gain*128/256} 6u {0.4*gain*128/256} {6u+tedge} {0.4*gain*255/256})
 Rinn vinnsrc vinn 10k
 Xcmp vddc 0 vth vinn outp outn ibias cmp_pair
 
 .options method=gear reltol=1e-4
 
 .control
-* Steps stay at 2 ns. At 10 ns one mismatch sample stopped on a too-small timestep in Q1 during
-* the supply ramp.
-tran 2n 24u uic
+tran 5n 7.5u
 
 * SETTLED VALUES
-* the last microsecond of each code
+* the last 0.4 us of each code
 let stops = vector(4)
-let stops[0] = 15u
-let stops[1] = 18u
-let stops[2] = 21u
-let stops[3] = 24u
+let stops[0] = 3u
+let stops[1] = 4.5u
+let stops[2] = 6u
+let stops[3] = 7.5u
 let vout = vector(4)
 let vrefs = vector(4)
 let iladder = vector(4)
@@ -74,7 +72,7 @@ let vbgs = vector(4)
 let j = 0
 while j < 4
   let stop = stops[j]
-  let start = stop - 1u
+  let start = stop - 0.4u
   meas tran vth_j avg v(vth) from=$&start to=$&stop
   meas tran vref_j avg v(vref) from=$&start to=$&stop
   meas tran ilad_j avg i(vssdac) from=$&start to=$&stop
@@ -85,10 +83,10 @@ while j < 4
   let vbgs[j] = vbg_j
   let j = j + 1
 end
-meas tran icmpn_j avg v(xcmp.sn) from=20u to=21u
-meas tran icmpt_j avg v(xcmp.tn) from=20u to=21u
-meas tran icmpp_j avg v(xcmp.tp) from=20u to=21u
-meas tran icmps_j avg v(xcmp.sp) from=20u to=21u
+meas tran icmpn_j avg v(xcmp.sn) from=5.6u to=6u
+meas tran icmpt_j avg v(xcmp.tn) from=5.6u to=6u
+meas tran icmpp_j avg v(xcmp.tp) from=5.6u to=6u
+meas tran icmps_j avg v(xcmp.sp) from=5.6u to=6u
 
 * AWAKE AT EVERY CODE
 let vbg_low = vecmin(vbgs)
