@@ -1,4 +1,4 @@
-bandgap woken four times in one run, after sleeps of 20 ns, 200 ns and 1 us, with and without precharge
+bandgap woken four times in one run, after sleeps of 20 ns, 200 ns and 1 us, with or without precharge
 
 .include spice/bandgap.spice
 
@@ -17,28 +17,25 @@ Vdd vdd 0 {vdd}
 Ven en_s 0 PWL(0 0 {t1} 0 {t1+te} {vdd} {t2-20n} {vdd} {t2-20n+te} 0 {t2} 0 {t2+te} {vdd}
 + {t3-200n} {vdd} {t3-200n+te} 0 {t3} 0 {t3+te} {vdd} {t4-1u} {vdd} {t4-1u+te} 0 {t4} 0 {t4+te} {vdd})
 Ren en_s en 1k
-Vpre pre_s 0 PWL(0 0 {t1} 0 {t1+te} {vdd} {t1+tp} {vdd} {t1+tp+te} 0
-+ {t2} 0 {t2+te} {vdd} {t2+tp} {vdd} {t2+tp+te} 0 {t3} 0 {t3+te} {vdd} {t3+tp} {vdd} {t3+tp+te} 0
-+ {t4} 0 {t4+te} {vdd} {t4+tp} {vdd} {t4+tp+te} 0)
+* PRECHARGE
+* The row parameter precharge is 1 for a 0.5 us pulse at every wake, 0 for none.
+.param vpre={vdd*precharge}
+Vpre pre_s 0 PWL(0 0 {t1} 0 {t1+te} {vpre} {t1+tp} {vpre} {t1+tp+te} 0
++ {t2} 0 {t2+te} {vpre} {t2+tp} {vpre} {t2+tp+te} 0 {t3} 0 {t3+te} {vpre} {t3+tp} {vpre} {t3+tp+te} 0
++ {t4} 0 {t4+te} {vpre} {t4+tp} {vpre} {t4+tp+te} 0)
 Rpre pre_s pre 1k
-Rnopre 0 nopre 1k
 
-* WITH AND WITHOUT PRECHARGE
-Xpre vdd 0 en pre vbg_pre ibn_pre bandgap
-Xnopre vdd 0 en nopre vbg_nopre ibn_nopre bandgap
+Xbg vdd 0 en pre vbg ibn bandgap
 
 * NEXT STAGE
 * as in the settle bench: refbuf's input and its bias mirror on IBN
-Xcpre vbg_pre 0 cap_cmim w=8u l=8u m=1
-XMnbpre nbpre ibn_pre 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-XMpbpre nbpre nbpre vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1
-Xcnopre vbg_nopre 0 cap_cmim w=8u l=8u m=1
-XMnbnopre nbnopre ibn_nopre 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-XMpbnopre nbnopre nbnopre vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1
+Xcvbg vbg 0 cap_cmim w=8u l=8u m=1
+XMnb nb ibn 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+XMpb nb nb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1
 
 .control
 tran 1n 13.42u
 set filetype=ascii
-write toggle.raw v(en) v(vbg_pre) v(vbg_nopre)
+write toggle.raw v(en) v(vbg)
 .endc
 .end
