@@ -184,10 +184,23 @@ test: unit model_check signoff
 unit:
 	tclsh tests/all.tcl
 
+# The configurations run side by side, because each ends on a few long runs that leave most
+# cores idle. Each log is printed whole once all have ended.
+SIGNOFF_LOGS := build/signoff_logs
+
 signoff: netlists layout $(SEQUENCER)
+	@rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS)
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    { signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	      echo $$? > $(SIGNOFF_LOGS)/$$name.status; } & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    cat $(SIGNOFF_LOGS)/$$name.log; \
+	    code=$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null); \
+	    test "$$code" = 0 || { echo "signoff run $$config ended with status $${code:-unknown}"; status=1; }; \
 	done; exit $$status
 
 pending:

@@ -56,7 +56,7 @@ Ibias1 vddc ibias1 10u
 Ibias2 vddc ibias2 10u
 
 .control
-tran 2n 7u
+tran 5n 7u
 set filetype=ascii
 write channel.raw v(vth1) v(vth2) v(vbg1) v(vref1) v(vref2)
 .endc

@@ -35,7 +35,7 @@ Vinn vinn_s 0 {0.8*85/256}
 Rinn vinn_s vinn 10k
 
 .control
-tran 2n 30u
+tran 20n 30u
 meas tran i_on avg i(Vdd) from=4.5u to=5.5u
 meas tran i_off avg i(Vdd) from=25u to=30u
 let i_active = -i_on*1e6

@@ -42,15 +42,17 @@ let vbe2 = vector(15)
 let k = 0
 
 * TEMPERATURE POINTS
+* The 2.5 to 3 us window starts 1.4 us after the slowest wake. At slow it read VREF within 1.6 uV
+* of a 3.5 to 4 us window at every temperature, and the box figure 0.01 ppm/C lower.
 foreach t -40 -30 -20 -10 0 10 20 25 30 40 50 60 70 80 85
   option temp=$t
-  tran 20n 4u
-  meas tran vref_t avg v(vref) from=3.5u to=4u
-  meas tran vbg_t avg v(vbg) from=3.5u to=4u
+  tran 20n 3u
+  meas tran vref_t avg v(vref) from=2.5u to=3u
+  meas tran vbg_t avg v(vbg) from=2.5u to=3u
   let gap = v(xdut.xbandgap.xcore_d3) - v(xdut.xbandgap.va)
-  meas tran gap_t avg gap from=3.5u to=4u
-  meas tran vbe1_t avg v(xdut.xbandgap.va) from=3.5u to=4u
-  meas tran vbe2_t avg v(xdut.xbandgap.xcore_ve2) from=3.5u to=4u
+  meas tran gap_t avg gap from=2.5u to=3u
+  meas tran vbe1_t avg v(xdut.xbandgap.va) from=2.5u to=3u
+  meas tran vbe2_t avg v(xdut.xbandgap.xcore_ve2) from=2.5u to=3u
   let const.temps[const.k] = $t
   let const.vrefs[const.k] = vref_t
   let const.vbgs[const.k] = vbg_t

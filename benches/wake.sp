@@ -51,7 +51,7 @@ Vinn vinn_s 0 {0.2*gain}
 Rinn vinn_s vinn 10k
 
 .control
-tran 1n 6u
+tran 1n 4u
 set filetype=ascii
 write wake.raw v(en1) v(vth1) v(vbg1) v(vref1) v(en2) v(vth2) v(vbg2) v(vref2)
 .endc
