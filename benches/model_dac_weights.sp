@@ -36,6 +36,14 @@ Vinn vinn 0 0.2
 
 .control
 * WEIGHTS
+* Every figure is kept in a vector and printed after the last op. ngspice writes its notes (gmin
+* stepping) unbuffered to stderr, and one printed between two ops landed inside a dac_bit line.
+let zero_out = vector(2)
+let zero_ref = vector(2)
+let zero_done = vector(2) * 0
+let bit_out = vector(16)
+let bit_ref = vector(16)
+let bit_done = vector(16) * 0
 foreach r 0 1
   if $r = 0
     alter vsrc dc=0.4
@@ -43,18 +51,43 @@ foreach r 0 1
     alter vsrc dc=0.8
   end
   op
-  let out = v(vth)
-  let ref = v(vref)
-  echo "dac_zero $r $&out $&ref"
+  let zero_out[$r] = v(vth)
+  let zero_ref[$r] = v(vref)
+  let zero_done[$r] = 1
   destroy all
   foreach k 0 1 2 3 4 5 6 7
     alter vb$k dc=$&supply
     op
-    let out = v(vth)
-    let ref = v(vref)
-    echo "dac_bit $r $k $&out $&ref"
+    let slot = $r * 8 + $k
+    let bit_out[slot] = v(vth)
+    let bit_ref[slot] = v(vref)
+    let bit_done[slot] = 1
     destroy all
     alter vb$k dc=0
+  end
+end
+
+* RESULTS
+* A figure that no op set is printed as a word, which the bench refuses.
+foreach r 0 1
+  let out = zero_out[$r]
+  let ref = zero_ref[$r]
+  let done = zero_done[$r]
+  if done = 1
+    echo "dac_zero $r $&out $&ref"
+  else
+    echo "dac_zero $r unmeasured"
+  end
+  foreach k 0 1 2 3 4 5 6 7
+    let slot = $r * 8 + $k
+    let out = bit_out[slot]
+    let ref = bit_ref[slot]
+    let done = bit_done[slot]
+    if done = 1
+      echo "dac_bit $r $k $&out $&ref"
+    else
+      echo "dac_bit $r $k unmeasured"
+    end
   end
 end
 .endc

@@ -151,6 +151,14 @@ test tagged-width {a tagged line with a missing value fails} -body {
     blocks::tagged "vbg_at -40 1.08\n" vbg_at 1 3
 } -returnCodes error -match glob -result {*does not hold 3*}
 
+test tagged-note {a tagged line that an ngspice note split fails} -body {
+    blocks::tagged "dac_bit 1 0 0.00317096 0.799537\ndac_bit 1 1 0.Note: Starting dynamic gmin stepping\n" dac_bit 2 4
+} -returnCodes error -match glob -result {*does not hold 4*}
+
+test tagged-unmeasured {a figure that the deck never set fails} -body {
+    blocks::tagged "dac_bit 1 0 0.00317096 0.799537\ndac_bit 1 1 unmeasured\n" dac_bit 2 4
+} -returnCodes error -match glob -result {*does not hold 4*}
+
 test params-garbled {a parameter line with no number fails} -body {
     blocks::read_params [file join $cases garbled.params]
 } -returnCodes error -match glob -result {*not 'name value'*}
