@@ -9,26 +9,6 @@ source [file join $root scripts op_state.tcl]
 # bandgap's extraction, which the other benches use, carries no nodesets.
 set decks {op_bandgap bandgap op_channel channel}
 
-proc deck_parts {deck} {
-    set handle [open [file join $::root benches $deck.sp] r]
-    set lines [split [read $handle] \n]
-    close $handle
-    set body {}
-    set control {}
-    set inside 0
-    foreach line [lrange $lines 1 end] {
-        set word [string tolower [lindex [split [string trim $line]] 0]]
-        if {$word eq ".control"} {set inside 1}
-        if {$inside} {
-            lappend control $line
-        } elseif {$word ne ".end"} {
-            lappend body $line
-        }
-        if {$word eq ".endc"} {set inside 0}
-    }
-    return [list [lindex $lines 0] [join $body \n] [join $control \n]]
-}
-
 # The awake state that the op must reach: every node at the end of a 100 us ramp of every supply
 # with uic, EN high and no PRE. ngspice takes a nodeset as the initial condition of a transient
 # with uic, so the ramp reads copies of the levels without their nodesets and starts from 0 V. It
@@ -80,7 +60,7 @@ if {[catch {
 
     set figures {}
     foreach {deck nets} $decks {
-        lassign [deck_parts $deck] title body control
+        lassign [blocks::deck_parts $deck] title body control
         set nodes [awake_state $deck $title $body]
         set resolved [op_state::resolve $nets $nodes]
 

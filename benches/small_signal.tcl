@@ -15,31 +15,14 @@ if {$deck eq "" || ![string is double -strict $seconds]} {
 # DECK TEXT
 # The netlist from signoff already holds every cell, the bandgap's extraction included, so the
 # deck's own includes of spice/ give way to strobe_ref without its bandgap include.
-proc circuit {deck} {
-    set handle [open [file join $::root benches $deck.sp] r]
-    set lines [split [read $handle] \n]
-    close $handle
-    set body {}
-    set control {}
-    set inside 0
-    foreach line [lrange $lines 1 end] {
-        set word [string tolower [lindex [split [string trim $line]] 0]]
-        if {$word eq ".control"} {set inside 1}
-        if {$inside} {
-            lappend control $line
-        } elseif {$word eq ".include" && [string match *spice/* $line]} {
-            if {[string match *strobe_ref.spice* $line]} {
-                lappend body ".include [blocks::strobe_ref_file]"
-            }
-        } elseif {$word ne ".end"} {
-            lappend body $line
-        }
-        if {$word eq ".endc"} {set inside 0}
+proc spice_include {line} {
+    if {![string match *spice/* $line]} {
+        return [list $line]
     }
-    if {$control eq {}} {
-        error "deck $deck has no control section"
+    if {[string match *strobe_ref.spice* $line]} {
+        return [list ".include [blocks::strobe_ref_file]"]
     }
-    return [list [lindex $lines 0] [join $body \n] [join $control \n]]
+    return {}
 }
 
 proc write_run {name title body control {includes {}}} {
@@ -49,7 +32,7 @@ proc write_run {name title body control {includes {}}} {
 
 if {[catch {
     blocks::prepare
-    lassign [circuit $deck] title body control
+    lassign [blocks::deck_parts $deck spice_include] title body control
 
     # RAMP
     # The npn models' self-heating can stop a ramp with "Timestep too small" as the core turns on.

@@ -53,6 +53,40 @@ proc blocks::assemble {deck name {params {}} {includes {}}} {
     write_deck $name [lindex $lines 0] [join [lrange $lines 1 end] \n] $includes $params
 }
 
+# DECK PARTS
+# A plain deck from benches/ as its title line, its body less .end, and its control section. The
+# include hook, if given, is called with each .include line of the body and returns the lines
+# that take its place.
+proc blocks::deck_parts {deck {include {}}} {
+    variable root
+    set path [file join $root benches $deck.sp]
+    if {![file exists $path]} {
+        error "deck $path missing"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set body {}
+    set control {}
+    set inside 0
+    foreach line [lrange $lines 1 end] {
+        set word [string tolower [lindex [split [string trim $line]] 0]]
+        if {$word eq ".control"} {set inside 1}
+        if {$inside} {
+            lappend control $line
+        } elseif {$word eq ".include" && $include ne {}} {
+            lappend body {*}[{*}$include $line]
+        } elseif {$word ne ".end"} {
+            lappend body $line
+        }
+        if {$word eq ".endc"} {set inside 0}
+    }
+    if {$control eq {}} {
+        error "deck $deck has no control section"
+    }
+    return [list [lindex $lines 0] [join $body \n] [join $control \n]]
+}
+
 # Writes NAME.sp in the run folder: the title, signoff's header and netlist, the includes and
 # parameters, then the body as it is.
 proc blocks::write_deck {name title body {includes {}} {params {}}} {
