@@ -41,3 +41,23 @@ In the 0.4 V range (RANGE low), strobe_ref with these nodesets still fell back a
 ngspice takes a `.nodeset` as the initial condition of a transient run with `uic`, which a two-element RC deck confirmed. The first reference ramp of the op bench read the levels with their nodesets, so at slow the bandgap started with VA at 0.73 V and N1 at 0.60 V while VDD was 0 V. It ended the 120 us ramp in the zero-current state with the start-up's sink on: N1 kept 0.50 V with the op-amp's tail off, so its output device MP3 held GATE at 0.767 V against the sink. A real power-up starts N1 at 0 V, and the ramps from 0 V start at every corner, but the state is the one that the op-amp's sleep level on N1 guards against (doc/failures/bandgap-opamp-output-holds-gate.md), and a fast supply dip could leave N1 charged in the same way.
 
 The benches that ramp with `uic` (small_signal.tcl and the op bench's reference) now read copies of the levels without nodesets (blocks::without_nodesets). At 05eb9b5 loop_core, loop_buf and noise gave the same figures as at bbaa971 at typical and fast, psrr the same within 0.05 dB after its change to a 5 Ohm supply, and wake and tc the same at typical. A transient of the levels with `uic` that must start from 0 V needs the nodeset lines removed or its own `.ic` lines.
+
+## Fast corner after the start-up's 0.3/1 um arm
+
+Since the start-up's arm without PRE became a 0.3/1 um PMOS (commit 66e2e5c), spice/bandgap.spice carries nodesets on the start-up detector's released state as well (VR, NT, CS, RS, DM at their levels, X and DN high, SN low), all at slow-corner values. At commit 8238b22, `signoff sim signoff/strobe_ref.toml op --corner typical,slow,fast` gave:
+
+| Corner | op_bandgap | op_channel | bandgap VBG (V) | bandgap supply (uA) | channel VTH (V) | channel supply (uA) |
+|---|---|---|---|---|---|---|
+| typical | 1 | 1 | 0.39991 | 44.066 | 0.40076 | 137.1 |
+| slow | 1 | 1 | 0.40085 | 40.596 | 0.40145 | 118.65 |
+| fast | 0, fallback stops on timestep too small | 1 | | | 0.39974 | 155.89 |
+
+We then ran the plain op of the bandgap alone 180 times (143 of them at fast) in copies of that run's folders, with only the nodeset lines changed, and stopped each run at "Transient op started":
+
+- The same nets at their fast-corner values converged at fast by dynamic gmin stepping and fell back at typical and slow. Values from the typical corner fell back at fast.
+- Every value moved from its slow towards its fast value by the same fraction, in steps of 0.025 up to 0.65 and of 0.1 up to 0.9, converged at fast only at 0.075 and 0.6. Both fell back at slow.
+- Starting from either corner's values, moving one group (the core's nets, N1, the start-up's nets, or GATE alone) to the other corner's values made the op fall back at the starting corner. No nodesets at all fell back at fast.
+- Adding the core's VE2 and replica node (xcore.VR) at slow values, with or without other core and op-amp nets, converged at fast in 7 of the 17 sets tried, and every one of the 7 fell back at slow. Adding the start-up's floor strings (FA, FB, FC, TT, TU, TS, BS) at slow values kept typical and slow and fell back at fast.
+- One further run at fast with a nodeset in the deck on every node of the fast ramp's end (318 of them, at their own values) still needed gmin stepping.
+
+At fast the first Newton attempt failed with every set tried, and the fast logs we read hold the npn13G2 card's "temperature limiting function received NaN". Whether gmin stepping then lands depends on every value in a way we found no trend in, while slow converges only from values close to its own state. No set of constant nodesets that we tried converged at all three corners, so the nodesets stay as they were and op_bandgap stays on the pending list. The channel's op, with refbuf's nodesets as well, converges at all three corners, at fast by gmin stepping. We did not try a change to the circuit.
