@@ -34,8 +34,8 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=PREB}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=PRE}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-T {W/L 1/67 of a core leg while armed: VR trails VA as the core rises, so the kick ends as soon as the detector's tail is awake, about 0.15 us sooner at slow than at 1/17} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPR l=8u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 1/33 of a core leg while armed: VR trails VA as the core rises, so at slow the kick ends once the detector's tail is awake, about 0.13 us sooner than at 1/17} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPR l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=RS}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=GATE}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=VR}

@@ -559,7 +559,7 @@ set rows [list \
         {amp_mpud {mos $P 0.3 0.13 1 {amp_nd amp_en VDD VDD}}} \
         {start_mpe {mos $P 0.3 0.13 1 {start_enb EN VDD VDD}}} \
         {start_mpi {mos $P 0.3 30 1 {start_preb PRE VDD VDD}}} \
-        {start_mpr {mos $P 0.3 8 1 {start_vr GATE start_rs VDD}}} \
+        {start_mpr {mos $P 0.3 4 1 {start_vr GATE start_rs VDD}}} \
         {start_mprs {mos $P 0.3 0.13 1 {start_rs start_dn VDD VDD}}} \
         {start_mpt {mos $P 0.3 8 1 {start_nt GATE VDD VDD}}} \
         {start_mpls {mos $P 0.5 0.13 1 {start_vl start_enb VDD VDD}}} \
