@@ -34,8 +34,8 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=PREB}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=PRE}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-T {W/L 1/33 of a core leg while armed: VR trails VA as the core rises, so at slow the kick ends once the detector's tail is awake, about 0.13 us sooner than at 1/17} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPR l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 1/17 of a core leg while armed: the detector releases once Q1 carries more than this, near 0.7 of its final current} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPR l=4u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=RS}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=GATE}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=VR}
@@ -166,8 +166,8 @@ C {devices/lab_pin.sym} 320 720 0 0 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 280 750 0 0 {name=l102 lab=X}
 C {devices/lab_pin.sym} 320 780 0 0 {name=l103 lab=Y}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l104 lab=VDD}
-T {four times MNTD: Y falls within 30 ns, draws only while armed} 640 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=MNY l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {twice MNTD: Y falls within 50 ns, draws only while armed} 640 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=MNY l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 720 0 0 {name=l105 lab=Y}
 C {devices/lab_pin.sym} 580 750 0 0 {name=l106 lab=NT}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l107 lab=TS}

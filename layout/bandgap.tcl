@@ -559,7 +559,7 @@ set rows [list \
         {amp_mpud {mos $P 0.3 0.13 1 {amp_nd amp_en VDD VDD}}} \
         {start_mpe {mos $P 0.3 0.13 1 {start_enb EN VDD VDD}}} \
         {start_mpi {mos $P 0.3 30 1 {start_preb PRE VDD VDD}}} \
-        {start_mpr {mos $P 0.3 4 1 {start_vr GATE start_rs VDD}}} \
+        {start_mpr {mos $P 0.6 4 1 {start_vr GATE start_rs VDD}}} \
         {start_mprs {mos $P 0.3 0.13 1 {start_rs start_dn VDD VDD}}} \
         {start_mpt {mos $P 0.3 8 1 {start_nt GATE VDD VDD}}} \
         {start_mpls {mos $P 0.5 0.13 1 {start_vl start_enb VDD VDD}}} \
@@ -614,7 +614,7 @@ set rows [list \
         {start_mntbs {mos $N 0.5 0.13 1 {start_bs start_y start_ts VSS}}} \
         {start_pair {mos $N 2 1 2 {start_dm VA start_cs VSS} {start_dm start_cs start_x} {VA start_vr}}} \
         {start_mnxc {mos $N 0.3 0.13 1 {start_x start_enb VSS VSS}}} \
-        {start_mny {mos $N 2 0.5 1 {start_y start_nt start_ts VSS}}} \
+        {start_mny {mos $N 1 0.5 1 {start_y start_nt start_ts VSS}}} \
         {start_mnyi {mos $N 0.3 0.13 1 {start_dn start_y VSS VSS}}} \
         {start_mnd {mos $N 0.5 0.13 1 {start_sd start_dn VSS VSS}}} \
         {start_mndl {mos $N 0.5 0.13 1 {start_sn start_dn start_sd VSS}}} \
