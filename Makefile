@@ -84,8 +84,8 @@ crossed: netlists layout
 	    -j $(RECORD_JOBS) --out build/crossed/bandgap; \
 	  signoff sim signoff/crossed.toml wake loop_buf carry --corner $(CROSSINGS) --at gain=1,2 \
 	    -j $(RECORD_JOBS) --out build/crossed/channel; \
-	  signoff sim signoff/crossed.toml toggle --corner $(MIXED) --at precharge=1,0 -j $(RECORD_JOBS) --out build/crossed/toggle; \
-	  signoff sim signoff/crossed.toml toggle --corner $(MIXED) --at precharge=1,0 --schematic -j $(RECORD_JOBS) \
+	  signoff sim signoff/crossed.toml toggle --corner $(MIXED) -j $(RECORD_JOBS) --out build/crossed/toggle; \
+	  signoff sim signoff/crossed.toml toggle --corner $(MIXED) --schematic -j $(RECORD_JOBS) \
 	    --out build/crossed/toggle_schematic; } 2>&1 | tee build/records/crossed.txt
 
 # mismatch runs the tc bench at typical over 100 mismatch samples and writes doc/mismatch.md.
