@@ -402,7 +402,8 @@ that the README's CI run names.
      - Nodesets in spice/bandgap.spice on the main nets and on the start-up detector's released
        state, and in spice/strobe_ref.spice on refbuf's nets (doc/failures/bench-plain-op.md).
      - op_bandgap and op_channel rows at typical, slow and fast; op_bandgap is open at fast
-       (signoff/pending)
+       after three recorded attempts of nodesets (doc/attempts/op_bandgap-1.md to -3.md,
+       signoff/pending)
    * - V10
      - The README said nothing was open while T4, T8 and E3 to E5 were.
      - low
