@@ -67,9 +67,9 @@ bgr_startup kicks the core with one weak sink (W/L 0.3/7 um, 2 to 6 uA) on GATE,
 - ENL holds the op-amp's first-stage output at VDD for about 50 ns after enable, long enough to pull it up when it woke low, and short enough that the op-amp meets the kick instead of winding up against it.
 - CA on VA is sized against VE2 with the drawn wiring on both, so that the op-amp sees no false error while the core rises. It sets the trade between the peak at the mixed corners and the wake at slow (doc/failures/bgr-startup-kick-overshoot.md).
 
-The toggle bench (benches/toggle.sp) runs the extracted bandgap through four wakes of 3 us in one transient: from the sleep operating point and after sleeps of 20 ns, 200 ns and 1 us, once with PRE and once without, and prints each wake's settling to 0.1% (the last time VBG is outside its band, so a late re-arm shows) and its peak over its final value. Rows of the project's own hold every wake to 1.2 us and the peak to 1.3 times the final value, at typical, slow and fast in signoff/bandgap.toml and at the mixed corners sf_mix and fs_mix (sf or fs, 1.08 V, -40 C, resistors and npn wcs, capacitors bcs) in signoff/crossed.toml. There a shorter deck (benches/toggle_short.sp, a first wake and one after 200 ns, with PRE) runs over 20 mismatch samples at fs_mix. The dip bench (benches/dip.sp) holds EN high while VDD falls to 0.6 V for 1 us, and its row holds VBG back within 0.1% of its final value 2 us after the supply returns. A planted fault (tests/faults/kick_length.patch) draws the sink at L 0.7 um, and the toggle peak row must fail.
+The toggle bench (benches/toggle.sp) runs the extracted bandgap through four wakes of 3 us in one transient: from the sleep operating point and after sleeps of 20 ns, 200 ns and 1 us, with a 0.5 us PRE at every wake or without PRE (the rows' parameter precharge, one run each), and prints each wake's settling to 0.1% (the last time VBG is outside its band, so a late re-arm shows) and its peak over its final value. Rows of the project's own hold every wake to 1.2 us and the peak to 1.3 times the final value, at typical, slow and fast in signoff/bandgap.toml and at the mixed corners sf_mix and fs_mix (sf or fs, 1.08 V, -40 C, resistors and npn wcs, capacitors bcs) in signoff/crossed.toml. There a shorter deck (benches/toggle_short.sp, a first wake and one after 200 ns, with PRE) runs over 20 mismatch samples at fs_mix. The dip bench (benches/dip.sp) holds EN high while VDD falls to 0.6 V for 1 us, and its row holds VBG back within 0.1% of its final value 2 us after the supply returns. A planted fault (tests/faults/kick_length.patch) draws the sink at L 0.7 um, and the toggle peak row must fail.
 
-The hand-written levels carry nodesets on the main nets, on the start-up detector's released state and on refbuf's nets, which ngspice scopes to each instance, so that a plain `op`, as an integrator runs it, reaches the awake state. The op bench (benches/op.tcl) runs it on the leaf schematics and refuses the transient fallback. The channel's op converges at typical, slow and fast. The bandgap's alone converges at typical and slow, and falls back at fast, which is open (signoff/pending).
+The hand-written levels carry nodesets on the main nets, on the start-up detector's released state and on refbuf's nets, which ngspice scopes to each instance, so that a plain `op`, as an integrator runs it, reaches the awake state. The op bench (benches/op.tcl) runs it on the leaf schematics and refuses the transient fallback. The channel's op converges at typical, slow and fast. The bandgap's alone converges at typical and slow, and falls back at fast, which is open after three recorded attempts of nodesets (doc/attempts/op_bandgap-1.md to -3.md, signoff/pending).
 
 ## Sequencer, model and duty-cycled run
 
@@ -141,7 +141,7 @@ Tools: ngspice with its d_cosim bridge to Icarus, xschem, Magic, Netgen and KLay
 |---|---|
 | `make` | builds the leaf netlists and the bandgap's GDS, and runs the wake bench at the typical corner |
 | `make layout` | builds build/layout/bandgap.gds from layout/bandgap.tcl |
-| `make test` | runs the Tcl measurement tests and the model's testbench (model_check), then `signoff run` on each configuration in `signoff/` |
+| `make test` | runs the Tcl measurement tests and the model's testbench (model_check), then `signoff run` on the three configurations in `signoff/` side by side, and prints each one's log once all have ended |
 | `make pre_sweep` | runs the wake bench with PRE of 0.3, 0.5 and 1 us at the three corners (recorded in doc/pre_sweep.md) |
 | `make crossed` | runs the short benches at the crossed corners of signoff/crossed.toml (recorded in doc/corners.md) |
 | `make seq` | runs the sequencer's Icarus benches |
@@ -162,7 +162,7 @@ Tools: ngspice with its d_cosim bridge to Icarus, xschem, Magic, Netgen and KLay
 | spice | hand-written levels above the leaves (bandgap, strobe_ref) |
 | layout | the Magic script that draws the bandgap |
 | rtl | wake_seq |
-| model | the real-number model and its typical parameter file |
+| model | the real-number model and its parameter files at typical, slow and fast (typical.params, slow.params, fast.params) |
 | flow | the OpenROAD flow script, its configuration and constraints for wake_seq |
 | benches | plain ngspice decks, one per figure, the model and sequencer benches and their testbenches |
 | scripts | Tcl measurements (raw-file reader, settling time, box-method drift, worst case, model fits), the gnuplot scripts and the layout picture |
