@@ -48,7 +48,7 @@ EN high enables the channel, RANGE high selects the 0.8 V range and B7 is the MS
 
 signoff/bandgap.toml (kind analog) runs DRC, LVS and extraction of the block and holds its own row, VBG within 0.1% of its final value at most 1.2 us after the EN edge. In signoff/strobe_ref.toml `bandgap` carries its layout key, so every bench that includes it simulates the extracted netlist, the wake-up row included. loop_core instantiates the parts and breaks the loop between them, so it stays on their schematics and carries the extracted wiring capacitance as bench loads. `make plots` draws doc/plots/bandgap_layout.png from the built GDS.
 
-In the clean-clone CI run of commit dac7514 (see Results), signoff/bandgap.toml passed with zero DRC errors, an LVS match, both faults caught (the layout fault by LVS, the start-up fault by the toggle peak row) and every row held, and VBG settled in 0.91, 1.10 and 0.97 us at typical, slow and fast. The block is 71,230 um², of which the npn array with its dummy ring and ties is about 101 by 143 um. Its extraction gives this wiring capacitance on the nets that loop_core loads (summed from the extracted netlist of the toggle bench at commit 66e2e5c, which has the same layout). The total includes the coupling to every other net, and loop_core takes the totals.
+In the clean-clone CI run of commit 0dcf499 (see Results), signoff/bandgap.toml passed with zero DRC errors, an LVS match, both faults caught (the layout fault by LVS, the start-up fault by the toggle peak row) and every row held, and VBG settled in 0.91, 1.10 and 0.97 us at typical, slow and fast. The block is 71,230 um², of which the npn array with its dummy ring and ties is about 101 by 143 um. Its extraction gives this wiring capacitance on the nets that loop_core loads (summed from the extracted netlist of the toggle bench at commit 66e2e5c, which has the same layout). The total includes the coupling to every other net, and loop_core takes the totals.
 
 | Net | To VSS (fF) | Total (fF) |
 |---|---|---|
@@ -83,7 +83,7 @@ wake_seq samples wake through two flops and drives en, pre and ready from flops.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit dac7514 on 2026-12-20, with the machine otherwise idle, which gave SIGNOFF PASS for signoff/bandgap.toml and signoff/strobe_ref.toml and SIGNOFF OPEN for signoff/crossed.toml, whose one open row is on the pending list, in 74 minutes on 8 cores, far over the 30 minutes the project aims at. It also failed signoff/strobe_ref.toml on two items that now stand on the pending list: the plain op of the bandgap alone, which fell back to a transient at slow and fast, and the msb_leg_length fault, whose model_dac run at fast could not be parsed. The nodesets of spice/bandgap.spice were changed after it, and converge at typical and slow in scratch runs of the op bench's deck, not at fast. The commits after it change documents, loop_core's bench loads (taken from the new extraction) and the one parser of the ramp's node voltages that the small-signal and op benches share, and their figures are named below where they differ. The bandgap is simulated from its extraction in every bench but loop_core and op, and refbuf, dac_r2r and the comparator load from their schematics with estimated wire loads, so signoff labels these figures "on the schematic". The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs. doc/datasheet.md gives the same figures with the curves.
+The figures come from `.ci/run` on a clean clone of commit 0dcf499 on 2026-12-21, with the machine otherwise idle, which gave SIGNOFF PASS for signoff/bandgap.toml and SIGNOFF OPEN for signoff/crossed.toml and signoff/strobe_ref.toml, each open on one row of the pending list, in 45 minutes (2709 s) on 8 cores. That is over the 30 minutes the project aims at, down from 74 minutes for the run of dac7514 before it. The carry bench now wakes the channel from sleep with PRE instead of ramping the supply and holds each code 1.5 us, the tc bench averages each temperature's 2.5 to 3 us, the wake bench ends at 4 us, the channel and supply benches take longer steps where they only average settled values, the toggle bench runs one bandgap a run, and `make test` runs the three configurations side by side. Each change gave the same figures as the run of dac7514 at the corners it was tried at before it was kept. The commits after 0dcf499 change documents only. The bandgap is simulated from its extraction in every bench but loop_core and op, and refbuf, dac_r2r and the comparator load from their schematics with estimated wire loads, so signoff labels these figures "on the schematic". The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs. doc/datasheet.md gives the same figures with the curves.
 
 | Row | Limit | Typical | Slow | Fast | Simulated on |
 |---|---|---|---|---|---|
@@ -106,6 +106,7 @@ The figures come from `.ci/run` on a clean clone of commit dac7514 on 2026-12-20
 | The same, 30 mismatch samples at slow (V, own row) | 0.36 to 0.44 | | 0.390 to 0.408 | | extracted bandgap |
 | Worst DNL, 256 codes, both ranges (LSB, own row) | at most 0.5 | 0.025 | 0.037 | 0.062 | | model, transistor bit weights |
 | Plain op of the channel, awake (own row) | 1 | 1 | 1 | 1 | leaf schematics |
+| Plain op of the bandgap alone, awake (own row, open at fast) | 1 | 1 | 1 | 0 | leaf schematics |
 | Charge from VREF on a 255-to-0 step, one ladder, both ranges (pC, own row) | within 0.4 | -0.009 to +0.104 | -0.021 to +0.041 | +0.028 to +0.179 | | extracted bandgap |
 | Output noise, 1 kHz to 1 MHz, .noise estimate (mVrms, stretch) | at most 0.5 | 0.23 | 0.21 | 0.25 | extracted bandgap |
 | Drift under mismatch, 20 samples (ppm/C, stretch) | at most 100 | 7.7 to 51.3 | | | extracted bandgap |
@@ -117,21 +118,21 @@ The bandgap's own configuration, signoff/bandgap.toml, holds these rows on the e
 | VBG within 0.1% after EN, settle bench (us) | at most 1.2 | 0.91 | 1.10 | 0.97 |
 | Toggle, with PRE, every wake settled to its end (us) | at most 1.2 | 0.93 | 1.10 | 1.02 |
 | Toggle, without PRE (us) | at most 1.2 | 0.95 | 1.15 | 1.03 |
-| Toggle, peak of VBG over final, with / without PRE | at most 1.3 | 1.112 / 1.063 | 1.110 / 1.082 | 1.111 / 1.071 |
+| Toggle, peak of VBG over final, with / without PRE | at most 1.3 | 1.112 / 1.064 | 1.110 / 1.083 | 1.112 / 1.071 |
 | Supply dip to 0.6 V for 1 us, VBG back within 0.1% after VDD returns (us) | at most 2 | 0.48 | 0.59 | 0.39 |
 
-signoff/crossed.toml held psrr_fs_cold (52.7 dB), pm_core_fs_cold (71.6 degrees) and tc_fs (9.3 ppm/C) at fs, 1.08 V, -40 C, and at the mixed corners sf_mix and fs_mix every toggle wake settled in 0.79 to 0.83 us with PRE and 0.80 to 0.83 us without, with peaks of 1.270 / 1.290 and 1.249 / 1.268. Over 20 mismatch samples at fs_mix the short toggle deck settled in 0.72 to 0.88 us, but its peak reached 1.239 to 1.338, over 1.3 in 4 samples, which is the open row. The bandgap alone draws 44.1 uA at typical (startup_step bench) against its share of 45 uA. The model bench's own wake-up figures, the duty bench's cycles and the sequencer's flow figures are in the datasheet. doc/corners.md, doc/mismatch.md, doc/pre_sweep.md and doc/linearity.md are recorded make targets, not CI. Each names the commit it was made at, and doc/corners.md and doc/pre_sweep.md were made before the start-up's revision and have not been run again.
+signoff/crossed.toml held psrr_fs_cold (52.7 dB), pm_core_fs_cold (71.6 degrees) and tc_fs (9.3 ppm/C) at fs, 1.08 V, -40 C, and at the mixed corners sf_mix and fs_mix every toggle wake settled in 0.79 to 0.83 us with PRE and 0.80 to 0.83 us without, with peaks of 1.270 / 1.290 and 1.250 / 1.268. Over 20 mismatch samples at fs_mix the short toggle deck settled in 0.72 to 0.88 us, but its peak reached 1.239 to 1.338, over 1.3 in 4 samples, which is the open row. The bandgap alone draws 44.1 uA at typical (startup_step bench) against its share of 45 uA. The model bench's own wake-up figures, the duty bench's cycles and the sequencer's flow figures are in the datasheet. doc/corners.md, doc/mismatch.md, doc/pre_sweep.md and doc/linearity.md are recorded make targets, not CI, and each names the commit it was made at. doc/corners.md and doc/pre_sweep.md were made again on the revised start-up at fe05a6b, and doc/corners.md also records the bandgap's schematic at the mixed corners, which wakes in 1.9 us without the drawn wiring's capacitance (doc/failures/bgr-startup-schematic-balance.md).
 
 Notes on the figures:
 - The wake-up figure is the worse of two starts: from the sleep operating point, and from every high-impedance node at the rail opposite its sleep level. From sleep VTH peaks at 1.00 to 1.06 times its final value. From the opposite rail it starts at VDD, up to 5.4 times its final value in the 0.4 V range.
-- The wake-up at slow, 1.07 us in the 0.4 V range, is over the 1.0 us that the start-up's revision aimed to keep it at, and stands on the pending list.
-- loop_core breaks the core loop at GATE with the IBN path live, on the parts' schematics, with the wiring capacitance of the drawn bandgap's extraction added as bench loads. loop_buf breaks the buffer loop between FB and INN with the same double-injection probe. The run used loop_core's loads from the extraction before the start-up's revision. Commit 51ae644 takes them from the new extraction, and `signoff sim signoff/strobe_ref.toml loop_core op` on c1d4d63 then gave 70.6, 76.3 and 64.5 degrees at typical, slow and fast, and op_bandgap awake at typical and slow and not at fast.
+- The wake-up at slow, 1.07 us in the 0.4 V range, is over the 1.0 us that the start-up's revision aimed to keep it at, and stands on the pending list after three recorded attempts (doc/attempts/wake_slow-1.md to -3.md). Two of them reached 0.92 and 0.96 us, each by raising the toggle peak at fs_mix over 1.3.
+- loop_core breaks the core loop at GATE with the IBN path live, on the parts' schematics, with the wiring capacitance of the drawn bandgap's extraction added as bench loads. loop_buf breaks the buffer loop between FB and INN with the same double-injection probe. Its loads are the totals of the present extraction.
 - loop_core, loop_buf, psrr and noise are linearised at a converged DC operating point. benches/small_signal.tcl runs each deck's supply ramp once with uic, writes every node voltage at its end, runs the deck's op from those nodesets and refuses the start unless VDD, VBG, VA, VB, GATE, IBN, the op-amp's N1 and OUT, refbuf's first stage, VREF and VTH (those the deck has) are within 1 mV of the ramp's end, before any AC or noise analysis (doc/failures/bench-loop-core-ramp-step.md, bench-nodeset-convergence.md).
 - The noise figure is a small-signal estimate from .noise at the awake operating point.
 - The drift under mismatch over 100 samples (doc/mismatch.md, made before the start-up's revision, which leaves the awake circuit's DC path as it was but for the sleep clamps) has a mean of 26.3 ppm/C, a sigma of 17.7 and a worst sample of 79.1 ppm/C.
 - The sequencer rows simulate no analog corner, so they are judged once. The flow times its own slow and fast Liberty corners.
 
-The planted faults in the same run: refbuf's range switches with swapped gates (tests/faults/range_switch_swap.patch) failed function_typical, a count in wake_seq that is not cleared when wake drops (tests/faults/wake_seq_count_kept.patch) failed seq_bench, every npn unit's base drawn to the Q2 node (tests/faults/q1_base_to_q2.patch) failed the bandgap's LVS, and the start-up's kick drawn at L 0.7 um (tests/faults/kick_length.patch) failed toggle_pre_peak. The MSB ladder unit drawn 301 um long (tests/faults/msb_leg_length.patch) was not counted, because its model_dac run at fast gave no value, and stands on the pending list. `signoff/pending` holds every open item with its reason: the rows T4, T8 and E3 to E5 of doc/design_review.rst, which stay open until refbuf and dac_r2r are drawn, the toggle peak over 20 mismatch samples at fs_mix with its three recorded attempts (doc/attempts/toggle_short_peak-1.md to -3.md), the wake-up at slow against the revision's 1.0 us, the plain op of the bandgap alone at fast, and the msb_leg_length fault.
+The planted faults in the same run: refbuf's range switches with swapped gates (tests/faults/range_switch_swap.patch) failed function_typical, a count in wake_seq that is not cleared when wake drops (tests/faults/wake_seq_count_kept.patch) failed seq_bench, every npn unit's base drawn to the Q2 node (tests/faults/q1_base_to_q2.patch) failed the bandgap's LVS, and the start-up's kick drawn at L 0.7 um (tests/faults/kick_length.patch) failed toggle_pre_peak. The MSB ladder unit drawn 301 um long (tests/faults/msb_leg_length.patch) failed model_dnl. The model_dac deck now prints its bit weights only after its last operating point, because an ngspice note had split a printed line in the run of dac7514. `signoff/pending` holds every open item with its reason: the rows T4, T8 and E3 to E5 of doc/design_review.rst, which stay open until refbuf and dac_r2r are drawn, and three figures, each with three recorded attempts in doc/attempts: the toggle peak over 20 mismatch samples at fs_mix, the wake-up at slow against the revision's 1.0 us, and the plain op of the bandgap alone at fast.
 
 ## Use
 

@@ -60,7 +60,7 @@ Every output of wake_seq comes from a flop and is low in reset. A sampled low of
 
 ## Electrical characteristics
 
-Every figure below comes from `.ci/run` on a clean clone of commit dac7514 (2026-12-20, 74 minutes on 8 cores with the machine otherwise idle), which ran `signoff run` on signoff/strobe_ref.toml, signoff/bandgap.toml and signoff/crossed.toml. signoff/bandgap.toml passed. signoff/crossed.toml is open on one row, and signoff/strobe_ref.toml failed on the plain op of the bandgap alone and on one planted fault whose run could not be parsed, which now stand on the pending list with the crossed row. The corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs resistors, capacitors and npn) and fast (ff, 1.32 V, 85 C, bcs). The column "Simulated on" says which netlist or model made the figure: "extracted" is the drawn bandgap's extraction with refbuf, dac_r2r and the comparator load from their schematics, and every figure is a simulation, none a measurement.
+Every figure below comes from `.ci/run` on a clean clone of commit 0dcf499 (2026-12-21, 45 minutes on 8 cores with the machine otherwise idle), which ran `signoff run` on signoff/strobe_ref.toml, signoff/bandgap.toml and signoff/crossed.toml. signoff/bandgap.toml passed. signoff/crossed.toml is open on the toggle peak over 20 mismatch samples, and signoff/strobe_ref.toml on the plain op of the bandgap alone at fast, both on the pending list. The corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs resistors, capacitors and npn) and fast (ff, 1.32 V, 85 C, bcs). The column "Simulated on" says which netlist or model made the figure: "extracted" is the drawn bandgap's extraction with refbuf, dac_r2r and the comparator load from their schematics, and every figure is a simulation, none a measurement.
 
 | Row | Bench | Limit | Typical | Slow | Fast | Simulated on |
 |---|---|---|---|---|---|---|
@@ -94,14 +94,15 @@ The project adds rows of its own, which the same runs held but for the one on th
 | VBG 10 us after a 1 us supply ramp from 0 V, EN high, no PRE (V) | startup_step | 0.36 to 0.44 | 0.400 | 0.401 | 0.398 | | extracted |
 | The same, 30 mismatch samples at slow (V) | startup_step | 0.36 to 0.44 | | 0.390 to 0.408 | | extracted |
 | Worst DNL over 256 codes, both ranges (LSB) | model_dac | at most 0.5 | 0.025 | 0.037 | 0.062 | | model with transistor bit weights |
-| Plain op of the channel reaches the awake state (the bandgap alone: pending at fast) | op | 1 | 1 | 1 | 1 | leaf schematics |
+| Plain op of the channel reaches the awake state | op | 1 | 1 | 1 | 1 | leaf schematics |
+| Plain op of the bandgap alone reaches the awake state (open at fast) | op | 1 | 1 | 1 | 0 | leaf schematics |
 | Charge from VREF on a 255-to-0 code step, one ladder, both ranges (pC) | dac_step | within 0.4 | -0.009 to +0.104 | -0.021 to +0.041 | +0.028 to +0.179 | | extracted |
 | VBG within 0.1% after EN, bandgap alone (us, signoff/bandgap.toml) | settle | at most 1.2 | 0.91 | 1.10 | 0.97 | extracted |
 | Worst of four wakes (first, after 20 ns, 200 ns and 1 us of sleep), each settled to 0.1% to its end, with PRE / without (us) | toggle | at most 1.2 | 0.93 / 0.95 | 1.10 / 1.15 | 1.02 / 1.03 | extracted |
-| Highest VBG over its final value in those wakes, with PRE / without | toggle | at most 1.3 | 1.112 / 1.063 | 1.110 / 1.082 | 1.111 / 1.071 | extracted |
+| Highest VBG over its final value in those wakes, with PRE / without | toggle | at most 1.3 | 1.112 / 1.064 | 1.110 / 1.083 | 1.112 / 1.071 | extracted |
 | VBG back within 0.1% after a dip of VDD to 0.6 V for 1 us with EN high (us) | dip | at most 2 | 0.48 | 0.59 | 0.39 | extracted |
 
-Three more rows hold the skew between NMOS and PMOS that the three corners do not cross, at fs, 1.08 V and -40 C with typical passives (signoff/crossed.toml): supply rejection at 10 kHz is 52.7 dB (limit 40 dB), the core loop's phase margin 71.6 degrees (limit 45) and the drift at 1.2 V 9.3 ppm/C (limit 60 ppm/C). At the mixed corners sf_mix and fs_mix (sf or fs, 1.08 V, -40 C, resistors and npn wcs, capacitors bcs) the toggle wakes settle in 0.79 to 0.83 us and peak at 1.249 to 1.290 times their final value. Over 20 mismatch samples at fs_mix a wake after a 200 ns sleep settles in 0.72 to 0.88 us and peaks at 1.239 to 1.338, over 1.3 in 4 samples. That row is open (signoff/pending). doc/corners.md records the other crossed corners as they were before the start-up's revision.
+Three more rows hold the skew between NMOS and PMOS that the three corners do not cross, at fs, 1.08 V and -40 C with typical passives (signoff/crossed.toml): supply rejection at 10 kHz is 52.7 dB (limit 40 dB), the core loop's phase margin 71.6 degrees (limit 45) and the drift at 1.2 V 9.3 ppm/C (limit 60 ppm/C). At the mixed corners sf_mix and fs_mix (sf or fs, 1.08 V, -40 C, resistors and npn wcs, capacitors bcs) the toggle wakes settle in 0.79 to 0.83 us and peak at 1.250 to 1.290 times their final value. Over 20 mismatch samples at fs_mix a wake after a 200 ns sleep settles in 0.72 to 0.88 us and peaks at 1.239 to 1.338, over 1.3 in 4 samples. That row is open (signoff/pending). doc/corners.md records the other crossed corners on the revised start-up, where the slowest wake-up is 1.22 us at ss_bcs (ss, 1.08 V, -40 C, resistors and npn bcs, capacitors wcs).
 
 The drift under mismatch over 100 samples at typical (doc/mismatch.md, made before the start-up's revision) has a mean of 26.3 ppm/C, a sigma of 17.7 ppm/C and a worst sample of 79.1 ppm/C, and the untrimmed VBG at 25 C has a mean of 0.3996 V and a sigma of 5.4 mV (0.387 to 0.416 V).
 
