@@ -38,26 +38,9 @@ proc blocks::prepare {} {
     }
 }
 
-# BLOCK RUNS
-# Each block run is a plain deck beside the benches. Its title line is kept, and signoff's header
-# and netlist, any further includes and the run's own parameters go between it and the body.
-proc blocks::assemble {deck name {params {}} {includes {}}} {
-    variable root
-    set path [file join $root benches $deck.sp]
-    if {![file exists $path]} {
-        error "block run deck $path missing"
-    }
-    set handle [open $path r]
-    set lines [split [read $handle] \n]
-    close $handle
-    write_deck $name [lindex $lines 0] [join [lrange $lines 1 end] \n] $includes $params
-}
-
-# DECK PARTS
-# A plain deck from benches/ as its title line, its body less .end, and its control section. The
-# include hook, if given, is called with each .include line of the body and returns the lines
-# that take its place.
-proc blocks::deck_parts {deck {include {}}} {
+# DECK LINES
+# The lines of a plain deck in benches/, by its name without .sp.
+proc blocks::deck_lines {deck} {
     variable root
     set path [file join $root benches $deck.sp]
     if {![file exists $path]} {
@@ -66,6 +49,23 @@ proc blocks::deck_parts {deck {include {}}} {
     set handle [open $path r]
     set lines [split [read $handle] \n]
     close $handle
+    return $lines
+}
+
+# BLOCK RUNS
+# Each block run is a plain deck beside the benches. Its title line is kept, and signoff's header
+# and netlist, any further includes and the run's own parameters go between it and the body.
+proc blocks::assemble {deck name {params {}} {includes {}}} {
+    set lines [deck_lines $deck]
+    write_deck $name [lindex $lines 0] [join [lrange $lines 1 end] \n] $includes $params
+}
+
+# DECK PARTS
+# A plain deck from benches/ as its title line, its body less .end, and its control section. The
+# include hook, if given, is called with each .include line of the body and returns the lines
+# that take its place.
+proc blocks::deck_parts {deck {include {}}} {
+    set lines [deck_lines $deck]
     set body {}
     set control {}
     set inside 0
