@@ -60,10 +60,10 @@ The toggle bench woke the bandgap four times (first, and after sleeps of 20 ns, 
 | sf_mix | schematic | 1.93 / 1.95 | 1.010 / 1.010 |
 | fs_mix | schematic | 1.93 / 1.96 | 1.000 / 1.000 |
 
-On the extraction these are the rows of signoff/crossed.toml. On the schematic no wake oscillates or re-arms (the case of V1 in doc/design_review.rst), but each takes about 1.9 us, over the 1.2 us that the rows hold the drawn bandgap to. VBG creeps from 0.1 V to 0.27 V for about 1.2 us before the detector releases. The schematic lacks the drawn wiring's capacitance, against which CA is sized. A copy of the schematic run at fs_mix with PRE, with the extracted totals added as capacitors to VSS (VE2 436 fF, GATE 230 fF, VA 178 fF, VB 77 fF), settled every wake within 0.73 us and peaked at 1.202, so the slow wake comes from that missing capacitance. The drawn bandgap is the one that ships, and every bench of the channel simulates it.
+On the extraction these are the rows of signoff/crossed.toml. On the schematic no wake oscillates or re-arms (the case of V1 in doc/design_review.rst), but the first wake and those after 200 ns and 1 us take 1.91 to 1.96 us, and the one after 20 ns 1.38 to 1.46 us, over the 1.2 us that the rows hold the drawn bandgap to. VBG creeps from 0.1 V to 0.27 V for about 1.2 us before the detector releases. The schematic lacks the drawn wiring's capacitance, against which CA is sized. A copy of the schematic run at fs_mix with PRE, with the extracted totals added as capacitors to VSS (VE2 436 fF, GATE 230 fF, VA 178 fF, VB 77 fF), settled every wake within 0.73 us and peaked at 1.202, so the slow wake comes from that missing capacitance. The drawn bandgap is the one that ships, and every bench of the channel simulates it.
 
 ## What failed
 
-loop_core at ff_low gave no figure: with the ramp's end as nodesets, and again without the thermal nodes, the operating point fell back to a transient, which landed on the zero-current state in the first start and stopped on "timestep too small" in the second. It is the same difficulty as the plain op of the bandgap alone at fast (doc/failures/bench-plain-op.md). No other crossing failed, and loop_core at ff_low was not run again.
+loop_core at ff_low gave no figure: with the ramp's end as nodesets, and again without the thermal nodes, the operating point fell back to a transient, which landed on the zero-current state in the first start and stopped on "timestep too small" in the second. The plain op of the bandgap alone also falls back at ff, 85 C (doc/failures/bench-plain-op.md). No other crossing failed, and loop_core at ff_low was not run again.
 
 The psrr, tc and pm_core rows at fs_cold are kept as the project's rows psrr_fs_cold, tc_fs and pm_core_fs_cold in signoff/crossed.toml, which CI runs.

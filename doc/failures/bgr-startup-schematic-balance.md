@@ -2,7 +2,7 @@
 
 ## What failed
 
-`make crossed` at commit fe05a6b runs the toggle bench on the bandgap's schematic at sf_mix and fs_mix (sf or fs, 1.08 V, -40 C, resistors and npn wcs, capacitors bcs). No wake oscillated or re-armed, but every wake took 1.93 to 1.96 us to settle within 0.1%, where the extraction takes 0.79 to 0.83 us at the same corners and the toggle rows allow 1.2 us. VBG crept from 0.1 to 0.27 V for about 1.2 us before the detector released, and peaked at no more than 1.01 times its final value.
+`make crossed` at commit fe05a6b runs the toggle bench on the bandgap's schematic at sf_mix and fs_mix (sf or fs, 1.08 V, -40 C, resistors and npn wcs, capacitors bcs). No wake oscillated or re-armed, but the first wake and those after 200 ns and 1 us of sleep took 1.91 to 1.96 us to settle within 0.1% (the one after 20 ns 1.38 to 1.46 us), where the extraction takes 0.79 to 0.83 us at the same corners and the toggle rows allow 1.2 us. VBG crept from 0.1 to 0.27 V for about 1.2 us before the detector released, and peaked at no more than 1.01 times its final value.
 
 ## Cause
 
