@@ -48,7 +48,7 @@ EN high enables the channel, RANGE high selects the 0.8 V range and B7 is the MS
 
 signoff/bandgap.toml (kind analog) runs DRC, LVS and extraction of the block and holds its own row, VBG within 0.1% of its final value at most 1.2 us after the EN edge. In signoff/strobe_ref.toml `bandgap` carries its layout key, so every bench that includes it simulates the extracted netlist, the wake-up row included. loop_core instantiates the parts and breaks the loop between them, so it stays on their schematics and carries the extracted wiring capacitance as bench loads. `make plots` draws doc/plots/bandgap_layout.png from the built GDS.
 
-In the clean-clone CI run of commit 0dcf499 (see Results), signoff/bandgap.toml passed with zero DRC errors, an LVS match, both faults caught (the layout fault by LVS, the start-up fault by the toggle peak row) and every row held, and VBG settled in 0.91, 1.10 and 0.97 us at typical, slow and fast. The block is 71,230 um², of which the npn array with its dummy ring and ties is about 101 by 143 um. Its extraction gives this wiring capacitance on the nets that loop_core loads (summed from the extracted netlist of the toggle bench at commit 66e2e5c, which has the same layout). The total includes the coupling to every other net, and loop_core takes the totals.
+In the clean-clone CI run of commit 96933af (see Results), signoff/bandgap.toml passed with zero DRC errors, an LVS match, both faults caught (the layout fault by LVS, the start-up fault by the toggle peak row) and every row held, and VBG settled in 0.91, 1.10 and 0.97 us at typical, slow and fast. The block is 71,230 um², of which the npn array with its dummy ring and ties is about 101 by 143 um. Its extraction gives this wiring capacitance on the nets that loop_core loads (summed from the extracted netlist of the toggle bench at commit 66e2e5c, which has the same layout). The total includes the coupling to every other net, and loop_core takes the totals.
 
 | Net | To VSS (fF) | Total (fF) |
 |---|---|---|
@@ -83,7 +83,7 @@ wake_seq samples wake through two flops and drives en, pre and ready from flops.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit 0dcf499 on 2026-12-21, with the machine otherwise idle, which gave SIGNOFF PASS for signoff/bandgap.toml and SIGNOFF OPEN for signoff/crossed.toml and signoff/strobe_ref.toml, each open on one row of the pending list, in 45 minutes (2709 s) on 8 cores. That is over the 30 minutes the project aims at, down from 74 minutes for the run of dac7514 before it. The carry bench now wakes the channel from sleep with PRE instead of ramping the supply and holds each code 1.5 us, the tc bench averages each temperature's 2.5 to 3 us, the wake bench ends at 4 us, the channel and supply benches take longer steps where they only average settled values, the toggle bench runs one bandgap a run, and `make test` runs the three configurations side by side. Each change gave the same figures as the run of dac7514 at the corners it was tried at before it was kept. The commits after 0dcf499 change documents only. The bandgap is simulated from its extraction in every bench but loop_core and op, and refbuf, dac_r2r and the comparator load from their schematics with estimated wire loads, so signoff labels these figures "on the schematic". The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs. doc/datasheet.md gives the same figures with the curves.
+The figures come from `.ci/run` on a clean clone of commit 96933af on 2026-12-21, with the machine otherwise idle, which gave SIGNOFF PASS for signoff/bandgap.toml and SIGNOFF OPEN for signoff/crossed.toml and signoff/strobe_ref.toml, each open on one row of the pending list, in 44 minutes (2641 s) on 8 cores. That is over the 30 minutes the project aims at, down from 74 minutes for the run of dac7514. A run on 0dcf499, whose benches are the same, gave the same figures and verdicts in 2709 s. The carry bench now wakes the channel from sleep with PRE instead of ramping the supply and holds each code 1.5 us, the tc bench averages each temperature's 2.5 to 3 us, the wake bench ends at 4 us, the channel and supply benches take longer steps where they only average settled values, the toggle bench runs one bandgap a run, and `make test` runs the three configurations side by side. Each change gave the same figures as the run of dac7514 at the corners it was tried at before it was kept. The commits after 96933af change documents only. The bandgap is simulated from its extraction in every bench but loop_core and op, and refbuf, dac_r2r and the comparator load from their schematics with estimated wire loads, so signoff labels these figures "on the schematic". The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs. doc/datasheet.md gives the same figures with the curves.
 
 | Row | Limit | Typical | Slow | Fast | Simulated on |
 |---|---|---|---|---|---|

@@ -60,7 +60,7 @@ Every output of wake_seq comes from a flop and is low in reset. A sampled low of
 
 ## Electrical characteristics
 
-Every figure below comes from `.ci/run` on a clean clone of commit 0dcf499 (2026-12-21, 45 minutes on 8 cores with the machine otherwise idle), which ran `signoff run` on signoff/strobe_ref.toml, signoff/bandgap.toml and signoff/crossed.toml. signoff/bandgap.toml passed. signoff/crossed.toml is open on the toggle peak over 20 mismatch samples, and signoff/strobe_ref.toml on the plain op of the bandgap alone at fast, both on the pending list. The corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs resistors, capacitors and npn) and fast (ff, 1.32 V, 85 C, bcs). The column "Simulated on" says which netlist or model made the figure: "extracted" is the drawn bandgap's extraction with refbuf, dac_r2r and the comparator load from their schematics, and every figure is a simulation, none a measurement.
+Every figure below comes from `.ci/run` on a clean clone of commit 96933af (2026-12-21, 44 minutes on 8 cores with the machine otherwise idle), which ran `signoff run` on signoff/strobe_ref.toml, signoff/bandgap.toml and signoff/crossed.toml. signoff/bandgap.toml passed. signoff/crossed.toml is open on the toggle peak over 20 mismatch samples, and signoff/strobe_ref.toml on the plain op of the bandgap alone at fast, both on the pending list. The corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs resistors, capacitors and npn) and fast (ff, 1.32 V, 85 C, bcs). The column "Simulated on" says which netlist or model made the figure: "extracted" is the drawn bandgap's extraction with refbuf, dac_r2r and the comparator load from their schematics, and every figure is a simulation, none a measurement.
 
 | Row | Bench | Limit | Typical | Slow | Fast | Simulated on |
 |---|---|---|---|---|---|---|
