@@ -121,7 +121,7 @@ The bandgap's own configuration, signoff/bandgap.toml, holds these rows on the e
 | Toggle, peak of VBG over final, with / without PRE | at most 1.3 | 1.112 / 1.064 | 1.110 / 1.083 | 1.112 / 1.071 |
 | Supply dip to 0.6 V for 1 us, VBG back within 0.1% after VDD returns (us) | at most 2 | 0.48 | 0.59 | 0.39 |
 
-signoff/crossed.toml held psrr_fs_cold (52.7 dB), pm_core_fs_cold (71.6 degrees) and tc_fs (9.3 ppm/C) at fs, 1.08 V, -40 C, and at the mixed corners sf_mix and fs_mix every toggle wake settled in 0.79 to 0.83 us with PRE and 0.80 to 0.83 us without, with peaks of 1.270 / 1.290 and 1.250 / 1.268. Over 20 mismatch samples at fs_mix the short toggle deck settled in 0.72 to 0.88 us, but its peak reached 1.239 to 1.338, over 1.3 in 4 samples, which is the open row. The bandgap alone draws 44.1 uA at typical (startup_step bench) against its share of 45 uA. The model bench's own wake-up figures, the duty bench's cycles and the sequencer's flow figures are in the datasheet. doc/corners.md, doc/mismatch.md, doc/pre_sweep.md and doc/linearity.md are recorded make targets, not CI, and each names the commit it was made at. doc/corners.md and doc/pre_sweep.md were made again on the revised start-up at fe05a6b, and doc/corners.md also records the bandgap's schematic at the mixed corners, which wakes in 1.9 us without the drawn wiring's capacitance (doc/failures/bgr-startup-schematic-balance.md).
+signoff/crossed.toml held psrr_fs_cold (52.7 dB), pm_core_fs_cold (71.6 degrees) and tc_fs (9.3 ppm/C) at fs, 1.08 V, -40 C, and at the mixed corners sf_mix and fs_mix every toggle wake settled in 0.79 to 0.83 us with PRE and 0.80 to 0.83 us without, with peaks of 1.270 / 1.290 and 1.250 / 1.268. Over 20 mismatch samples at fs_mix the short toggle deck settled in 0.72 to 0.88 us, but its peak reached 1.239 to 1.338, over 1.3 in 4 samples, which is the open row. The bandgap alone draws 44.1 uA at typical (startup_step bench) against its share of 45 uA. The model bench's own wake-up figures, the duty bench's cycles and the sequencer's flow figures are in the datasheet. doc/corners.md, doc/mismatch.md, doc/pre_sweep.md and doc/linearity.md are recorded make targets, not CI, and each names the commit it was made at. doc/corners.md and doc/pre_sweep.md were made again on the revised start-up at fe05a6b, and doc/mismatch.md at 4833b37, and doc/corners.md also records the bandgap's schematic at the mixed corners, which wakes in 1.9 us without the drawn wiring's capacitance (doc/failures/bgr-startup-schematic-balance.md).
 
 Notes on the figures:
 - The wake-up figure is the worse of two starts: from the sleep operating point, and from every high-impedance node at the rail opposite its sleep level. From sleep VTH peaks at 1.00 to 1.06 times its final value. From the opposite rail it starts at VDD, up to 5.4 times its final value in the 0.4 V range.
@@ -129,7 +129,7 @@ Notes on the figures:
 - loop_core breaks the core loop at GATE with the IBN path live, on the parts' schematics, with the wiring capacitance of the drawn bandgap's extraction added as bench loads. loop_buf breaks the buffer loop between FB and INN with the same double-injection probe. Its loads are the totals of the present extraction.
 - loop_core, loop_buf, psrr and noise are linearised at a converged DC operating point. benches/small_signal.tcl runs each deck's supply ramp once with uic, writes every node voltage at its end, runs the deck's op from those nodesets and refuses the start unless VDD, VBG, VA, VB, GATE, IBN, the op-amp's N1 and OUT, refbuf's first stage, VREF and VTH (those the deck has) are within 1 mV of the ramp's end, before any AC or noise analysis (doc/failures/bench-loop-core-ramp-step.md, bench-nodeset-convergence.md).
 - The noise figure is a small-signal estimate from .noise at the awake operating point.
-- The drift under mismatch over 100 samples (doc/mismatch.md, made before the start-up's revision, which leaves the awake circuit's DC path as it was but for the sleep clamps) has a mean of 26.3 ppm/C, a sigma of 17.7 and a worst sample of 79.1 ppm/C.
+- The drift under mismatch over 100 samples (doc/mismatch.md, `make mismatch` at 4833b37) has a mean of 25.1 ppm/C, a sigma of 15.9 and a worst sample of 88.1 ppm/C, within the stretch limit of 100. The draws differ from the 20 of CI, whose worst is 51.3 ppm/C.
 - The sequencer rows simulate no analog corner, so they are judged once. The flow times its own slow and fast Liberty corners.
 
 The planted faults in the same run: refbuf's range switches with swapped gates (tests/faults/range_switch_swap.patch) failed function_typical, a count in wake_seq that is not cleared when wake drops (tests/faults/wake_seq_count_kept.patch) failed seq_bench, every npn unit's base drawn to the Q2 node (tests/faults/q1_base_to_q2.patch) failed the bandgap's LVS, and the start-up's kick drawn at L 0.7 um (tests/faults/kick_length.patch) failed toggle_pre_peak. The MSB ladder unit drawn 301 um long (tests/faults/msb_leg_length.patch) failed model_dnl. The model_dac deck now prints its bit weights only after its last operating point, because an ngspice note had split a printed line in the run of dac7514. `signoff/pending` holds every open item with its reason: the rows T4, T8 and E3 to E5 of doc/design_review.rst, which stay open until refbuf and dac_r2r are drawn, and three figures, each with three recorded attempts in doc/attempts: the toggle peak over 20 mismatch samples at fs_mix, the wake-up at slow against the revision's 1.0 us, and the plain op of the bandgap alone at fast.

@@ -104,7 +104,7 @@ The project adds rows of its own, which the same runs held but for the one on th
 
 Three more rows hold the skew between NMOS and PMOS that the three corners do not cross, at fs, 1.08 V and -40 C with typical passives (signoff/crossed.toml): supply rejection at 10 kHz is 52.7 dB (limit 40 dB), the core loop's phase margin 71.6 degrees (limit 45) and the drift at 1.2 V 9.3 ppm/C (limit 60 ppm/C). At the mixed corners sf_mix and fs_mix (sf or fs, 1.08 V, -40 C, resistors and npn wcs, capacitors bcs) the toggle wakes settle in 0.79 to 0.83 us and peak at 1.250 to 1.290 times their final value. Over 20 mismatch samples at fs_mix a wake after a 200 ns sleep settles in 0.72 to 0.88 us and peaks at 1.239 to 1.338, over 1.3 in 4 samples. That row is open (signoff/pending). doc/corners.md records the other crossed corners on the revised start-up, where the slowest wake-up is 1.22 us at ss_bcs (ss, 1.08 V, -40 C, resistors and npn bcs, capacitors wcs).
 
-The drift under mismatch over 100 samples at typical (doc/mismatch.md, made before the start-up's revision) has a mean of 26.3 ppm/C, a sigma of 17.7 ppm/C and a worst sample of 79.1 ppm/C, and the untrimmed VBG at 25 C has a mean of 0.3996 V and a sigma of 5.4 mV (0.387 to 0.416 V).
+The drift under mismatch over 100 samples at typical (doc/mismatch.md, `make mismatch` at 4833b37) has a mean of 25.1 ppm/C, a sigma of 15.9 ppm/C and a worst sample of 88.1 ppm/C, and the untrimmed VBG at 25 C has a mean of 0.3998 V and a sigma of 5.0 mV (0.387 to 0.413 V).
 
 In the duty bench ready came 2.5 us after en, and VTH had settled 1.42 us or more before it. The short sleep is one clock cycle (20 ns), the shortest that wake_seq makes. The model bench's own wake-up figures at mid code were 0.876 / 0.902 us (gain 1 / gain 2) at typical, 1.081 / 1.103 us at slow and 0.829 / 0.848 us at fast, against 0.878 / 0.888, 1.071 / 0.980 and 0.826 / 0.833 us for the transistor channel in the same runs.
 
@@ -153,6 +153,6 @@ The bandgap (core, op-amp, start-up and enable inverter) is drawn by layout/band
 - VTH is not a threshold until ready. During a wake VBG and VTH rise in steps and dip once when the start-up's detector releases its kick, and VTH's peak over its final value is given in the wake table below. In the bench's start with every node at the opposite rail, VTH begins at VDD, up to about 5 times its final value in the 0.4 V range. Every node stays within the rails. The comparator's output must be ignored until ready.
 - PRE is optional for the bandgap. Its start-up arms a weak kick at every enable edge, within about 20 ns without PRE, and the detector alone ends it. The toggle rows hold every wake to 1.2 us with and without PRE. The model does not cover a start without PRE and waits for PRE.
 - The 0.4% settling is measured against each wake's own final value. The untrimmed level differs from the ideal code by the figures of the channel rows.
-- The drift under mismatch (stretch row) is met: 8.5 to 55.8 ppm/C over the 20 samples of CI, and a worst of 79.1 ppm/C over 100 (doc/mismatch.md). The largest single part of its spread is the npn units' area draw, which nine units of Q1 leave at about 23 ppm/C one sigma in the slope (doc/attempts/tc_mismatch-5.md).
+- The drift under mismatch (stretch row) is met: 7.7 to 51.3 ppm/C over the 20 samples of CI, and a worst of 88.1 ppm/C over 100 (doc/mismatch.md). The largest single part of its spread is the npn units' area draw, which nine units of Q1 leave at about 23 ppm/C one sigma in the slope (doc/attempts/tc_mismatch-5.md).
 - INL and DNL come from the model with the bit weights of the ladder without mismatch. The major carry under mismatch is the carry row.
 - The output noise is a .noise estimate at the awake operating point, because ngspice's devices are silent in a transient.
