@@ -50,7 +50,7 @@ build/netlist/%.spice: cells/%.sch
 # Magic reads the script from the build folder, where it also leaves the generated cells.
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/bandgap.tcl
+$(LAYOUT): layout/bandgap.tcl layout/common.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/bandgap.tcl \
