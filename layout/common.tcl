@@ -175,9 +175,9 @@ proc mos {kind w l nf nets {stripes {}} {gates {}}} {
     return [list $cell $pins]
 }
 
-proc rppd {l nets} {
+proc rppd {l nets {w 0.5}} {
     lassign $nets plus minus
-    set cell [generate rppd [list w 0.5 l $l guard 0 bar 0]]
+    set cell [generate rppd [list w $w l $l guard 0 bar 0]]
     set pads [lsort -real -index 1 [dict get $::shapes($cell) metal2]]
     lassign [lindex $pads end] x1 y1 x2 y2
     set pins [list [list $plus [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] up m2]]
