@@ -83,15 +83,22 @@ proc measure::edges {times values level direction} {
 
 # Time from start until the waveform enters, for good, the band of +-tolerance (relative) around final.
 # Samples after stop are not looked at, so a later disturbance (the next power-down) does not count.
-# The crossing into the band is interpolated between the last sample outside and the next one.
 proc measure::settle_time {times values start final tolerance {stop 1e99}} {
     if {$tolerance <= 0 || $final == 0} {
         error "settle_time: tolerance and final value must be non-zero"
     }
-    if {$stop <= $start} {
-        error "settle_time: empty window $start .. $stop"
+    return [settle_band $times $values $start $final [expr {abs($final) * $tolerance}] $stop]
+}
+
+# The same with the band given in volts, for a final value near zero (a code step to code 0).
+# The crossing into the band is interpolated between the last sample outside and the next one.
+proc measure::settle_band {times values start final band {stop 1e99}} {
+    if {!($band > 0)} {
+        error "settle_band: band '$band' is not positive"
     }
-    set band [expr {abs($final) * $tolerance}]
+    if {$stop <= $start} {
+        error "settle_band: empty window $start .. $stop"
+    }
     set last_out -1
     set last_in_window -1
     set k 0
@@ -99,20 +106,20 @@ proc measure::settle_time {times values start final tolerance {stop 1e99}} {
         if {$t > $stop} break
         if {$t >= $start} {
             set last_in_window $k
-            if {abs($v - $final) > $band} {
+            if {!(abs($v - $final) <= $band)} {
                 set last_out $k
             }
         }
         incr k
     }
     if {$last_in_window < 0} {
-        error "settle_time: no sample between $start and $stop"
+        error "settle_band: no sample between $start and $stop"
     }
     if {$last_out < 0} {
         return 0.0
     }
     if {$last_out == $last_in_window} {
-        error "settle_time: never settled within [expr {$tolerance * 100}]% of $final"
+        error "settle_band: never settled within [format %.4g $band] of [format %.5g $final]"
     }
     set t0 [lindex $times $last_out]
     set v0 [lindex $values $last_out]
@@ -121,6 +128,29 @@ proc measure::settle_time {times values start final tolerance {stop 1e99}} {
     set edge [expr {$v0 > $final ? $final + $band : $final - $band}]
     set crossing [expr {$t0 + ($edge - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
     return [expr {max(0.0, $crossing - $start)}]
+}
+
+# Largest distance by which the waveform leaves the span between its old and new levels from
+# start to stop: an overshoot past the new level or a kick past the old one. Zero if it stays inside.
+proc measure::excursion {times values start stop old new} {
+    if {[llength $times] == 0 || [llength $times] != [llength $values]} {
+        error "excursion: empty or unequal vectors"
+    }
+    set low [expr {min($old, $new)}]
+    set high [expr {max($old, $new)}]
+    set peak {}
+    foreach t $times v $values {
+        if {$t < $start} continue
+        if {$t > $stop} break
+        set outside [expr {max(0.0, $v - $high, $low - $v)}]
+        if {$peak eq {} || $outside > $peak} {
+            set peak $outside
+        }
+    }
+    if {$peak eq {}} {
+        error "excursion: no sample from $start to $stop"
+    }
+    return $peak
 }
 
 # Wake-up from the rising edge of enable (at half its peak) until output stays within tolerance of

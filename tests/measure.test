@@ -51,6 +51,24 @@ test edge-rising-only {the falling EN edge at 1.8 us is not taken for the enable
     set edge [measure::rising_edge [rawfile::column $raw time] [rawfile::column $raw v(en)] 0.6 200e-9]
 } -returnCodes error -match glob -result {*no rising crossing*}
 
+test settle-band-zero {a fall to 0 V settles into an absolute 1.6 mV band, where a relative band cannot} -body {
+    set raw [rawfile::read [file join $cases exp_settle.raw]]
+    set times [rawfile::column $raw time]
+    set falling [lmap v [rawfile::column $raw v(rise)] {expr {0.4 - $v}}]
+    list [near [measure::settle_band $times $falling 100e-9 0.0 0.0016] 276.07e-9 0.01] \
+        [catch {measure::settle_time $times $falling 100e-9 0.0 0.004}]
+} -result {1 1}
+
+test settle-band-late {a late excursion out of the band gives the late settling} -body {
+    near [measure::settle_band {0 1 2 3 4 5 6} {0 0.4 0.4 0.41 0.4 0.4 0.4} 0 0.4 0.002] 3.8 1e-9
+} -result 1
+
+test settle-band-bad {a zero or missing band and an empty window are errors} -body {
+    list [catch {measure::settle_band {0 1 2} {0 0.4 0.4} 0 0.4 0}] \
+        [catch {measure::settle_band {0 1 2} {0 0.4 0.4} 0 0.4 {}}] \
+        [catch {measure::settle_band {0 1 2} {0 0.4 0.4} 1.2 0.4 0.01 1.8} message] $message
+} -result {1 1 1 {settle_band: no sample between 1.2 and 1.8}}
+
 # EDGES
 test edges-rising {EN of the exponential case rises once, at 100 ns} -body {
     set raw [rawfile::read [file join $cases exp_settle.raw]]
@@ -185,6 +203,24 @@ test peak-garbled {a garbled sample is an error} -body {
 test peak-late {a start after the last sample is an error} -body {
     measure::peak_ratio {0 1 2} {0 0.4 0.2} 3 0.2
 } -returnCodes error -match glob -result {*no sample*}
+
+# EXCURSION
+test excursion-over {an overshoot past the new level and a kick past the old level, rising and falling} -body {
+    set times {0 1 2 3 4}
+    list [near [measure::excursion $times {0.2 0.45 0.38 0.4 0.4} 0 4 0.2 0.4] 0.05 1e-9] \
+        [near [measure::excursion $times {0.2 0.17 0.3 0.4 0.4} 0 4 0.2 0.4] 0.03 1e-9] \
+        [near [measure::excursion $times {0.4 0.43 0.3 0.2 0.2} 0 4 0.4 0.2] 0.03 1e-9]
+} -result {1 1 1}
+
+test excursion-inside {a waveform that stays between its levels has no excursion} -body {
+    measure::excursion {0 1 2 3} {0.2 0.3 0.4 0.4} 0 3 0.2 0.4
+} -result 0.0
+
+test excursion-window {samples outside the window do not count, and an empty window is an error} -body {
+    set times {0 1 2 3 4}
+    set values {0.9 0.2 0.3 0.4 0.9}
+    list [measure::excursion $times $values 1 3 0.2 0.4] [catch {measure::excursion $times $values 1.2 1.8 0.2 0.4}]
+} -result {0.0 1}
 
 # DRIFT
 test drift-parabola {box drift of 0.8 V * (1 - 1e-6 (T - 20)^2) from -40 to 85 C} -body {
