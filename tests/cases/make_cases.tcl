@@ -189,3 +189,95 @@ write_raw [file join $folder tc_no_room.raw] "Transient Analysis" $names \
     [tc_rows {-40 -30 -20 -10 0 10 20 30 40 50 60 70 80 85}]
 write_raw [file join $folder tc_no_vbe.raw] "Transient Analysis" {temp v(vref) v(vbg)} \
     [lmap row [tc_rows {-40 -30 -20 -10 0 10 20 25 30 40 50 60 70 80 85}] {lrange $row 0 2}]
+
+# CODE STEPS
+# One awake channel on a 5 ns grid: EN rises at 50 ns, the code steps 0 to 255, 255 to 0, 0 to 127
+# and 127 to 128 at 300, 600, 900 and 1200 ns, and RANGE rises at 1500 ns. Every pin crosses
+# 0.6 V on a sample, at its edge. VTH moves to each code's level with tau = 15 ns, and enters the
+# 1.6 mV band (0.4% of 0.4 V) after 15 ns * ln(249.02) = 82.76 ns for 0 to 255 and
+# 15 ns * ln(124.02) = 72.31 ns for 0 to 127. The step from 255 to 0 has a -5 mV triangle 170 ns
+# after its edge, which leaves the band until 176.8 ns and goes 5 mV below the old and new levels.
+# The step from 127 to 128 starts 60 mV over its old level and settles after
+# 15 ns * ln(58.4375 / 1.6) = 53.97 ns, 58.44 mV over its new level. VREF dips 200 mV at the
+# step from 0 to 255 (tau 5 ns), and on the range step moves from 0.4 to 0.8 V with tau = 30 ns,
+# within 3.2 mV after 30 ns * ln(125) = 144.85 ns, while VTH (code 128) settles after
+# 30 ns * ln(62.5) = 124.06 ns. The worst code step is 255 to 0 at 176.8 ns.
+# codestep_unsettled.raw adds a 20 mV drift over the window from 0 to 127, so its last sample is
+# outside the band, and a 10 mV triangle on VREF 450 ns after the range step, inside the 100 ns
+# that give the final value. codestep_nan.raw has one VTH sample as nan, codestep_no_vref.raw
+# lacks VREF, and codestep_close.raw steps RANGE 100 ns after its only code step.
+proc pin {t rise {fall 1e99}} {
+    expr {1.2 * min(1.0, max(0.0, ($t - $rise) / 10e-9 + 0.5))
+               * min(1.0, max(0.0, ($fall - $t) / 10e-9 + 0.5))}
+}
+
+proc triangle {t centre height} {
+    expr {$height * max(0.0, 1.0 - abs($t - $centre) / 10e-9)}
+}
+
+proc codestep_rows {stop unsettled} {
+    set lsb [expr {0.4 / 256}]
+    set rows {}
+    for {set step 0} {$step * 5e-9 <= $stop + 1e-12} {incr step} {
+        set t [expr {$step * 5e-9}]
+        set low [expr {max([pin $t 300e-9 600e-9], [pin $t 900e-9 1200e-9])}]
+        set msb [expr {max([pin $t 300e-9 600e-9], [pin $t 1200e-9])}]
+        set vref 0.4
+        if {$t >= 300e-9} {
+            set vref [expr {$vref - 0.2 * exp(-($t - 300e-9) / 5e-9)}]
+        }
+        if {$t >= 1500e-9} {
+            set vref [expr {0.8 - 0.4 * exp(-($t - 1500e-9) / 30e-9)}]
+        }
+        if {$unsettled} {
+            set vref [expr {$vref + [triangle $t 1950e-9 0.01]}]
+        }
+        if {$t < 300e-9} {
+            set vth 0.0
+        } elseif {$t < 600e-9} {
+            set vth [expr {255 * $lsb * (1.0 - exp(-($t - 300e-9) / 15e-9))}]
+        } elseif {$t < 900e-9} {
+            set vth [expr {255 * $lsb * exp(-($t - 600e-9) / 15e-9) + [triangle $t 770e-9 -0.005]}]
+        } elseif {$t < 1200e-9} {
+            set vth [expr {127 * $lsb * (1.0 - exp(-($t - 900e-9) / 15e-9))}]
+            if {$unsettled} {
+                set vth [expr {$vth + 0.02 * ($t - 900e-9) / 295e-9}]
+            }
+        } elseif {$t < 1500e-9} {
+            set vth [expr {128 * $lsb + (0.06 - $lsb) * exp(-($t - 1200e-9) / 15e-9)}]
+        } else {
+            set vth [expr {$vref / 2.0}]
+        }
+        set row [list $t [pin $t 50e-9] [pin $t 1500e-9]]
+        for {set bit 0} {$bit < 7} {incr bit} {
+            lappend row $low
+        }
+        lappend rows [concat $row [list $msb $vth $vref]]
+    }
+    return $rows
+}
+set names {time v(en) v(range) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(vth) v(vref)}
+write_raw [file join $folder codestep_steps.raw] "Transient Analysis" $names [codestep_rows 2000e-9 0]
+write_raw [file join $folder codestep_unsettled.raw] "Transient Analysis" $names [codestep_rows 2000e-9 1]
+write_raw [file join $folder codestep_no_vref.raw] "Transient Analysis" [lrange $names 0 end-1] \
+    [lmap row [codestep_rows 2000e-9 0] {lrange $row 0 end-1}]
+
+set handle [open [file join $folder codestep_steps.raw] r]
+set lines [split [read -nonewline $handle] \n]
+close $handle
+set target [expr {[lsearch -exact $lines Values:] + 1 + 150 * [llength $names] + 11}]
+set handle [open [file join $folder codestep_nan.raw] w]
+puts $handle [join [lreplace $lines $target $target "\tnan"] \n]
+close $handle
+
+# The short case: code 0 to 255 at 300 ns and RANGE at 400 ns, from the same waveforms.
+set rows {}
+foreach row [codestep_rows 700e-9 0] {
+    set t [lindex $row 0]
+    lset row 2 [pin $t 400e-9]
+    for {set column 3} {$column <= 10} {incr column} {
+        lset row $column [pin $t 300e-9]
+    }
+    lappend rows $row
+}
+write_raw [file join $folder codestep_close.raw] "Transient Analysis" $names $rows
