@@ -148,7 +148,8 @@ wake_overlay:
 PLOT_DATA := build/plots
 PLOT_CORNERS := typical slow fast
 
-plots: doc/plots/bandgap_layout.png doc/plots/wake.png doc/plots/tc.png doc/plots/psrr.png linearity
+plots: doc/plots/bandgap_layout.png doc/plots/wake.png doc/plots/tc.png doc/plots/psrr.png doc/plots/codestep.png \
+	linearity
 
 doc/plots/bandgap_layout.png: $(LAYOUT) scripts/layout_png.py
 	@mkdir -p $(@D)
@@ -177,6 +178,15 @@ doc/plots/psrr.png: scripts/plots/psrr.gp netlists layout
 	        $(PLOT_DATA)/psrr_$$corner.dat freq psrr_db || exit 1; \
 	done
 	gnuplot -e "folder='$(PLOT_DATA)'; output='$@'" $<
+
+# The code steps at fast alone, the corner of the slowest code step.
+doc/plots/codestep.png: scripts/plots/codestep.gp netlists layout
+	signoff sim $(CONFIG) codestep --corner fast -j 2 --out $(PLOT_DATA)/codestep
+	for gain in 1 2; do \
+	    tclsh scripts/raw_columns.tcl $(PLOT_DATA)/codestep/spec/codestep/fast_gain_$$gain/codestep.raw \
+	        $(PLOT_DATA)/codestep_fast_gain_$$gain.dat time 'v(vth)' 'v(vref)' 'v(vbg)' || exit 1; \
+	done
+	gnuplot -e "folder='$(PLOT_DATA)'; corner='fast'; output='$@'" $<
 
 # TESTS
 test: unit model_check signoff
