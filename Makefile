@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-LAYOUT := build/layout/bandgap.gds
+LAYOUT := build/layout/bandgap.gds build/layout/dac_r2r.gds
 
 SEQUENCER := build/duty/duty_seq.vvp
 
@@ -50,12 +50,26 @@ build/netlist/%.spice: cells/%.sch
 # Magic reads the script from the build folder, where it also leaves the generated cells.
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/bandgap.tcl layout/common.tcl
+build/layout/bandgap.gds: layout/bandgap.tcl layout/common.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/bandgap.tcl \
 	    < /dev/null > magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no GDS, see $(@D)/magic.log"; tail -20 $(@D)/magic.log; exit 1; }
+
+# The ladder is drawn in a folder of its own, away from the bandgap's generated cells and EXTBlock
+# file. Its log prints each leg's path resistance to VREF and to VSS and the series wiring.
+LADDER_RUN := build/layout/dac_r2r
+
+build/layout/dac_r2r.gds: layout/dac_r2r.tcl layout/common.tcl
+	rm -rf $(LADDER_RUN) $@
+	@mkdir -p $(LADDER_RUN)
+	cd $(LADDER_RUN) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dac_r2r.tcl \
+	    < /dev/null > magic.log 2>&1
+	@test -s $(LADDER_RUN)/dac_r2r.gds || { echo "magic wrote no GDS, see $(LADDER_RUN)/magic.log"; \
+	    tail -20 $(LADDER_RUN)/magic.log; exit 1; }
+	cp $(LADDER_RUN)/dac_r2r.gds $@
+	@grep '^ladder' $(LADDER_RUN)/magic.log
 
 # SEQUENCER FOR THE DUTY BENCH
 # d_cosim loads the compiled wrapper at run time, through $ROOT in the deck.
@@ -148,11 +162,11 @@ wake_overlay:
 PLOT_DATA := build/plots
 PLOT_CORNERS := typical slow fast
 
-plots: doc/plots/bandgap_layout.png doc/plots/wake.png doc/plots/tc.png doc/plots/psrr.png linearity
+plots: doc/plots/bandgap_layout.png doc/plots/dac_r2r_layout.png doc/plots/wake.png doc/plots/tc.png doc/plots/psrr.png linearity
 
-doc/plots/bandgap_layout.png: $(LAYOUT) scripts/layout_png.py
+doc/plots/%_layout.png: build/layout/%.gds scripts/layout_png.py
 	@mkdir -p $(@D)
-	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) $@
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 doc/plots/wake.png: scripts/plots/wake.gp netlists layout
 	signoff sim $(CONFIG) wake --corner typical,slow,fast --at gain=2 -j 3 --out $(PLOT_DATA)/wake
