@@ -1,6 +1,7 @@
 R-2R major carry with the bandgap, refbuf and the comparator load
 
 .include spice/bandgap.spice
+.include spice/dac_r2r.spice
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -35,15 +36,19 @@ Rb7 msbsrc b7 1k
 * CHANNEL
 Xbandgap vdd 0 en pre vbg ibn bandgap
 Xbuf vdd 0 enb range vbg vref ibn fb fb refbuf
-Xdac vdd vssdac enb vref b0 b1 b2 b3 b4 b5 b6 b7 vth dac_r2r
+Xdac vdd vss_dac enb vref_dac b0 b1 b2 b3 b4 b5 b6 b7 vth dac_r2r
 
 * WIRE ESTIMATES
 * as in strobe_ref
 Cw_vbg vbg 0 15f
 Cw_ibn ibn 0 30f
-Cw_vref vref 0 30f
 Cw_vth vth 0 20f
 Cw_enb enb 0 20f
+* VREF route and the ladder's own VSS return, as in strobe_ref
+Rw_vref vref vref_dac 6.6
+Cw_vref vref_dac 0 30f
+Rw_vss vss_dac vssdac 5.9
+Cw_vss vss_dac vssdac 40f
 
 * COMPARATOR LOAD
 * the reference input follows the ideal threshold of each code, so the pair sits at its decision point

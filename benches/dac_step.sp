@@ -1,6 +1,7 @@
 R-2R full-scale code steps, charge drawn from VREF, with the bandgap, refbuf and the comparator load
 
 .include spice/bandgap.spice
+.include spice/dac_r2r.spice
 
 * Code 255 is set before enable. The code falls to 0 at 2 us and returns to 255 at 3 us, the
 * edges that the measurements below are taken from.
@@ -40,16 +41,20 @@ Rb7 code_s b7 1k
 * Vladder carries the ladder's own VREF current, so refbuf's divider is not counted.
 Xbandgap vdd 0 en pre vbg ibn bandgap
 Xbuf vdd 0 enb range vbg vref ibn fb fb refbuf
-Vladder vref vref_dac 0
-Xdac vdd 0 enb vref_dac b0 b1 b2 b3 b4 b5 b6 b7 vth dac_r2r
+Vladder vref vref_w 0
+Xdac vdd vss_dac enb vref_dac b0 b1 b2 b3 b4 b5 b6 b7 vth dac_r2r
 
 * WIRE ESTIMATES
 * as in strobe_ref
 Cw_vbg vbg 0 15f
 Cw_ibn ibn 0 30f
-Cw_vref vref 0 30f
 Cw_vth vth 0 20f
 Cw_enb enb 0 20f
+* VREF route and the ladder's own VSS return, as in strobe_ref
+Rw_vref vref_w vref_dac 6.6
+Cw_vref vref_dac 0 30f
+Rw_vss vss_dac 0 5.9
+Cw_vss vss_dac 0 40f
 
 * COMPARATOR LOAD
 * the reference input follows the ideal threshold of each code

@@ -1,6 +1,7 @@
 refbuf loop gain, broken between FB and INN, bandgap in front and the DAC at code 85
 
 .include spice/bandgap.spice
+.include spice/dac_r2r.spice
 
 * SUPPLIES AND PINS
 * Each supply ramps for the wake-up transient, and its DC value serves every other analysis.
@@ -26,15 +27,19 @@ Rb7 0 b7 1k
 * CHANNEL
 Xbandgap vdd 0 en pre vbg ibn bandgap
 Xbuffer vdd 0 enb range vbg vref ibn fb inn refbuf
-Xdac vdd 0 enb vref b0 b1 b2 b3 b4 b5 b6 b7 vth dac_r2r
+Xdac vdd vss_dac enb vref_dac b0 b1 b2 b3 b4 b5 b6 b7 vth dac_r2r
 
 * WIRE ESTIMATES
 * as in strobe_ref
 Cw_vbg vbg 0 15f
 Cw_ibn ibn 0 30f
-Cw_vref vref 0 30f
 Cw_vth vth 0 20f
 Cw_enb enb 0 20f
+* VREF route and the ladder's own VSS return, as in strobe_ref
+Rw_vref vref vref_dac 6.6
+Cw_vref vref_dac 0 30f
+Rw_vss vss_dac 0 5.9
+Cw_vss vss_dac 0 40f
 
 * LOOP BREAK
 * Zero-valued probe sources keep the operating point. The pair's gate is the driven side.

@@ -41,15 +41,19 @@ XR4b r4a r4b 0 rppd w=0.5u l=40u m=1 b=0
 XR4c r4b vin 0 rppd w=0.5u l=37u m=1 b=0
 
 Xbuf vdd 0 enb range vin vref ibn fb fb refbuf
-Xdac vdd 0 enb vref b0 b1 b2 b3 b4 b5 b6 b7 vth dac_r2r
+Xdac vdd vss_dac enb vref_dac b0 b1 b2 b3 b4 b5 b6 b7 vth dac_r2r
 
 * WIRE ESTIMATES
 * as in strobe_ref
 Cw_vin vin 0 15f
 Cw_ibn ibn 0 30f
-Cw_vref vref 0 30f
 Cw_vth vth 0 20f
 Cw_enb enb 0 20f
+* VREF route and the ladder's own VSS return, as in strobe_ref
+Rw_vref vref vref_dac 6.6
+Cw_vref vref_dac 0 30f
+Rw_vss vss_dac 0 5.9
+Cw_vss vss_dac 0 40f
 
 * COMPARATOR LOAD
 Xcmp vddc 0 vth vinn outp outn ibias cmp_pair

@@ -4,9 +4,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts decks.tcl]
 source [file join $root scripts op_state.tcl]
 
-# The decks include spice/bandgap.spice and spice/strobe_ref.spice as they are shipped, on the
-# leaf schematics from signoff, because that is the netlist an integrator simulates. The drawn
-# bandgap's extraction, which the other benches use, carries no nodesets.
+# The decks include spice/bandgap.spice, spice/dac_r2r.spice and spice/strobe_ref.spice as they
+# are shipped, on the leaf schematics from signoff, because that is the netlist an integrator
+# simulates. The drawn bandgap's extraction, which the other benches use, carries no nodesets.
 set decks {op_bandgap bandgap op_channel channel}
 
 # The awake state that the op must reach: every node at the end of a 100 us ramp of every supply
@@ -16,7 +16,7 @@ set decks {op_bandgap bandgap op_channel channel}
 proc awake_state {deck title body} {
     set folder [file join $blocks::dir ramp_spice]
     file mkdir $folder
-    foreach file {bandgap.spice strobe_ref.spice} {
+    foreach file {bandgap.spice dac_r2r.spice strobe_ref.spice} {
         set handle [open [file join $::root spice $file] r]
         set text [blocks::without_nodesets [read $handle]]
         close $handle
@@ -54,7 +54,7 @@ proc awake_state {deck title body} {
 if {[catch {
     blocks::prepare
     file mkdir [file join $blocks::dir spice]
-    foreach file {bandgap.spice strobe_ref.spice} {
+    foreach file {bandgap.spice dac_r2r.spice strobe_ref.spice} {
         file copy -force [file join $root spice $file] [file join $blocks::dir spice $file]
     }
 
