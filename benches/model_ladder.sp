@@ -15,12 +15,8 @@ Rb4 0 b4 1k
 Rb5 0 b5 1k
 Rb6 0 b6 1k
 Rb7 high b7 1k
-Xdac vdd vss_dac enb vref_dac b0 b1 b2 b3 b4 b5 b6 b7 vth dac_r2r
-* VREF route and the ladder's own VSS return, as in strobe_ref
-Rw_vref vref vref_dac 6.6
-Cw_vref vref_dac 0 30f
-Rw_vss vss_dac 0 5.9
-Cw_vss vss_dac 0 40f
+Xdac vdd 0 enb vref b0 b1 b2 b3 b4 b5 b6 b7 vth dac_r2r
+Cw_vref vref 0 30f
 Cw_vth vth 0 20f
 Xcmp vddc 0 vth vinn outp outn ibias cmp_pair
 Ibias vddc ibias 10u
