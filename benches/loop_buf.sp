@@ -1,4 +1,4 @@
-refbuf loop gain, broken between FB and INN, bandgap in front and the DAC at code 85
+refbuf loop gain, broken between FB and INN, bandgap in front and the DAC at a given code
 
 .include spice/bandgap.spice
 
@@ -13,15 +13,24 @@ Rpre 0 pre 1k
 Vrange range_src 0 DC {vdd*(gain-1)} PWL(0 0 100u {vdd*(gain-1)})
 Rrange range_src range 1k
 
-* CODE 85
-Rb0 high b0 1k
-Rb1 0 b1 1k
-Rb2 high b2 1k
-Rb3 0 b3 1k
-Rb4 high b4 1k
-Rb5 0 b5 1k
-Rb6 high b6 1k
-Rb7 0 b7 1k
+* CODE
+* Each bit of the parameter code switches its pin to the ramped high level.
+Eb0 b0_src 0 high 0 {floor(code/1) - 2*floor(code/2)}
+Eb1 b1_src 0 high 0 {floor(code/2) - 2*floor(code/4)}
+Eb2 b2_src 0 high 0 {floor(code/4) - 2*floor(code/8)}
+Eb3 b3_src 0 high 0 {floor(code/8) - 2*floor(code/16)}
+Eb4 b4_src 0 high 0 {floor(code/16) - 2*floor(code/32)}
+Eb5 b5_src 0 high 0 {floor(code/32) - 2*floor(code/64)}
+Eb6 b6_src 0 high 0 {floor(code/64) - 2*floor(code/128)}
+Eb7 b7_src 0 high 0 {floor(code/128) - 2*floor(code/256)}
+Rb0 b0_src b0 1k
+Rb1 b1_src b1 1k
+Rb2 b2_src b2 1k
+Rb3 b3_src b3 1k
+Rb4 b4_src b4 1k
+Rb5 b5_src b5 1k
+Rb6 b6_src b6 1k
+Rb7 b7_src b7 1k
 
 * CHANNEL
 Xbandgap vdd 0 en pre vbg ibn bandgap
@@ -42,7 +51,7 @@ Vinj fb inn dc 0 ac 0
 Iinj 0 inn dc 0 ac 0
 
 * COMPARATOR LOAD
-Vinp vinp 0 {0.4*gain*85/256}
+Vinp vinp 0 {0.4*gain*code/256}
 Xcmp vddc 0 vinp vth outp outn ibias cmp_pair
 Ibias vddc ibias 10u
 

@@ -1,4 +1,4 @@
-# Usage: small_signal.tcl DECK RAMP_STEP
+# Usage: small_signal.tcl DECK RAMP_STEP [NAME=DEFAULT ...]
 # Runs a small-signal deck (loop gain, supply rejection, noise) at a converged DC operating point.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -8,8 +8,16 @@ source [file join $root scripts op_state.tcl]
 lassign $argv deck step
 set seconds [string map {n e-9 u e-6} $step]
 if {$deck eq "" || ![string is double -strict $seconds]} {
-    puts stderr "usage: small_signal.tcl DECK RAMP_STEP"
+    puts stderr "usage: small_signal.tcl DECK RAMP_STEP \[NAME=DEFAULT ...\]"
     exit 2
+}
+set defaults [dict create]
+foreach pair [lrange $argv 2 end] {
+    if {![regexp {^(\w+)=(\S+)$} $pair -> name value]} {
+        puts stderr "small_signal.tcl: '$pair' is not NAME=DEFAULT"
+        exit 2
+    }
+    dict set defaults $name $value
 }
 
 # DECK TEXT
@@ -26,12 +34,28 @@ proc spice_include {line} {
 }
 
 proc write_run {name title body control {includes {}}} {
-    blocks::write_deck $name $title "$body\n$control\n.end\n" $includes
+    blocks::write_deck $name $title "$body\n$control\n.end\n" $includes $::params
+}
+
+# PARAMETER DEFAULTS
+# A parameter that no row sets is missing from signoff's header, so the deck gets its default.
+proc header_params {} {
+    set handle [open $blocks::header r]
+    set names {}
+    foreach line [split [read $handle] \n] {
+        if {[regexp -nocase {^\.param\s+(\w+)\s*=} $line -> name]} {
+            lappend names [string tolower $name]
+        }
+    }
+    close $handle
+    return $names
 }
 
 
 if {[catch {
     blocks::prepare
+    set given [header_params]
+    set params [dict filter $defaults script {name value} {expr {[string tolower $name] ni $given}}]
     lassign [blocks::deck_parts $deck spice_include] title body control
 
     # RAMP
