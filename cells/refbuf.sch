@@ -46,24 +46,24 @@ C {devices/lab_pin.sym} -1380 -270 0 0 {name=l26 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -1420 -300 0 0 {name=l27 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} -1380 -300 0 0 {name=l28 sig_type=std_logic lab=VDD}
 T {W 20u: 10 mV drop at 85 uA} -1340 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -900 -300 0 0 {name=MPB l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 -300 0 0 {name=MPB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -880 -330 0 0 {name=l29 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -880 -270 0 0 {name=l30 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} -920 -300 0 0 {name=l31 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} -880 -300 0 0 {name=l32 sig_type=std_logic lab=VDDA}
-T {unit W 8u L 1u: VSG 0.53 V} -840 -310 0 0 0.2 0.2 {}
+T {half unit (unit W 8u L 1u): VSG 0.53 V} -840 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 -140 0 0 {name=MNBS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -880 -170 0 0 {name=l33 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} -880 -110 0 0 {name=l34 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} -920 -140 0 0 {name=l35 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} -880 -140 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {switch at the drain: no degeneration} -840 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -900 20 0 0 {name=MNB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 20 0 0 {name=MNB l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -880 -10 0 0 {name=l37 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} -880 50 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -920 20 0 0 {name=l39 sig_type=std_logic lab=IBN}
 C {devices/lab_pin.sym} -880 20 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {copy of the IBN diode: 6 uA} -840 10 0 0 0.2 0.2 {}
+T {half the IBN diode: 3 uA} -840 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -300 0 0 {name=MPC l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 -330 0 0 {name=l41 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -380 -270 0 0 {name=l42 sig_type=std_logic lab=NCAS}
@@ -77,12 +77,12 @@ C {devices/lab_pin.sym} -420 -140 0 0 {name=l47 sig_type=std_logic lab=NCAS}
 C {devices/lab_pin.sym} -380 -140 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {L 4u: cascode gate near 0.35 V} -340 -150 0 0 0.2 0.2 {}
 T {TAIL} -200 -1580 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -1500 0 0 {name=MTAIL l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -1500 0 0 {name=MTAIL l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 -1530 0 0 {name=l49 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -180 -1470 0 0 {name=l50 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -220 -1500 0 0 {name=l51 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} -180 -1500 0 0 {name=l52 sig_type=std_logic lab=VDDA}
-T {two units: 12 uA tail} -140 -1510 0 0 0.2 0.2 {}
+T {1.5 units: 9 uA tail} -140 -1510 0 0 0.2 0.2 {}
 T {INPUT PAIR AND CASCODED MIRROR} -200 -680 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -600 0 0 {name=M1 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 -630 0 0 {name=l77 sig_type=std_logic lab=TAIL}
@@ -122,22 +122,26 @@ C {devices/lab_pin.sym} 320 -280 0 0 {name=l100 sig_type=std_logic lab=VSS}
 T {matched to M3} 360 -290 0 0 0.2 0.2 {}
 T {Pair bulks sit at VDDA, not TAIL, so a move of the tail does not reach VIN through the gate-bulk capacitance.} -200 -180 0 0 0.2 0.2 {}
 T {OUTPUT STAGE AND COMPENSATION} 1100 -680 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=ML l=1u w=80u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=ML l=1u w=56u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -630 0 0 {name=l101 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1120 -570 0 0 {name=l102 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1080 -600 0 0 {name=l103 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 1120 -600 0 0 {name=l104 sig_type=std_logic lab=VDDA}
-T {ten units: 60 uA, sources 58 uA at ss} 1160 -610 0 0 0.2 0.2 {}
+T {seven units: 48 uA, 40 uA at ss against 22 uA of load} 1160 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=MO l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -430 0 0 {name=l105 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1120 -370 0 0 {name=l106 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l107 sig_type=std_logic lab=OUT1}
 C {devices/lab_pin.sym} 1120 -400 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {W 10u: gm2 for Rout below 50 Ohm} 1160 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -500 0 0 {name=CC model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+T {W 10u: wider lowers OUT1 and starves the mirror at ff} 1160 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 -500 0 0 {name=CC1 model=cap_cmim w=25.5e-6 l=25.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -530 0 0 {name=l109 sig_type=std_logic lab=OUT1}
 C {devices/lab_pin.sym} 1600 -470 0 0 {name=l110 sig_type=std_logic lab=ZERO}
-T {Miller 2 pF: UGF 4 MHz at gain 2} 1640 -510 0 0 0.2 0.2 {}
+T {Miller 2 pF in two units: UGF 4 MHz at gain 2} 1640 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 -500 0 0 {name=CC2 model=cap_cmim w=25.5e-6 l=25.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -530 0 0 {name=l197 sig_type=std_logic lab=OUT1}
+C {devices/lab_pin.sym} 1900 -470 0 0 {name=l198 sig_type=std_logic lab=ZERO}
+T {the kit's MIM is at most 30 um a side} 1940 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 -380 0 0 {name=RZ w=0.5e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 -410 0 0 {name=l111 sig_type=std_logic lab=ZERO}
 C {devices/lab_pin.sym} 1600 -350 0 0 {name=l112 sig_type=std_logic lab=VOUT}
@@ -225,68 +229,3 @@ C {devices/lab_pin.sym} 80 300 0 0 {name=l159 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 120 300 0 0 {name=l160 sig_type=std_logic lab=VDD}
 T {L 0.13u: sleep clamp} 160 290 0 0 0.2 0.2 {}
 T {OUT1 sleeps at VSS, so MO is off. PBIAS sleeps at VDD.} -1400 360 0 0 0.2 0.2 {}
-T {WIRE LOADS} -1400 520 0 0 0.3 0.3 {}
-C {devices/capa.sym} -1400 600 0 0 {name=CW1 m=1 value=3f}
-C {devices/lab_pin.sym} -1400 570 0 0 {name=l161 sig_type=std_logic lab=OUT1}
-C {devices/lab_pin.sym} -1400 630 0 0 {name=l162 sig_type=std_logic lab=VSS}
-T {wire est} -1380 590 0 0 0.2 0.2 {}
-C {devices/capa.sym} -1240 600 0 0 {name=CW2 m=1 value=3f}
-C {devices/lab_pin.sym} -1240 570 0 0 {name=l163 sig_type=std_logic lab=MIR}
-C {devices/lab_pin.sym} -1240 630 0 0 {name=l164 sig_type=std_logic lab=VSS}
-T {wire est} -1220 590 0 0 0.2 0.2 {}
-C {devices/capa.sym} -1080 600 0 0 {name=CW3 m=1 value=3f}
-C {devices/lab_pin.sym} -1080 570 0 0 {name=l165 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} -1080 630 0 0 {name=l166 sig_type=std_logic lab=VSS}
-T {wire est} -1060 590 0 0 0.2 0.2 {}
-C {devices/capa.sym} -920 600 0 0 {name=CW4 m=1 value=3f}
-C {devices/lab_pin.sym} -920 570 0 0 {name=l167 sig_type=std_logic lab=TAP}
-C {devices/lab_pin.sym} -920 630 0 0 {name=l168 sig_type=std_logic lab=VSS}
-T {wire est} -900 590 0 0 0.2 0.2 {}
-C {devices/capa.sym} -760 600 0 0 {name=CW5 m=1 value=3f}
-C {devices/lab_pin.sym} -760 570 0 0 {name=l169 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} -760 630 0 0 {name=l170 sig_type=std_logic lab=VSS}
-T {wire est} -740 590 0 0 0.2 0.2 {}
-C {devices/capa.sym} -600 600 0 0 {name=CW6 m=1 value=3f}
-C {devices/lab_pin.sym} -600 570 0 0 {name=l171 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} -600 630 0 0 {name=l172 sig_type=std_logic lab=VSS}
-T {wire est} -580 590 0 0 0.2 0.2 {}
-C {devices/capa.sym} -280 600 0 0 {name=CW8 m=1 value=3f}
-C {devices/lab_pin.sym} -280 570 0 0 {name=l175 sig_type=std_logic lab=NCAS}
-C {devices/lab_pin.sym} -280 630 0 0 {name=l176 sig_type=std_logic lab=VSS}
-T {wire est} -260 590 0 0 0.2 0.2 {}
-C {devices/capa.sym} -1400 750 0 0 {name=CW9 m=1 value=3f}
-C {devices/lab_pin.sym} -1400 720 0 0 {name=l177 sig_type=std_logic lab=ZERO}
-C {devices/lab_pin.sym} -1400 780 0 0 {name=l178 sig_type=std_logic lab=VSS}
-T {wire est} -1380 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} -1240 750 0 0 {name=CW10 m=1 value=3f}
-C {devices/lab_pin.sym} -1240 720 0 0 {name=l179 sig_type=std_logic lab=SM1}
-C {devices/lab_pin.sym} -1240 780 0 0 {name=l180 sig_type=std_logic lab=VSS}
-T {wire est} -1220 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} -1080 750 0 0 {name=CW11 m=1 value=3f}
-C {devices/lab_pin.sym} -1080 720 0 0 {name=l181 sig_type=std_logic lab=SM2}
-C {devices/lab_pin.sym} -1080 780 0 0 {name=l182 sig_type=std_logic lab=VSS}
-T {wire est} -1060 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} -920 750 0 0 {name=CW12 m=1 value=3f}
-C {devices/lab_pin.sym} -920 720 0 0 {name=l183 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} -920 780 0 0 {name=l184 sig_type=std_logic lab=VSS}
-T {wire est} -900 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} -760 750 0 0 {name=CW13 m=1 value=3f}
-C {devices/lab_pin.sym} -760 720 0 0 {name=l185 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} -760 780 0 0 {name=l186 sig_type=std_logic lab=VSS}
-T {wire est} -740 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} -600 750 0 0 {name=CW14 m=1 value=3f}
-C {devices/lab_pin.sym} -600 720 0 0 {name=l187 sig_type=std_logic lab=IBN}
-C {devices/lab_pin.sym} -600 780 0 0 {name=l188 sig_type=std_logic lab=VSS}
-T {wire est} -580 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} -440 750 0 0 {name=CW15 m=1 value=3f}
-C {devices/lab_pin.sym} -440 720 0 0 {name=l189 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} -440 780 0 0 {name=l190 sig_type=std_logic lab=VSS}
-T {wire est} -420 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} -1400 900 0 0 {name=CW17 m=1 value=3f}
-C {devices/lab_pin.sym} -1400 870 0 0 {name=l193 sig_type=std_logic lab=RANGE}
-C {devices/lab_pin.sym} -1400 930 0 0 {name=l194 sig_type=std_logic lab=VSS}
-T {wire est} -1380 890 0 0 0.2 0.2 {}
-C {devices/capa.sym} -1240 900 0 0 {name=CW18 m=1 value=3f}
-C {devices/lab_pin.sym} -1240 870 0 0 {name=l195 sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} -1240 930 0 0 {name=l196 sig_type=std_logic lab=VSS}
-T {wire est} -1220 890 0 0 0.2 0.2 {}
