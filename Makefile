@@ -11,6 +11,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 LAYOUT := build/layout/bandgap.gds
+REFBUF_LAYOUT := build/layout/refbuf.gds
 
 SEQUENCER := build/duty/duty_seq.vvp
 
@@ -48,7 +49,7 @@ build/netlist/%.spice: cells/%.sch
 
 # LAYOUT
 # Magic reads the script from the build folder, where it also leaves the generated cells.
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(REFBUF_LAYOUT)
 
 $(LAYOUT): layout/bandgap.tcl layout/common.tcl
 	@mkdir -p $(@D)
@@ -56,6 +57,19 @@ $(LAYOUT): layout/bandgap.tcl layout/common.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/bandgap.tcl \
 	    < /dev/null > magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no GDS, see $(@D)/magic.log"; tail -20 $(@D)/magic.log; exit 1; }
+
+# refbuf runs in an empty folder of its own. Magic read generated cells that an earlier run had left
+# in its folder and failed to place them, and both scripts write extblock.gds.
+$(REFBUF_LAYOUT): layout/refbuf.tcl layout/common.tcl
+	@mkdir -p $(@D)
+	rm -rf $(@D)/refbuf_work $@
+	mkdir -p $(@D)/refbuf_work
+	cd $(@D)/refbuf_work && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/refbuf.tcl \
+	    < /dev/null > magic.log 2>&1
+	@test -s $(@D)/refbuf_work/refbuf.gds || { echo "magic wrote no GDS, see $(@D)/refbuf_work/magic.log"; \
+	    tail -20 $(@D)/refbuf_work/magic.log; exit 1; }
+	mv $(@D)/refbuf_work/refbuf.gds $@
+	@grep "^wire \|^refbuf area" $(@D)/refbuf_work/magic.log
 
 # SEQUENCER FOR THE DUTY BENCH
 # d_cosim loads the compiled wrapper at run time, through $ROOT in the deck.
@@ -148,11 +162,15 @@ wake_overlay:
 PLOT_DATA := build/plots
 PLOT_CORNERS := typical slow fast
 
-plots: doc/plots/bandgap_layout.png doc/plots/wake.png doc/plots/tc.png doc/plots/psrr.png linearity
+plots: doc/plots/bandgap_layout.png doc/plots/refbuf_layout.png doc/plots/wake.png doc/plots/tc.png doc/plots/psrr.png linearity
 
 doc/plots/bandgap_layout.png: $(LAYOUT) scripts/layout_png.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) $@
+
+doc/plots/refbuf_layout.png: $(REFBUF_LAYOUT) scripts/layout_png.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) scripts/layout_png.py $(REFBUF_LAYOUT) $@
 
 doc/plots/wake.png: scripts/plots/wake.gp netlists layout
 	signoff sim $(CONFIG) wake --corner typical,slow,fast --at gain=2 -j 3 --out $(PLOT_DATA)/wake
