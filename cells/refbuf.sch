@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 1120 -630 0 0 {name=l101 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1120 -570 0 0 {name=l102 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1080 -600 0 0 {name=l103 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 1120 -600 0 0 {name=l104 sig_type=std_logic lab=VDDA}
-T {seven units: 48 uA, 40 uA at ss against 22 uA of load} 1160 -610 0 0 0.2 0.2 {}
+T {seven units: 45 uA, 36 uA at ss against 22 uA of load} 1160 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=MO l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -430 0 0 {name=l105 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1120 -370 0 0 {name=l106 sig_type=std_logic lab=VSS}

@@ -10,4 +10,4 @@ MO carries only about 30 uA at fast once the ladder and the divider are served, 
 
 ## Fix
 
-MO stays at 10/1 um. The current for a seventh source unit was found in the bias leg: MNB and MPB are now half size, so PBIAS is unchanged at half the reference current (3 uA), and the tail is 1.5 units. ML is 56/1 um (48 uA at typical, 36 uA at slow against 22 uA of load). The carry bench gives 33.6 Ohm at fast and 37.9 Ohm at sf, 1.32 V, 85 C, and the active current is 105.6 uA at typical, both on the schematic refbuf.
+MO stays at 10/1 um. The current for a seventh source unit was found in the bias leg: MNB and MPB are now half size, so PBIAS is unchanged at half the reference current (3 uA), and the tail is 1.5 units. ML is 56/1 um (45 uA at typical, 36 uA at slow against 22 uA of load). The carry bench gives 33.6 Ohm at fast and 37.9 Ohm at sf, 1.32 V, 85 C, and the active current is 105.6 uA at typical, both on the schematic refbuf.
