@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-LAYOUT := build/layout/bandgap.gds build/layout/dac_r2r.gds
+LAYOUT := build/layout/bandgap.gds build/layout/dac_r2r.gds build/layout/refbuf.gds
 
 SEQUENCER := build/duty/duty_seq.vvp
 
@@ -47,29 +47,20 @@ build/netlist/%.spice: cells/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # LAYOUT
-# Magic reads the script from the build folder, where it also leaves the generated cells.
+# Each block is drawn in an empty folder of its own, because Magic failed to place generated
+# cells that an earlier run had left there, and every script writes its own extblock.gds. The
+# wire resistances that the scripts print are shown.
 layout: $(LAYOUT)
 
-build/layout/bandgap.gds: layout/bandgap.tcl layout/common.tcl
-	@mkdir -p $(@D)
-	rm -f $@
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/bandgap.tcl \
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	rm -rf build/layout/$* $@
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< \
 	    < /dev/null > magic.log 2>&1
-	@test -s $@ || { echo "magic wrote no GDS, see $(@D)/magic.log"; tail -20 $(@D)/magic.log; exit 1; }
-
-# The ladder is drawn in a folder of its own, away from the bandgap's generated cells and EXTBlock
-# file. Its log prints each leg's path resistance to VREF and to VSS and the series wiring.
-LADDER_RUN := build/layout/dac_r2r
-
-build/layout/dac_r2r.gds: layout/dac_r2r.tcl layout/common.tcl
-	rm -rf $(LADDER_RUN) $@
-	@mkdir -p $(LADDER_RUN)
-	cd $(LADDER_RUN) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/dac_r2r.tcl \
-	    < /dev/null > magic.log 2>&1
-	@test -s $(LADDER_RUN)/dac_r2r.gds || { echo "magic wrote no GDS, see $(LADDER_RUN)/magic.log"; \
-	    tail -20 $(LADDER_RUN)/magic.log; exit 1; }
-	cp $(LADDER_RUN)/dac_r2r.gds $@
-	@grep '^ladder' $(LADDER_RUN)/magic.log
+	@test -s build/layout/$*/$*.gds || { echo "magic wrote no GDS, see build/layout/$*/magic.log"; \
+	    tail -20 build/layout/$*/magic.log; exit 1; }
+	cp build/layout/$*/$*.gds $@
+	@grep "^ladder\|^wire \|^refbuf area" build/layout/$*/magic.log || true
 
 # SEQUENCER FOR THE DUTY BENCH
 # d_cosim loads the compiled wrapper at run time, through $ROOT in the deck.
@@ -162,8 +153,8 @@ wake_overlay:
 PLOT_DATA := build/plots
 PLOT_CORNERS := typical slow fast
 
-plots: doc/plots/bandgap_layout.png doc/plots/dac_r2r_layout.png doc/plots/wake.png doc/plots/tc.png \
-	doc/plots/psrr.png doc/plots/codestep.png linearity
+plots: doc/plots/bandgap_layout.png doc/plots/dac_r2r_layout.png doc/plots/refbuf_layout.png \
+	doc/plots/wake.png doc/plots/tc.png doc/plots/psrr.png doc/plots/codestep.png linearity
 
 doc/plots/%_layout.png: build/layout/%.gds scripts/layout_png.py
 	@mkdir -p $(@D)

@@ -18,8 +18,8 @@ Xbg vdd 0 en pre vbg ibn bandgap
 * capacitance. A 100 fF MIM unit stands for that and the route. IBN drives the gate of
 * refbuf's bias mirror, copied here with its diode load.
 Xcvbg vbg 0 cap_cmim w=8u l=8u m=1
-XMnb nb ibn 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-XMpb nb nb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1
+XMnb nb ibn 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+XMpb nb nb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 
 .control
 tran 1n 4u
