@@ -189,13 +189,6 @@ set rows [subst $rows]
 draw $rows {VDD VSS EN PRE VBG IBN} {PRE start_preb}
 
 # OUTPUT
-write_extblocks extblock.gds
-gds read extblock.gds
-load $top
-foreach item $placed {
-    lassign $item instance cell x y
-    if {[string match rppd_* $cell]} {place extblock_$cell $x $y}
-}
-select top cell
+cover_resistors
 gds write $top.gds
 quit -noprompt

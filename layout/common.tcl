@@ -449,3 +449,16 @@ proc write_extblocks {path} {
     puts -nonewline $handle $data
     close $handle
 }
+
+# Writes the EXTBlock cells, places one over each drawn rppd and selects the top cell.
+proc cover_resistors {} {
+    write_extblocks extblock.gds
+    gds readonly true
+    gds read extblock.gds
+    load $::top
+    foreach item $::placed {
+        lassign $item instance cell x y
+        if {[string match rppd_* $cell]} {place extblock_$cell $x $y}
+    }
+    select top cell
+}

@@ -408,15 +408,7 @@ foreach k {0 1 2 3 4 5 6 7 T} {
 }
 
 # OUTPUT
-write_extblocks extblock.gds
-gds readonly true
-gds read extblock.gds
-load $top
-foreach item $placed {
-    lassign $item instance cell x y
-    if {[string match rppd_* $cell]} {place extblock_$cell $x $y}
-}
-select top cell
+cover_resistors
 puts "ladder: block [box size] um"
 gds write $top.gds
 quit -noprompt

@@ -168,15 +168,7 @@ puts [format "wire VOUT pin to divider top (RD1): %.1f Ohm" [expr {$strap_ohm + 
 puts [format "wire VOUT pin to MS1: %.1f Ohm" [expr {$strap_ohm + [path_ohm ms1 VOUT_SENSE]}]]
 
 # OUTPUT
-write_extblocks extblock.gds
-gds readonly true
-gds read extblock.gds
-load $top
-foreach item $placed {
-    lassign $item instance cell x y
-    if {[string match rppd_* $cell]} {place extblock_$cell $x $y}
-}
-select top cell
+cover_resistors
 lassign [select bbox] left bottom right ceiling
 puts [format "refbuf area: %.1f by %.1f um, %.0f um2" [expr {$right - $left}] [expr {$ceiling - $bottom}] \
     [expr {($right - $left) * ($ceiling - $bottom)}]]
