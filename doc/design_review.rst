@@ -212,8 +212,8 @@ Review of the finished channel
 
 The finished channel was reviewed from a clean-clone CI run, the wake bench's waveforms at slow
 and fast, and single-corner runs of copies of the project's decks. The revision that followed is
-the plan's last section. Figures below name their runs. T4, T8 and E3 to E5 belong to the drawing
-of refbuf and dac_r2r, which comes next, and are open until then.
+the plan's last section. Figures below name their runs. T4, T8 and E3 to E5 were closed by the
+drawing of refbuf and dac_r2r, and their figures come from the clean-clone CI run of 096ba06.
 
 .. list-table::
    :header-rows: 1
@@ -257,8 +257,12 @@ of refbuf and dac_r2r, which comes next, and are open until then.
      - The active current is 137.9 uA, 36 uA over the plan, because refbuf's class-A source was
        budgeted beside the ladder.
      - medium
-     - Open, with the drawing of refbuf.
-     - i_active row
+     - refbuf's output source went from ten units to seven (56/1 um, 45 uA at typical and 36 uA
+       at slow against 22 uA of ladder and divider), its bias leg to half size and its tail to 1.5
+       units. A wider sink starved the cascode mirror at fast and was not kept
+       (doc/failures/refbuf-wide-sink-headroom.md). The active current is 105.6 uA at typical.
+       The bandgap takes 44.1 uA and refbuf 61.5 uA, which includes the ladder's 19.9 uA.
+     - i_active row, with the split printed by the supply bench
    * - T5
      - The model accepted unknown and impossible inputs without a word.
      - medium
@@ -283,8 +287,11 @@ of refbuf and dac_r2r, which comes next, and are open until then.
    * - T8
      - Only the bandgap is drawn. The carry row rests on the schematic ladder.
      - medium
-     - Open, with the drawing of refbuf and dac_r2r.
-     - carry row
+     - refbuf and dac_r2r are drawn (layout/refbuf.tcl, layout/dac_r2r.tcl), each with a
+       configuration of kind analog, and carry their layout keys in signoff/strobe_ref.toml and
+       signoff/crossed.toml, so every bench that contains them simulates their extraction.
+     - carry row over 30 samples on the extracted ladder and buffer, signoff runs of
+       signoff/refbuf.toml and signoff/dac_r2r.toml
    * - E1
      - Four times the core mirror's gate area would put GATE's pole near 1 MHz and sink the loop.
      - high
@@ -303,18 +310,28 @@ of refbuf and dac_r2r, which comes next, and are open until then.
    * - E3
      - The ladder's rules are in ohms, and extraction is capacitance only.
      - medium
-     - Open, with the drawing of dac_r2r.
-     - carry row and the layout script's printed resistances
+     - Each leg's paths to VREF and to VSS are drawn alike, and layout/dac_r2r.tcl prints them
+       from the geometry: 12.1 to 20.0 Ohm each, with no difference between a leg's two paths.
+       layout/refbuf.tcl prints the output and feedback wires (38.8 to 59.5 Ohm, most of it single
+       vias), and the feedback is taken at the VOUT pin. strobe_ref carries 6.6 Ohm and 30 fF on
+       VREF and 5.9 Ohm and 40 fF on the ladder's own VSS return, and the benches that place the
+       blocks directly carry the same.
+     - carry row and the layout scripts' printed resistances
    * - E4
      - A smaller class-A source breaks refbuf's 50 Ohm rule.
      - medium
-     - Open, with refbuf's current.
-     - carry bench's rout print, loop_buf at codes 0, 85 and 255
+     - The sink stays at 10/1 um and the source at seven units (T4). At gain 2 the output
+       resistance is 28.9 Ohm at slow and 33.8 Ohm at fast (carry bench, nominal, signoff sim at 006b39b)
+       and 37.9 Ohm at sf, 1.32 V, 85 C on the schematic refbuf. loop_buf gives at least 59.3
+       degrees at codes 0, 85 and 255 in both ranges at the three corners.
+     - carry bench's rout print, pm_buffer and the project's row pm_buffer_code_ends
    * - E5
      - A row on refbuf or dac_r2r alone would need an ideal source ahead of it.
      - low
-     - Open, with their configurations of kind analog.
-     - rows of signoff/refbuf.toml and signoff/dac_r2r.toml
+     - refbuf_gain drives refbuf from the drawn bandgap, and ladder_weights drives the ladder from
+       the drawn bandgap and refbuf. The comparator pair, which is never drawn, is left out of the
+       ladder's own bench, whose figures are static.
+     - rows refbuf_gain of signoff/refbuf.toml and ladder_weights of signoff/dac_r2r.toml
 
 The 72-unit Q2 array brought a failure the review had not listed: its junction capacitance held
 VB above VA while the core wound down after the start-up's kick, and at tt, -40 C the core

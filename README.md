@@ -27,7 +27,8 @@ A user starts with the datasheet, doc/datasheet.md: pins, operating conditions, 
 | bgr_opamp | cells/bgr_opamp.sch | VDD VSS ENB INP INN OUT |
 | bgr_startup | cells/bgr_startup.sch | VDD VSS EN PRE GATE VA |
 | refbuf | cells/refbuf.sch | VDD VSS ENB RANGE VIN VOUT IBN FB INN |
-| dac_r2r | cells/dac_r2r.sch | VDD VSS ENB VREF B0..B7 VOUT |
+| dac_switch | cells/dac_switch.sch | VDD VSS EN B VREF SW |
+| dac_r2r | spice/dac_r2r.spice | VDD VSS ENB VREF B0..B7 VOUT |
 | cmp_pair (bench load) | cells/cmp_pair.sch | VDDC VSS VINP VINN OUTP OUTN IBIAS |
 | bandgap | spice/bandgap.spice | VDD VSS EN PRE VBG IBN |
 | strobe_ref | spice/strobe_ref.spice | VDD VSS EN PRE RANGE B0..B7 VTH VBG VREF |
@@ -48,7 +49,7 @@ EN high enables the channel, RANGE high selects the 0.8 V range and B7 is the MS
 
 signoff/bandgap.toml (kind analog) runs DRC, LVS and extraction of the block and holds its own row, VBG within 0.1% of its final value at most 1.2 us after the EN edge. In signoff/strobe_ref.toml `bandgap` carries its layout key, so every bench that includes it simulates the extracted netlist, the wake-up row included. loop_core instantiates the parts and breaks the loop between them, so it stays on their schematics and carries the extracted wiring capacitance as bench loads. `make plots` draws doc/plots/bandgap_layout.png from the built GDS.
 
-In the clean-clone CI run of commit 96933af (see Results), signoff/bandgap.toml passed with zero DRC errors, an LVS match, both faults caught (the layout fault by LVS, the start-up fault by the toggle peak row) and every row held, and VBG settled in 0.91, 1.10 and 0.97 us at typical, slow and fast. The block is 71,230 um², of which the npn array with its dummy ring and ties is about 101 by 143 um. Its extraction gives this wiring capacitance on the nets that loop_core loads (summed from the extracted netlist of the toggle bench at commit 66e2e5c, which has the same layout). The total includes the coupling to every other net, and loop_core takes the totals.
+In the clean-clone CI run of commit 096ba06 (see Results), signoff/bandgap.toml passed with zero DRC errors, an LVS match, both faults caught (the layout fault by LVS, the start-up fault by the toggle peak row) and every row held, and VBG settled in 0.91, 1.10 and 0.97 us at typical, slow and fast. The block is 71,230 um², of which the npn array with its dummy ring and ties is about 101 by 143 um. Its extraction gives this wiring capacitance on the nets that loop_core loads (summed from the extracted netlist of the toggle bench at commit 66e2e5c, which has the same layout). The total includes the coupling to every other net, and loop_core takes the totals.
 
 | Net | To VSS (fF) | Total (fF) |
 |---|---|---|
@@ -58,6 +59,25 @@ In the clean-clone CI run of commit 96933af (see Results), signoff/bandgap.toml 
 | VBG | 11.1 | 65.8 |
 | IBN | 9.0 | 71.3 |
 | VE2 (Q2) | 363.7 | 435.4 |
+
+## The drawn buffer and ladder
+
+refbuf is drawn by layout/refbuf.tcl in the same rows and channels as the bandgap. Its input pair (16 fingers) and its mirror are interdigitated ABBA on shared stripes, the cascodes are split in halves placed ABBA, and the eight divider units alternate between the upper and the lower half of the divider, with a dummy at each end. RZ and the two MIM units of CC sit in the divider's row. The load current and the feedback have trunks of their own that meet only at a Metal5 strap under the VOUT label, so the divider's top and the gain-1 switch MS1 sense VOUT at the pin and not at the output devices.
+
+dac_r2r is one array of 27 rppd units (2 by 310 um, one orientation, each its own instance): the 16 leg units, the 7 series units and the 2 termination units, with the series units and the legs alternating outward from the middle, the MSB leg's two units beside the centre and a dummy at each end. Beside it, the nine switch slices (cells/dac_switch.sch, one bit's break-before-make driver, transmission gate and pull-down) are one Magic cell placed nine times in a column. The ninth has its bit tied low and is the termination's always-on pull-down. Every leg meets one VREF strap and one VSS strap on 3 um of Metal5 through eight Via4 cuts, and the ladder's VSS leaves by its own pin, apart from refbuf's divider.
+
+Extraction is capacitance only, so the wire resistances that the carry and the gain rest on are kept small by construction and printed by the scripts from the drawn geometry (`make layout`, sheet and via resistance at the targets of the SG13G2 process specification):
+
+| Wire | Resistance (Ohm) |
+|---|---|
+| Each ladder leg to VREF, and to VSS | 12.1 (MSB) to 20.0 (termination), equal within 0.01 for every leg |
+| Series wiring between two series units | 19.6 to 23.8 |
+| refbuf, output devices to the VOUT pin | 38.8 (ML), 45.7 (MO) |
+| refbuf, VOUT pin to the divider's top, to MS1 | 59.5, 48.3 |
+
+The path from the output devices to the pin is inside the loop, and the divider carries 4 uA, so these move VREF by about 0.03% at most. strobe_ref carries estimated wiring between the blocks: 6.6 Ohm and 30 fF on VREF from refbuf to the ladder, and 5.9 Ohm and 40 fF on the ladder's own VSS return, and the benches that place the blocks directly carry the same.
+
+signoff/refbuf.toml and signoff/dac_r2r.toml (kind analog) run DRC, LVS and extraction of each block with the drawn blocks ahead of it. refbuf_gain holds VREF within 0.5% of gain times VBG with the ladder's heaviest load, behind the drawn bandgap. ladder_weights holds every bit's weight within 0.5 LSB of 2^k LSB, with the ladder driven by the drawn bandgap and refbuf. The comparator pair, which is never drawn, is left out of the ladder's own bench, whose figures are static. A planted layout fault (tests/faults/ladder_leg_node.patch) ties one leg unit to the wrong node, and LVS must fail. In signoff/strobe_ref.toml and signoff/crossed.toml both blocks carry their layout keys, so every bench that contains them simulates their extraction, loop_buf included, because it breaks the loop between the ports FB and INN. Only loop_core (the bandgap's parts), op (the hand-written levels on the leaf schematics, as an integrator runs them) and the comparator load stay schematics.
 
 ## Start-up after any sleep
 
@@ -83,56 +103,63 @@ wake_seq samples wake through two flops and drives en, pre and ready from flops.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit 96933af on 2026-12-21, with the machine otherwise idle, which gave SIGNOFF PASS for signoff/bandgap.toml and SIGNOFF OPEN for signoff/crossed.toml and signoff/strobe_ref.toml, each open on one row of the pending list, in 44 minutes (2641 s) on 8 cores. That is over the 30 minutes the project aims at, down from 74 minutes for the run of dac7514. A run on 0dcf499, whose benches are the same, gave the same figures and verdicts in 2709 s. The carry bench now wakes the channel from sleep with PRE instead of ramping the supply and holds each code 1.5 us, the tc bench averages each temperature's 2.5 to 3 us, the wake bench ends at 4 us, the channel and supply benches take longer steps where they only average settled values, the toggle bench runs one bandgap a run, and `make test` runs the three configurations side by side. Each change gave the same figures as the run of dac7514 at the corners it was tried at before it was kept. The commits after 96933af change documents only. The bandgap is simulated from its extraction in every bench but loop_core and op, and refbuf, dac_r2r and the comparator load from their schematics with estimated wire loads, so signoff labels these figures "on the schematic". The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs. doc/datasheet.md gives the same figures with the curves.
+The figures come from `.ci/run` on a clean clone of commit 096ba06 on 2026-12-21, which gave SIGNOFF PASS for signoff/bandgap.toml, signoff/refbuf.toml and signoff/dac_r2r.toml and SIGNOFF OPEN for signoff/crossed.toml and signoff/strobe_ref.toml, each open only on rows of the pending list, in 56 minutes (3333 s) on 8 cores. That is over the 30 minutes the project aims at (44 minutes for the run of 96933af), because the five configurations now run side by side and every bench of the channel simulates three extracted blocks, and it is recorded as open. The commits after 096ba06 change documents and the plots, and move the layout scripts' last steps into one procedure of layout/common.tcl, after which the three GDS files were rebuilt and compared with 096ba06's record by record: they differ only in their dates. The bandgap, refbuf and dac_r2r are simulated from their extraction in every bench but loop_core and op, and the comparator load from its schematic, so signoff labels the channel's figures "on the schematic". The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs. doc/datasheet.md gives the same figures with the curves.
 
 | Row | Limit | Typical | Slow | Fast | Simulated on |
 |---|---|---|---|---|---|
-| Wake-up to 0.4%, mid code, both ranges, both starts (us) | at most 2 | 0.89 | 1.07 | 0.83 | extracted bandgap |
-| Drift of the 0.8 V output, box method (ppm/C) | at most 60 | 9.3 | 20.2 | 5.8 | extracted bandgap |
-| Supply rejection at 10 kHz, VTH, VDD through 5 Ohm (dB) | at least 40 | 53.2 | 55.3 | 54.9 | extracted bandgap |
-| Active current, code 85, 0.8 V range (uA) | at most 150 | 137.1 | | | extracted bandgap |
-| Power-down current (nA) | at most 500 | | | 76.8 | extracted bandgap |
-| Major carry 127 to 128, 30 mismatch samples, both ranges (LSB) | within 0.5 | -0.16 to +0.14 | | | extracted bandgap |
-| Worst threshold error, 5 codes, both ranges (%FS) | within 2 (typical), 5 | 0.21 | 0.38 | -0.09 | extracted bandgap |
-| VTH settled before ready, duty-cycled run, worst of 3 cycles (us) | at least 0 | 1.60 | 1.42 | 1.64 | extracted bandgap, wake_seq in Icarus |
+| Wake-up to 0.4%, mid code, both ranges, both starts (us) | at most 2 | 0.90 | 1.07 | 0.84 | extracted blocks |
+| Drift of the 0.8 V output, box method (ppm/C) | at most 60 | 8.2 | 18.4 | 7.1 | extracted blocks |
+| Supply rejection at 10 kHz, VTH, VDD through 5 Ohm (dB) | at least 40 | 53.4 | 56.2 | 54.9 | extracted blocks |
+| Active current, code 85, 0.8 V range (uA) | at most 150 | 105.6 | | | extracted blocks |
+| Power-down current (nA) | at most 500 | | | 75.7 | extracted blocks |
+| Major carry 127 to 128, 30 mismatch samples, both ranges (LSB) | within 0.5 | -0.18 to +0.26 | | | extracted blocks |
+| Worst threshold error, 5 codes, both ranges (%FS) | within 2 (typical), 5 | 0.10 | 0.28 | -0.19 | extracted blocks |
+| VTH settled before ready, duty-cycled run, worst of 3 cycles (us) | at least 0 | 1.59 | 1.42 | 1.64 | extracted blocks, wake_seq in Icarus |
 | Core loop phase margin (deg) | at least 45 | 70.6 | 76.3 | 64.5 | schematic parts, extracted wiring as loads |
-| Buffer loop phase margin, gain 1 / 2 (deg) | at least 45 | 83.6 / 67.5 | 88.8 / 70.2 | 77.1 / 64.0 | extracted bandgap |
+| Buffer loop phase margin at code 85, gain 1 / 2 (deg) | at least 45 | 76.6 / 65.3 | 80.4 / 66.9 | 71.0 / 62.1 | extracted blocks |
 | VBG 20 us after a 100 us supply ramp (V) | 0.36 to 0.44 | 0.400 | 0.401 | 0.398 | extracted bandgap |
-| Model against transistors, wake-up time (%) | within 15 | +1.6 | +12.6 | +1.8 | | extracted bandgap |
+| Model against transistors, wake-up time (%) | within 15 | +0.8 | +7.9 | +1.9 | extracted blocks |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
 | Sequencer setup / hold slack at slow and fast, 5% derate (ns) | at least 0 | 15.09 / 0.123 | | | routed, OpenSTA |
 | Sequencer routing violations | 0 | 0 | | | routed |
-| VBG 10 us after a 1 us supply ramp, from 0 V (V, own row) | 0.36 to 0.44 | 0.400 | 0.401 | 0.398 | | extracted bandgap |
+| Buffer loop phase margin at codes 0 and 255, both ranges (deg, own row) | at least 55 | 63.5 | 67.1 | 59.3 | extracted blocks |
+| VBG 10 us after a 1 us supply ramp, from 0 V (V, own row) | 0.36 to 0.44 | 0.400 | 0.401 | 0.398 | extracted bandgap |
 | The same, 30 mismatch samples at slow (V, own row) | 0.36 to 0.44 | | 0.390 to 0.408 | | extracted bandgap |
-| Worst DNL, 256 codes, both ranges (LSB, own row) | at most 0.5 | 0.025 | 0.037 | 0.062 | | model, transistor bit weights |
+| Worst DNL, 256 codes, both ranges (LSB, own row) | at most 0.5 | 0.025 | 0.037 | 0.062 | model, extracted ladder's bit weights |
 | Plain op of the channel, awake (own row) | 1 | 1 | 1 | 1 | leaf schematics |
 | Plain op of the bandgap alone, awake (own row, open at fast) | 1 | 1 | 1 | 0 | leaf schematics |
-| Charge from VREF on a 255-to-0 step, one ladder, both ranges (pC, own row) | within 0.4 | -0.009 to +0.104 | -0.021 to +0.041 | +0.028 to +0.179 | | extracted bandgap |
-| Output noise, 1 kHz to 1 MHz, .noise estimate (mVrms, stretch) | at most 0.5 | 0.23 | 0.21 | 0.25 | extracted bandgap |
-| Drift under mismatch, 20 samples (ppm/C, stretch) | at most 100 | 7.7 to 51.3 | | | extracted bandgap |
+| Charge from VREF on a 255-to-0 step, one ladder, both ranges (pC, own row) | within 0.4 | 0.066 to 0.151 | 0.053 to 0.091 | 0.106 to 0.213 | extracted blocks |
+| Code step while awake, worst step, 0.4 / 0.8 V range (us, own row, open) | at most 0.2 | 0.115 / 0.246 | 0.130 / 0.216 | 0.105 / 0.229 | extracted blocks |
+| RANGE step while awake, VREF to 0.4% (us, own row) | at most 1 | 0.192 | 0.172 | 0.180 | extracted blocks |
+| Output noise, 1 kHz to 1 MHz, .noise estimate (mVrms, stretch) | at most 0.5 | 0.23 | 0.21 | 0.25 | extracted blocks |
+| Drift under mismatch, 20 samples (ppm/C, stretch) | at most 100 | 8.6 to 47.7 | | | extracted blocks |
 
-The bandgap's own configuration, signoff/bandgap.toml, holds these rows on the extraction. Each toggle figure is the worst of its four wakes.
+The blocks' own configurations hold these rows on their extraction, with the blocks ahead of them drawn too. Each toggle figure is the worst of its four wakes.
 
-| Row | Limit | Typical | Slow | Fast |
-|---|---|---|---|---|
-| VBG within 0.1% after EN, settle bench (us) | at most 1.2 | 0.91 | 1.10 | 0.97 |
-| Toggle, with PRE, every wake settled to its end (us) | at most 1.2 | 0.93 | 1.10 | 1.02 |
-| Toggle, without PRE (us) | at most 1.2 | 0.95 | 1.15 | 1.03 |
-| Toggle, peak of VBG over final, with / without PRE | at most 1.3 | 1.112 / 1.064 | 1.110 / 1.083 | 1.112 / 1.071 |
-| Supply dip to 0.6 V for 1 us, VBG back within 0.1% after VDD returns (us) | at most 2 | 0.48 | 0.59 | 0.39 |
+| Row | Configuration | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|---|
+| VBG within 0.1% after EN, settle bench (us) | bandgap | at most 1.2 | 0.91 | 1.10 | 0.97 |
+| Toggle, with PRE, every wake settled to its end (us) | bandgap | at most 1.2 | 0.93 | 1.10 | 1.02 |
+| Toggle, without PRE (us) | bandgap | at most 1.2 | 0.95 | 1.15 | 1.03 |
+| Toggle, peak of VBG over final, with / without PRE | bandgap | at most 1.3 | 1.112 / 1.064 | 1.110 / 1.083 | 1.112 / 1.071 |
+| Supply dip to 0.6 V for 1 us, VBG back within 0.1% after VDD returns (us) | bandgap | at most 2 | 0.48 | 0.59 | 0.39 |
+| VREF against gain times VBG, ladder's heaviest load, gain 1 / 2 (%) | refbuf | within 0.5 | 0.114 / 0.041 | 0.089 / 0.013 | 0.201 / 0.114 |
+| Worst bit weight against 2^k LSB, gain 1 / 2 (LSB) | dac_r2r | within 0.5 | 0.022 / 0.017 | 0.016 / -0.028 | 0.026 / 0.054 |
 
-signoff/crossed.toml held psrr_fs_cold (52.7 dB), pm_core_fs_cold (71.6 degrees) and tc_fs (9.3 ppm/C) at fs, 1.08 V, -40 C, and at the mixed corners sf_mix and fs_mix every toggle wake settled in 0.79 to 0.83 us with PRE and 0.80 to 0.83 us without, with peaks of 1.270 / 1.290 and 1.250 / 1.268. Over 20 mismatch samples at fs_mix the short toggle deck settled in 0.72 to 0.88 us, but its peak reached 1.239 to 1.338, over 1.3 in 4 samples, which is the open row. The bandgap alone draws 44.1 uA at typical (startup_step bench) against its share of 45 uA. The model bench's own wake-up figures, the duty bench's cycles and the sequencer's flow figures are in the datasheet. doc/corners.md, doc/mismatch.md, doc/pre_sweep.md and doc/linearity.md are recorded make targets, not CI, and each names the commit it was made at. doc/corners.md and doc/pre_sweep.md were made again on the revised start-up at fe05a6b, and doc/mismatch.md at 4833b37, and doc/corners.md also records the bandgap's schematic at the mixed corners, which wakes in 1.9 us without the drawn wiring's capacitance (doc/failures/bgr-startup-schematic-balance.md).
+signoff/crossed.toml held psrr_fs_cold (53.2 dB), pm_core_fs_cold (71.6 degrees) and tc_fs (8.2 ppm/C) at fs, 1.08 V, -40 C, and at the mixed corners sf_mix and fs_mix every toggle wake settled in 0.79 to 0.82 us with PRE and 0.80 to 0.83 us without, with peaks of 1.27 to 1.29 and 1.25 to 1.27. Over 20 mismatch samples at fs_mix the short toggle deck settled in 0.72 to 0.88 us, but its peak reached 1.239 to 1.338, over 1.3 in 4 samples, which is an open row. The active current splits into 44.1 uA for the bandgap and 61.5 uA for refbuf, of which the ladder takes 19.9 uA (supply bench at typical). The model bench's own wake-up figures, the duty bench's cycles and the sequencer's flow figures are in the datasheet. doc/corners.md, doc/mismatch.md, doc/pre_sweep.md and doc/linearity.md are recorded make targets, not CI, and each names the commit it was made at.
 
 Notes on the figures:
-- The wake-up figure is the worse of two starts: from the sleep operating point, and from every high-impedance node at the rail opposite its sleep level. From sleep VTH peaks at 1.00 to 1.06 times its final value. From the opposite rail it starts at VDD, up to 5.4 times its final value in the 0.4 V range.
+- The wake-up figure is the worse of two starts: from the sleep operating point, and from every high-impedance node at the rail opposite its sleep level. From sleep VTH peaks at 1.00 to 1.07 times its final value. From the opposite rail it starts at VDD, up to 5.5 times its final value in the 0.4 V range.
 - The wake-up at slow, 1.07 us in the 0.4 V range, is over the 1.0 us that the start-up's revision aimed to keep it at, and stands on the pending list after three recorded attempts (doc/attempts/wake_slow-1.md to -3.md). Two of them reached 0.92 and 0.96 us, each by raising the toggle peak at fs_mix over 1.3.
-- loop_core breaks the core loop at GATE with the IBN path live, on the parts' schematics, with the wiring capacitance of the drawn bandgap's extraction added as bench loads. loop_buf breaks the buffer loop between FB and INN with the same double-injection probe. Its loads are the totals of the present extraction.
+- The step from code 0 to 255 in the 0.8 V range takes 0.216 to 0.246 us against the code_step row's 0.2 us. All eight legs draw their charge from VREF at once, the dip swings refbuf's pair and kicks VBG through the input device's gate capacitance, and VTH follows VBG's recovery (doc/failures/refbuf-code-step-vbg-kick.md). A filter on refbuf's input met the row but slowed the wake, so it stays open after three recorded attempts (doc/attempts/code_step-1.md to -3.md).
+- The worst carry sample (typical, 0.8 V range, sample 8, +0.259 LSB) was run again with its waveform written. Every code is flat over its 0.4 us window, VREF moves by 0.19 mV between codes 127 and 128, as its 29.6 Ohm output resistance gives, and the rest is the sample's draw of the ladder units.
+- loop_core breaks the core loop at GATE with the IBN path live, on the parts' schematics, with the wiring capacitance of the drawn bandgap's extraction added as bench loads. loop_buf breaks the buffer loop between FB and INN on the extracted refbuf, with the same double-injection probe.
 - loop_core, loop_buf, psrr and noise are linearised at a converged DC operating point. benches/small_signal.tcl runs each deck's supply ramp once with uic, writes every node voltage at its end, runs the deck's op from those nodesets and refuses the start unless VDD, VBG, VA, VB, GATE, IBN, the op-amp's N1 and OUT, refbuf's first stage, VREF and VTH (those the deck has) are within 1 mV of the ramp's end, before any AC or noise analysis (doc/failures/bench-loop-core-ramp-step.md, bench-nodeset-convergence.md).
 - The noise figure is a small-signal estimate from .noise at the awake operating point.
-- The drift under mismatch over 100 samples (doc/mismatch.md, `make mismatch` at 4833b37) has a mean of 25.1 ppm/C, a sigma of 15.9 and a worst sample of 88.1 ppm/C, within the stretch limit of 100. The draws differ from the 20 of CI, whose worst is 51.3 ppm/C.
+- The drift under mismatch over 100 samples (doc/mismatch.md, `make mismatch` at 4833b37, before refbuf was drawn) has a mean of 25.1 ppm/C, a sigma of 15.9 and a worst sample of 88.1 ppm/C, within the stretch limit of 100. The draws differ from the 20 of CI, whose worst is 47.7 ppm/C.
 - The sequencer rows simulate no analog corner, so they are judged once. The flow times its own slow and fast Liberty corners.
 
-The planted faults in the same run: refbuf's range switches with swapped gates (tests/faults/range_switch_swap.patch) failed function_typical, a count in wake_seq that is not cleared when wake drops (tests/faults/wake_seq_count_kept.patch) failed seq_bench, every npn unit's base drawn to the Q2 node (tests/faults/q1_base_to_q2.patch) failed the bandgap's LVS, and the start-up's kick drawn at L 0.7 um (tests/faults/kick_length.patch) failed toggle_pre_peak. The MSB ladder unit drawn 301 um long (tests/faults/msb_leg_length.patch) failed model_dnl. The model_dac deck now prints its bit weights only after its last operating point, because an ngspice note had split a printed line in the run of dac7514. `signoff/pending` holds every open item with its reason: the rows T4, T8 and E3 to E5 of doc/design_review.rst, which stay open until refbuf and dac_r2r are drawn, and three figures, each with three recorded attempts in doc/attempts: the toggle peak over 20 mismatch samples at fs_mix, the wake-up at slow against the revision's 1.0 us, and the plain op of the bandgap alone at fast.
+The planted faults in the same run: refbuf's range switches with swapped gates in its schematic and its layout (tests/faults/range_switch_swap.patch) failed function_typical, a count in wake_seq that is not cleared when wake drops (tests/faults/wake_seq_count_kept.patch) failed seq_bench, every npn unit's base drawn to the Q2 node (tests/faults/q1_base_to_q2.patch) failed the bandgap's LVS, the start-up's kick drawn at L 0.7 um (tests/faults/kick_length.patch) failed toggle_pre_peak, the MSB ladder unit drawn 301 um long in the ladder's netlist and layout (tests/faults/msb_leg_length.patch) failed model_dnl, and a ladder unit's lower end drawn to the wrong node (tests/faults/ladder_leg_node.patch) failed the ladder's LVS. `signoff/pending` holds every open item with its reason: four figures, each with three recorded attempts in doc/attempts (the toggle peak over 20 mismatch samples at fs_mix, the wake-up at slow against the revision's 1.0 us, the plain op of the bandgap alone at fast, and the code step in the 0.8 V range).
 
 ## Use
 
@@ -141,7 +168,7 @@ Tools: ngspice with its d_cosim bridge to Icarus, xschem, Magic, Netgen and KLay
 | Command | What it does |
 |---|---|
 | `make` | builds the leaf netlists and the bandgap's GDS, and runs the wake bench at the typical corner |
-| `make layout` | builds build/layout/bandgap.gds from layout/bandgap.tcl |
+| `make layout` | builds the GDS of bandgap, refbuf and dac_r2r under build/layout from their scripts in layout/, and prints the wire resistances the scripts compute |
 | `make test` | runs the Tcl measurement tests and the model's testbench (model_check), then `signoff run` on the three configurations in `signoff/` side by side, and prints each one's log once all have ended |
 | `make pre_sweep` | runs the wake bench with PRE of 0.3, 0.5 and 1 us at the three corners (recorded in doc/pre_sweep.md) |
 | `make crossed` | runs the short benches at the crossed corners of signoff/crossed.toml (recorded in doc/corners.md) |
@@ -150,7 +177,7 @@ Tools: ngspice with its d_cosim bridge to Icarus, xschem, Magic, Netgen and KLay
 | `make model_params` | remakes the model's parameter files at typical, slow and fast from the model bench's block runs |
 | `make mismatch` | runs the tc bench at typical over 100 mismatch samples (recorded in doc/mismatch.md) |
 | `make linearity` | INL and DNL from the model with the transistor bit weights at the three corners (doc/linearity.md) |
-| `make plots` | runs the wake, tc, psrr and model_dac benches at the three corners and draws the datasheet's plots and the layout picture |
+| `make plots` | runs the wake, tc, psrr and model_dac benches at the three corners and codestep at fast, and draws the datasheet's plots and the layout pictures of the three drawn blocks |
 | `make pending` | prints the open items |
 
 `.ci/run` installs what is missing, runs `make test` and prints `signoff/pending`.
@@ -160,8 +187,8 @@ Tools: ngspice with its d_cosim bridge to Icarus, xschem, Magic, Netgen and KLay
 | Folder | Contents |
 |---|---|
 | cells | xschem leaf schematics, with the reason for each size beside the device |
-| spice | hand-written levels above the leaves (bandgap, strobe_ref) |
-| layout | the Magic script that draws the bandgap |
+| spice | hand-written levels above the leaves (bandgap, dac_r2r, strobe_ref) |
+| layout | the Magic scripts that draw bandgap, refbuf and dac_r2r, and the primitives and row wiring they share (common.tcl) |
 | rtl | wake_seq |
 | model | the real-number model and its parameter files at typical, slow and fast (typical.params, slow.params, fast.params) |
 | flow | the OpenROAD flow script, its configuration and constraints for wake_seq |

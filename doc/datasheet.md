@@ -1,6 +1,6 @@
 # strobe-ref datasheet
 
-strobe-ref is one threshold channel for a comparator of a 4-bit flash converter, on IHP SG13G2 with sg13_lv devices and npn13G2 bipolars. A current-mode (Banba) bandgap makes 0.4 V below a 1.08 V supply, a PMOS-input Miller buffer scales it by 1 or 2 to VREF, and an 8-bit R-2R ladder in rppd divides VREF down to the threshold VTH. The channel is powered down between scans and wakes to a threshold within 0.4% of its final value in 0.57 to 0.71 us, without trim. The wake-up sequencer wake_seq drives its enable and precharge from a 50 MHz clock and raises ready 2.5 us after enable.
+strobe-ref is one threshold channel for a comparator of a 4-bit flash converter, on IHP SG13G2 with sg13_lv devices and npn13G2 bipolars. A current-mode (Banba) bandgap makes 0.4 V below a 1.08 V supply, a PMOS-input Miller buffer scales it by 1 or 2 to VREF, and an 8-bit R-2R ladder in rppd divides VREF down to the threshold VTH. The channel is powered down between scans and wakes to a threshold within 0.4% of its final value in 0.83 to 1.07 us over the three corners, without trim. The wake-up sequencer wake_seq drives its enable and precharge from a 50 MHz clock and raises ready 2.5 us after enable.
 
 ## Block diagram
 
@@ -35,7 +35,7 @@ strobe-ref is one threshold channel for a comparator of a 4-bit flash converter,
 | VREF | output | 0.4 or 0.8 V | buffer output, which drives the ladder alone |
 | VBG | output | 0.4 V | bandgap voltage, which drives the buffer's input alone |
 
-RANGE and the code are set before EN rises and are held while the channel is awake. A change while awake is allowed, but no settling figure is given for it. In sleep VBG, VREF and VTH are held at VSS.
+RANGE and the code are normally set before EN rises. A change while awake is allowed, and its settling is given under Code steps while awake. In sleep VBG, VREF and VTH are held at VSS.
 
 | wake_seq port | Direction | Function |
 |---|---|---|
@@ -60,49 +60,68 @@ Every output of wake_seq comes from a flop and is low in reset. A sampled low of
 
 ## Electrical characteristics
 
-Every figure below comes from `.ci/run` on a clean clone of commit 96933af (2026-12-21, 44 minutes on 8 cores with the machine otherwise idle), which ran `signoff run` on signoff/strobe_ref.toml, signoff/bandgap.toml and signoff/crossed.toml. signoff/bandgap.toml passed. signoff/crossed.toml is open on the toggle peak over 20 mismatch samples, and signoff/strobe_ref.toml on the plain op of the bandgap alone at fast, both on the pending list. The corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs resistors, capacitors and npn) and fast (ff, 1.32 V, 85 C, bcs). The column "Simulated on" says which netlist or model made the figure: "extracted" is the drawn bandgap's extraction with refbuf, dac_r2r and the comparator load from their schematics, and every figure is a simulation, none a measurement.
+Every figure below comes from `.ci/run` on a clean clone of commit 096ba06 (2026-12-21, 56 minutes on 8 cores), which ran `signoff run` on the five configurations in signoff/. signoff/bandgap.toml, refbuf.toml and dac_r2r.toml passed. signoff/crossed.toml is open on the toggle peak over 20 mismatch samples, and signoff/strobe_ref.toml on the plain op of the bandgap alone at fast and on the code step in the 0.8 V range, all on the pending list. The corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs resistors, capacitors and npn) and fast (ff, 1.32 V, 85 C, bcs). The column "Simulated on" says which netlist or model made the figure: "extracted" is the extraction of the drawn bandgap, refbuf and dac_r2r with the comparator load from its schematic, and every figure is a simulation, none a measurement.
 
 | Row | Bench | Limit | Typical | Slow | Fast | Simulated on |
 |---|---|---|---|---|---|---|
-| Wake-up from EN to VTH within 0.4%, mid code, both ranges, both starts (us) | wake | at most 2 | 0.89 | 1.07 | 0.83 | extracted |
-| Peak of VTH over its final value from sleep, 0.4 / 0.8 V range | wake | | 1.026 / 1.027 | 1.001 / 1.002 | 1.064 / 1.064 | extracted |
-| Drift of the 0.8 V output, box method, -40 to 85 C at 1.2 V (ppm/C) | tc | at most 60 | 9.3 | 20.2 | 5.8 | extracted |
-| Supply rejection at 10 kHz, VTH at mid code, 0.8 V range, VDD through 5 Ohm (dB) | psrr | at least 40 | 53.2 | 55.3 | 54.9 | extracted |
-| Active current, code 85, 0.8 V range, ladder included (uA) | supply | at most 150 | 137.1 | | | extracted |
-| Power-down current (nA) | supply | at most 500 | | | 76.8 | extracted |
-| Major carry, code 127 to 128, 30 mismatch samples, both ranges (LSB) | carry | within 0.5 | -0.16 to +0.14 | | | extracted |
-| Worst threshold error, codes 32, 85, 128, 171, 224, both ranges (%FS) | channel | within 2 at typical, 5 | 0.21 | 0.38 | -0.09 | extracted |
-| Time from VTH settled to ready, three wake cycles, worst cycle (us) | duty | at least 0 | 1.60 | 1.42 | 1.64 | extracted, wake_seq in Icarus |
+| Wake-up from EN to VTH within 0.4%, mid code, both ranges, both starts (us) | wake | at most 2 | 0.90 | 1.07 | 0.84 | extracted |
+| Peak of VTH over its final value from sleep, 0.4 / 0.8 V range | wake | | 1.025 / 1.026 | 1.000 / 1.000 | 1.063 / 1.066 | extracted |
+| Drift of the 0.8 V output, box method, -40 to 85 C at 1.2 V (ppm/C) | tc | at most 60 | 8.2 | 18.4 | 7.1 | extracted |
+| Supply rejection at 10 kHz, VTH at mid code, 0.8 V range, VDD through 5 Ohm (dB) | psrr | at least 40 | 53.4 | 56.2 | 54.9 | extracted |
+| Active current, code 85, 0.8 V range, ladder included (uA) | supply | at most 150 | 105.6 | | | extracted |
+| Power-down current (nA) | supply | at most 500 | | | 75.7 | extracted |
+| Major carry, code 127 to 128, 30 mismatch samples, both ranges (LSB) | carry | within 0.5 | -0.18 to +0.26 | | | extracted |
+| Worst threshold error, codes 32, 85, 128, 171, 224, both ranges (%FS) | channel | within 2 at typical, 5 | 0.10 | 0.28 | -0.19 | extracted |
+| Time from VTH settled to ready, three wake cycles, worst cycle (us) | duty | at least 0 | 1.59 | 1.42 | 1.64 | extracted, wake_seq in Icarus |
 | Core loop phase margin (deg) | loop_core | at least 45 | 70.6 | 76.3 | 64.5 | schematic parts, extracted wiring as loads |
-| Buffer loop phase margin, gain 1 / gain 2, code 85 (deg) | loop_buf | at least 45 | 83.6 / 67.5 | 88.8 / 70.2 | 77.1 / 64.0 | extracted |
+| Buffer loop phase margin, gain 1 / gain 2, code 85 (deg) | loop_buf | at least 45 | 76.6 / 65.3 | 80.4 / 66.9 | 71.0 / 62.1 | extracted |
 | VBG 20 us after a 100 us supply ramp, EN high, no PRE (V) | startup | 0.36 to 0.44 | 0.400 | 0.401 | 0.398 | extracted |
-| Model against transistors on wake-up time, worse range (%) | model | within 15 | +1.6 | +12.6 | +1.8 | | model and extracted |
+| Model against transistors on wake-up time, worse range (%) | model | within 15 | +0.8 | +7.9 | +1.9 | model and extracted |
 | Sequencer testbench failures | seq | 0 | 0 | | | RTL and model in Icarus |
 | Sequencer unknown outputs after reset | seq | 0 | 0 | | | RTL in Icarus |
 | Sequencer worst setup slack, slow and fast Liberty, 5% derate (ns) | flow | at least 0 | 15.09 | | | routed, OpenSTA |
 | Sequencer worst hold slack, slow and fast Liberty, 5% derate (ns) | flow | at least 0 | 0.123 | | | routed, OpenSTA |
 | Sequencer routing violations | flow | 0 | 0 | | | routed |
 | Output noise, 1 kHz to 1 MHz, mid code, 0.8 V range (mVrms, stretch) | noise | at most 0.5 | 0.23 | 0.21 | 0.25 | extracted, .noise estimate |
-| Drift under mismatch, 20 samples (ppm/C, stretch) | tc | at most 100 | 7.7 to 51.3 | | | extracted |
+| Drift under mismatch, 20 samples (ppm/C, stretch) | tc | at most 100 | 8.6 to 47.7 | | | extracted |
 
-The sequencer rows are judged once, in the typical column, because their benches simulate no analog corner. The flow times its own slow and fast Liberty corners, and the hold slack is the fast corner's. The carry and drift-under-mismatch figures are the range over their samples at typical.
+The sequencer rows are judged once, in the typical column, because their benches simulate no analog corner. The flow times its own slow and fast Liberty corners, and the hold slack is the fast corner's. The carry and drift-under-mismatch figures are the range over their samples at typical. The active current splits into 44.1 uA for the bandgap and 61.5 uA for refbuf, of which the ladder takes 19.9 uA (48.2, 73.7 and 23.2 uA at fast).
 
-The project adds rows of its own, which the same runs held but for the one on the pending list:
+The project adds rows of its own, which the same runs held but for those on the pending list:
 
 | Row | Bench | Limit | Typical | Slow | Fast | Simulated on |
 |---|---|---|---|---|---|---|
-| VBG 10 us after a 1 us supply ramp from 0 V, EN high, no PRE (V) | startup_step | 0.36 to 0.44 | 0.400 | 0.401 | 0.398 | | extracted |
+| VBG 10 us after a 1 us supply ramp from 0 V, EN high, no PRE (V) | startup_step | 0.36 to 0.44 | 0.400 | 0.401 | 0.398 | extracted |
 | The same, 30 mismatch samples at slow (V) | startup_step | 0.36 to 0.44 | | 0.390 to 0.408 | | extracted |
-| Worst DNL over 256 codes, both ranges (LSB) | model_dac | at most 0.5 | 0.025 | 0.037 | 0.062 | | model with transistor bit weights |
+| Worst DNL over 256 codes, both ranges (LSB) | model_dac | at most 0.5 | 0.025 | 0.037 | 0.062 | model with the extracted ladder's bit weights |
 | Plain op of the channel reaches the awake state | op | 1 | 1 | 1 | 1 | leaf schematics |
 | Plain op of the bandgap alone reaches the awake state (open at fast) | op | 1 | 1 | 1 | 0 | leaf schematics |
-| Charge from VREF on a 255-to-0 code step, one ladder, both ranges (pC) | dac_step | within 0.4 | -0.009 to +0.104 | -0.021 to +0.041 | +0.028 to +0.179 | | extracted |
+| Buffer loop phase margin at codes 0 and 255, both ranges (deg) | loop_buf | at least 55 | 63.5 | 67.1 | 59.3 | extracted |
+| Charge from VREF on a 255-to-0 code step, one ladder, both ranges (pC) | dac_step | within 0.4 | 0.066 to 0.151 | 0.053 to 0.091 | 0.106 to 0.213 | extracted |
+| Code step while awake, worst step, 0.4 / 0.8 V range (us, open) | codestep | at most 0.2 | 0.115 / 0.246 | 0.130 / 0.216 | 0.105 / 0.229 | extracted |
+| RANGE step while awake, VREF within 0.4% (us) | codestep | at most 1 | 0.192 | 0.172 | 0.180 | extracted |
 | VBG within 0.1% after EN, bandgap alone (us, signoff/bandgap.toml) | settle | at most 1.2 | 0.91 | 1.10 | 0.97 | extracted |
 | Worst of four wakes (first, after 20 ns, 200 ns and 1 us of sleep), each settled to 0.1% to its end, with PRE / without (us) | toggle | at most 1.2 | 0.93 / 0.95 | 1.10 / 1.15 | 1.02 / 1.03 | extracted |
 | Highest VBG over its final value in those wakes, with PRE / without | toggle | at most 1.3 | 1.112 / 1.064 | 1.110 / 1.083 | 1.112 / 1.071 | extracted |
 | VBG back within 0.1% after a dip of VDD to 0.6 V for 1 us with EN high (us) | dip | at most 2 | 0.48 | 0.59 | 0.39 | extracted |
+| VREF against gain times VBG, 40 kOhm and 1 pF load, gain 1 / 2 (%, signoff/refbuf.toml) | refbuf_gain | within 0.5 | 0.114 / 0.041 | 0.089 / 0.013 | 0.201 / 0.114 | extracted |
+| Worst bit weight against 2^k LSB, ladder alone, gain 1 / 2 (LSB, signoff/dac_r2r.toml) | ladder | within 0.5 | 0.022 / 0.017 | 0.016 / -0.028 | 0.026 / 0.054 | extracted |
 
-Three more rows hold the skew between NMOS and PMOS that the three corners do not cross, at fs, 1.08 V and -40 C with typical passives (signoff/crossed.toml): supply rejection at 10 kHz is 52.7 dB (limit 40 dB), the core loop's phase margin 71.6 degrees (limit 45) and the drift at 1.2 V 9.3 ppm/C (limit 60 ppm/C). At the mixed corners sf_mix and fs_mix (sf or fs, 1.08 V, -40 C, resistors and npn wcs, capacitors bcs) the toggle wakes settle in 0.79 to 0.83 us and peak at 1.250 to 1.290 times their final value. Over 20 mismatch samples at fs_mix a wake after a 200 ns sleep settles in 0.72 to 0.88 us and peaks at 1.239 to 1.338, over 1.3 in 4 samples. That row is open (signoff/pending). doc/corners.md records the other crossed corners on the revised start-up, where the slowest wake-up is 1.22 us at ss_bcs (ss, 1.08 V, -40 C, resistors and npn bcs, capacitors wcs).
+Three more rows hold the skew between NMOS and PMOS that the three corners do not cross, at fs, 1.08 V and -40 C with typical passives (signoff/crossed.toml): supply rejection at 10 kHz is 53.2 dB (limit 40 dB), the core loop's phase margin 71.6 degrees (limit 45) and the drift at 1.2 V 8.2 ppm/C (limit 60 ppm/C). At the mixed corners sf_mix and fs_mix (sf or fs, 1.08 V, -40 C, resistors and npn wcs, capacitors bcs) the toggle wakes settle in 0.79 to 0.83 us and peak at 1.25 to 1.29 times their final value. Over 20 mismatch samples at fs_mix a wake after a 200 ns sleep settles in 0.72 to 0.88 us and peaks at 1.239 to 1.338, over 1.3 in 4 samples. That row is open (signoff/pending). doc/corners.md records the other crossed corners.
+
+## Code steps while awake
+
+A code or RANGE change while the channel is awake is allowed. The codestep bench steps the code from 0 to 255, 255 to 0, 0 to 127 and 127 to 128, 0.6 us apart, and then RANGE at code 128, and gives the time from each edge until VTH stays within 0.4% of VREF of its new value (VREF itself for the RANGE step). Times in us, from the CI run above:
+
+| Step | Range | Typical | Slow | Fast |
+|---|---|---|---|---|
+| 0 to 255 | 0.4 / 0.8 V | 0.115 / 0.246 | 0.130 / 0.216 | 0.105 / 0.229 |
+| 255 to 0 | 0.4 / 0.8 V | 0.073 / 0.073 | 0.080 / 0.080 | 0.066 / 0.066 |
+| 0 to 127 | 0.4 / 0.8 V | 0.102 / 0.172 | 0.114 / 0.209 | 0.094 / 0.151 |
+| 127 to 128 | 0.4 / 0.8 V | 0.073 / 0.081 | 0.076 / 0.088 | 0.069 / 0.077 |
+| RANGE, VREF | to 0.8 V / to 0.4 V | 0.192 / 0.122 | 0.172 / 0.165 | 0.180 / 0.134 |
+
+A step that switches legs to VREF draws their charge from it, and VREF dips by up to 0.42 V in the 0.8 V range before refbuf restores it. The dip also kicks VBG through refbuf's input device, which sets the tail of the step from 0 to 255 in the 0.8 V range (0.216 to 0.246 us, over the project's own 0.2 us, open). The step from 127 to 128 passes through a glitch of about 50 mV (0.4 V range) or 110 mV (0.8 V range) while the MSB and the lower bits switch, which is gone within 0.09 us. The comparator's output must be ignored for 0.25 us after a code change and 0.2 us after a RANGE change. With fifteen ladders on one reference, a step on one ladder would disturb the others' thresholds through VREF.
 
 The drift under mismatch over 100 samples at typical (doc/mismatch.md, `make mismatch` at 4833b37) has a mean of 25.1 ppm/C, a sigma of 15.9 ppm/C and a worst sample of 88.1 ppm/C, and the untrimmed VBG at 25 C has a mean of 0.3998 V and a sigma of 5.0 mV (0.387 to 0.413 V).
 
@@ -112,19 +131,23 @@ A plain `op` of spice/strobe_ref.spice with EN high and PRE low converges to the
 
 ## Curves
 
-The wake, tc and psrr plots are drawn with `make plots`' gnuplot scripts (scripts/plots) from the raw files of those benches in the clean-clone CI run of dac7514. The INL and DNL plot is from `make linearity` at commit 0ddf76a, before the ladder's drivers changed, and was not drawn again. The drivers do not touch the legs, so the static weights are expected to stay as they were, and model_dnl of the CI run above gives the worst DNL on the new ladder.
+The wake, tc, psrr and codestep plots are drawn with `make plots`' gnuplot scripts (scripts/plots) from the raw files of those benches in the clean-clone CI run of 096ba06. The INL and DNL plot is from `make linearity` at commit 0ddf76a, before the ladder was drawn, and was not drawn again; model_dnl of the CI run gives the worst DNL of the extracted ladder (0.025 to 0.062 LSB, as before).
 
 ![Wake-up at the three corners](plots/wake.png)
 
-Wake-up in the 0.8 V range at mid code, from the sleep operating point (wake bench, first case, extracted bandgap, from the raw files of the clean-clone CI run named above). At the EN edge VREF shows a step of about 0.13 V, about 20 ns long, while the buffer's supply switch and bias come on. The start-up's weak kick then brings VBG up to a first level of 0.25 to 0.4 V within 0.1 to 0.3 us, and the op-amp carries it on towards 0.4 V. When the detector releases the kick, at about 0.35 us at fast, 0.5 us at typical and 0.8 us at slow, VBG dips to 0.25 to 0.3 V for about 0.1 us and then settles. VREF follows twice VBG and peaks at 0.85 V at fast. The fall of PRE at 0.5 us leaves no visible step.
+Wake-up in the 0.8 V range at mid code, from the sleep operating point (wake bench, first case, extracted blocks, from the raw files of the clean-clone CI run named above). At the EN edge VREF shows a step of 0.08 to 0.10 V, about 20 ns long, while the buffer's supply switch and bias come on. The start-up's weak kick then brings VBG up to a first level of 0.25 to 0.4 V within 0.1 to 0.3 us, and the op-amp carries it on towards 0.4 V. When the detector releases the kick, at about 0.35 us at fast, 0.5 us at typical and 0.8 us at slow, VBG dips to 0.25 to 0.3 V for about 0.1 us and then settles. VREF follows twice VBG and peaks at 0.85 V at fast. The fall of PRE at 0.5 us leaves no visible step.
 
 ![0.8 V output against temperature](plots/tc.png)
 
-VREF in the 0.8 V range at 1.2 V from -40 to 85 C (tc bench, extracted bandgap). The spread between corners is the untrimmed level, which the channel rows hold. At 25 C a Q2 unit runs at a VBE of 0.58 V and Q1 at 0.64 V, and at 85 C at 0.48 and 0.55 V, at every corner (tc bench). Both are below the 0.65 to 0.96 V that the kit's VBIC card states as its valid range and inside its Gummel fit (0.3 to 1.04 V), so these curves from about room temperature upward rest on the fit rather than on the card's stated range.
+VREF in the 0.8 V range at 1.2 V from -40 to 85 C (tc bench, extracted blocks). The spread between corners is the untrimmed level, which the channel rows hold. At 25 C a Q2 unit runs at a VBE of 0.58 V and Q1 at 0.64 V, and at 85 C at 0.48 and 0.55 V, at every corner (tc bench). Both are below the 0.65 to 0.96 V that the kit's VBIC card states as its valid range and inside its Gummel fit (0.3 to 1.04 V), so these curves from about room temperature upward rest on the fit rather than on the card's stated range.
 
 ![Supply rejection](plots/psrr.png)
 
-Rejection of VDD at VTH, mid code, 0.8 V range (psrr bench's sweep, extracted bandgap). The limit applies at 10 kHz only.
+Rejection of VDD at VTH, mid code, 0.8 V range (psrr bench's sweep, extracted blocks). The limit applies at 10 kHz only.
+
+![Code steps at fast](plots/codestep.png)
+
+Code and RANGE steps while awake at the fast corner in both ranges, from each edge (codestep bench, extracted blocks). Each switch of legs to VREF dips VREF within a few nanoseconds, and refbuf brings it back with one overshoot. VTH follows through the ladder. The last panel shows VBG kicked by each code step through refbuf's input device and back within about 0.1 us. In the 0.8 V range the step from 0 to 255 overshoots to 0.86 V at about 80 ns and is back in VTH's band at 156 ns, but VBG, still 2 mV low at 138 ns, pulls VTH out of the band once more from 170 to 229 ns.
 
 ![INL and DNL](plots/inl_dnl.png)
 
@@ -144,9 +167,19 @@ Every parameter is read from a file that the model bench makes at each corner fr
 
 ## Layout
 
-The bandgap (core, op-amp, start-up and enable inverter) is drawn by layout/bandgap.tcl in Magic and covers 71,230 um2 (signoff/bandgap.toml, clean-clone CI run of dac7514). Its 99 npn13G2 units form one 11 by 9 common-centroid array inside a ring of dummy units, with Q1's nine units in the middle, the 72 units of Q2 around them and the two nine-unit replica groups mirrored about the middle row. The resistor units are interleaved with dummies at both ends, the core mirror is in common centroid and the op-amp's pair and load are interdigitated. DRC and LVS are clean, and every bench that contains the bandgap simulates its extraction (capacitance only). refbuf, dac_r2r and the comparator load are simulated from their schematics with estimated wire loads, and wake_seq is placed and routed by the stock flow.
+The bandgap (core, op-amp, start-up and enable inverter) is drawn by layout/bandgap.tcl in Magic and covers 71,230 um2. Its 99 npn13G2 units form one 11 by 9 common-centroid array inside a ring of dummy units, with Q1's nine units in the middle, the 72 units of Q2 around them and the two nine-unit replica groups mirrored about the middle row. The resistor units are interleaved with dummies at both ends, the core mirror is in common centroid and the op-amp's pair and load are interdigitated.
+
+refbuf (layout/refbuf.tcl, 9,180 um2) has its input pair and mirror interdigitated ABBA, the divider's eight units alternating between its halves with a dummy at each end, and CC as two MIM units beside RZ. The divider and the gain-1 switch sense VOUT at the pin on a trunk of their own.
+
+dac_r2r (layout/dac_r2r.tcl, 53,215 um2, 143 by 370 um) is one array of 27 rppd units of 2 by 310 um with the series units and the legs interleaved about the middle, the MSB leg beside the centre and a dummy at each end, beside a column of nine identical switch slices. Every leg's path to VREF and to VSS is 12.1 to 20.0 Ohm and the two are equal for each leg, computed by the script from the drawn wires. The ladder's VSS has a pin of its own.
+
+DRC and LVS are clean for all three (signoff/bandgap.toml, refbuf.toml and dac_r2r.toml, clean-clone CI run of 096ba06), and every bench that contains them simulates their extraction (capacitance only). The comparator load is simulated from its schematic, and wake_seq is placed and routed by the stock flow.
 
 ![Drawn bandgap](plots/bandgap_layout.png)
+
+![Drawn refbuf](plots/refbuf_layout.png)
+
+![Drawn dac_r2r](plots/dac_r2r_layout.png)
 
 ## Notes for use
 
