@@ -169,7 +169,7 @@ Tools: ngspice with its d_cosim bridge to Icarus, xschem, Magic, Netgen and KLay
 |---|---|
 | `make` | builds the leaf netlists and the bandgap's GDS, and runs the wake bench at the typical corner |
 | `make layout` | builds the GDS of bandgap, refbuf and dac_r2r under build/layout from their scripts in layout/, and prints the wire resistances the scripts compute |
-| `make test` | runs the Tcl measurement tests and the model's testbench (model_check), then `signoff run` on the three configurations in `signoff/` side by side, and prints each one's log once all have ended |
+| `make test` | runs the Tcl measurement tests and the model's testbench (model_check), then `signoff run` on the five configurations in `signoff/` side by side, and prints each one's log once all have ended |
 | `make pre_sweep` | runs the wake bench with PRE of 0.3, 0.5 and 1 us at the three corners (recorded in doc/pre_sweep.md) |
 | `make crossed` | runs the short benches at the crossed corners of signoff/crossed.toml (recorded in doc/corners.md) |
 | `make seq` | runs the sequencer's Icarus benches |
@@ -195,7 +195,7 @@ Tools: ngspice with its d_cosim bridge to Icarus, xschem, Magic, Netgen and KLay
 | benches | plain ngspice decks, one per figure, the model and sequencer benches and their testbenches |
 | scripts | Tcl measurements (raw-file reader, settling time, box-method drift, worst case, model fits), the gnuplot scripts and the layout picture |
 | tests | tcltest cases for the measurements, with generated inputs in tests/cases, and the planted faults in tests/faults |
-| signoff | the configuration, the locked limits and the pending list |
+| signoff | the configurations (the channel, the crossed corners and the three drawn blocks), the locked limits and the pending list |
 | doc | datasheet, design review, model notes, design failures, recorded attempts, recorded sweeps and the plots |
 
 Netlists, simulation runs and reports are written under `build/` and never committed.
