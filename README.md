@@ -103,7 +103,7 @@ wake_seq samples wake through two flops and drives en, pre and ready from flops.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit 096ba06 on 2026-12-21, which gave SIGNOFF PASS for signoff/bandgap.toml, signoff/refbuf.toml and signoff/dac_r2r.toml and SIGNOFF OPEN for signoff/crossed.toml and signoff/strobe_ref.toml, each open only on rows of the pending list, in 56 minutes (3333 s) on 8 cores. That is over the 30 minutes the project aims at (44 minutes for the run of 96933af), because the five configurations now run side by side and every bench of the channel simulates three extracted blocks, and it is recorded as open. The commits after 096ba06 change documents and the plots, write the model's parameter files from that run's model bench (`make model_params_files` on its output; the seq bench and model_check pass with them), and move the layout scripts' last steps into one procedure of layout/common.tcl, after which the three GDS files were rebuilt and compared with 096ba06's record by record: they differ only in their dates. The bandgap, refbuf and dac_r2r are simulated from their extraction in every bench but loop_core and op, and the comparator load from its schematic, so signoff labels the channel's figures "on the schematic". The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs. doc/datasheet.md gives the same figures with the curves.
+The figures come from `.ci/run` on a clean clone of commit 096ba06 on 2026-12-21, which gave SIGNOFF PASS for signoff/bandgap.toml, signoff/refbuf.toml and signoff/dac_r2r.toml and SIGNOFF OPEN for signoff/crossed.toml and signoff/strobe_ref.toml, each open only on rows of the pending list, in 56 minutes (3333 s) on 8 cores. That is over the 30 minutes the project aims at (44 minutes for the run of 96933af), because the five configurations now run side by side and every bench of the channel simulates three extracted blocks, and it is recorded as open. The commits after 096ba06 change documents and the plots, write the model's parameter files from that run's model bench (`make model_params_files` on its output; the seq bench and model_check pass with them), and move the layout scripts' last steps into one procedure of layout/common.tcl, after which the three GDS files were rebuilt and compared with 096ba06's record by record: they differ only in their dates. A second clean-clone run, of c38f119 (after those commits), gave the same figures and verdicts in 3249 s. The bandgap, refbuf and dac_r2r are simulated from their extraction in every bench but loop_core and op, and the comparator load from its schematic, so signoff labels the channel's figures "on the schematic". The slow corner is ss, 1.08 V, -40 C with wcs resistors, capacitors and npn, and the fast corner ff, 1.32 V, 85 C with bcs. doc/datasheet.md gives the same figures with the curves.
 
 | Row | Limit | Typical | Slow | Fast | Simulated on |
 |---|---|---|---|---|---|

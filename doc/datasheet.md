@@ -60,7 +60,7 @@ Every output of wake_seq comes from a flop and is low in reset. A sampled low of
 
 ## Electrical characteristics
 
-Every figure below comes from `.ci/run` on a clean clone of commit 096ba06 (2026-12-21, 56 minutes on 8 cores), which ran `signoff run` on the five configurations in signoff/. signoff/bandgap.toml, refbuf.toml and dac_r2r.toml passed. signoff/crossed.toml is open on the toggle peak over 20 mismatch samples, and signoff/strobe_ref.toml on the plain op of the bandgap alone at fast and on the code step in the 0.8 V range, all on the pending list. The corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs resistors, capacitors and npn) and fast (ff, 1.32 V, 85 C, bcs). The column "Simulated on" says which netlist or model made the figure: "extracted" is the extraction of the drawn bandgap, refbuf and dac_r2r with the comparator load from its schematic, and every figure is a simulation, none a measurement.
+Every figure below comes from `.ci/run` on a clean clone of commit 096ba06 (2026-12-21, 56 minutes on 8 cores), which ran `signoff run` on the five configurations in signoff/. A second clean-clone run, of c38f119, gave the same figures. signoff/bandgap.toml, refbuf.toml and dac_r2r.toml passed. signoff/crossed.toml is open on the toggle peak over 20 mismatch samples, and signoff/strobe_ref.toml on the plain op of the bandgap alone at fast and on the code step in the 0.8 V range, all on the pending list. The corners are typical (tt, 1.2 V, 25 C), slow (ss, 1.08 V, -40 C, wcs resistors, capacitors and npn) and fast (ff, 1.32 V, 85 C, bcs). The column "Simulated on" says which netlist or model made the figure: "extracted" is the extraction of the drawn bandgap, refbuf and dac_r2r with the comparator load from its schematic, and every figure is a simulation, none a measurement.
 
 | Row | Bench | Limit | Typical | Slow | Fast | Simulated on |
 |---|---|---|---|---|---|---|
