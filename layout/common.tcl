@@ -462,3 +462,18 @@ proc cover_resistors {} {
     }
     select top cell
 }
+
+# WIRE RESISTANCE
+# Extraction is capacitance only, so the scripts sum the resistance of the wires a row rests on
+# from their drawn geometry. Sheet and cut resistances are the targets of the SG13G2 process
+# specification, sections 2.13 and 2.14 (Ohm per square, Ohm per cut).
+set sheet_ohm {m1 0.110 m2 0.088 m3 0.088 m4 0.088 m5 0.088 m6 0.018}
+set cut_ohm {via1 9.0 via2 9.0 via3 9.0 via4 9.0 via5 2.2}
+
+proc wire_ohm {layer length width} {
+    return [expr {abs($length) / $width * [dict get $::sheet_ohm $layer]}]
+}
+
+proc cut_ohm {layer count} {
+    return [expr {[dict get $::cut_ohm $layer] / $count}]
+}

@@ -2,19 +2,6 @@ set top dac_r2r
 
 source [file join [file dirname [info script]] common.tcl]
 
-# SHEET AND VIA RESISTANCE
-# Targets of the SG13G2 Process Specification, sections 2.13 and 2.14 (Ohm per square, Ohm per cut).
-set sheet {m2 0.088 m3 0.088 m4 0.088 m5 0.088 m6 0.018}
-set cut_ohm {via2 9.0 via3 9.0 via4 9.0 via5 2.2}
-
-proc wire_ohm {layer length width} {
-    return [expr {abs($length) / $width * [dict get $::sheet $layer]}]
-}
-
-proc cut_ohm {layer count} {
-    return [expr {[dict get $::cut_ohm $layer] / $count}]
-}
-
 # Via array: 0.2 um cuts at 0.5 um pitch filling the box, with the metal of both sides over it.
 # Returns the number of cuts.
 proc cuts {layer x1 y1 x2 y2} {

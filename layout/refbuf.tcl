@@ -105,16 +105,7 @@ box [snap [expr {$out_x - 0.15}]]um [snap [expr {$strap_y - 0.15}]]um \
 label VOUT c metal5
 
 # WIRE RESISTANCE
-# Extraction is capacitance only, so the wires on either side of the pin are summed here from
-# their drawn geometry: length over width times the sheet resistance, and one via a level.
-# Sheet and via resistances are the targets of the SG13G2 process specification, sections 2.13
-# and 2.14 (Metal1 110, Metal2 to Metal5 88 mOhm/sq, Via1 to Via4 9 Ohm).
-set sheet {m1 0.110 m2 0.088 m3 0.088 m4 0.088 m5 0.088}
-set via_ohm 9.0
-
-proc wire {layer length width} {
-    return [expr {[dict get $::sheet $layer] * abs($length) / $width}]
-}
+# The wires on either side of the pin, one via a level.
 
 save $top
 set drawn [read_shapes $top.mag]
@@ -155,13 +146,13 @@ proc path_ohm {instance net} {
     lassign $middle channel x y layer
     lassign [dict get $::trunk $net] tx
     set ty [track_y $channel $x $y]
-    set ohm [expr {[wire m2 [expr {$ty - $y}] 0.2] + [wire m3 [expr {$tx - $x}] 0.3] \
-        + [wire m4 [expr {$::strap_y - $ty}] 0.3] + 3 * $::via_ohm}]
-    if {$layer eq "m1"} {set ohm [expr {$ohm + $::via_ohm}]}
+    set ohm [expr {[wire_ohm m2 [expr {$ty - $y}] 0.2] + [wire_ohm m3 [expr {$tx - $x}] 0.3] \
+        + [wire_ohm m4 [expr {$::strap_y - $ty}] 0.3] + [cut_ohm via2 1] + [cut_ohm via3 1] + [cut_ohm via4 1]}]
+    if {$layer eq "m1"} {set ohm [expr {$ohm + [cut_ohm via1 1]}]}
     return $ohm
 }
 
-set strap_ohm [wire m5 [expr {$sense_x - $out_x}] 0.3]
+set strap_ohm [wire_ohm m5 [expr {$sense_x - $out_x}] 0.3]
 puts [format "wire MO drain to VOUT pin: %.1f Ohm" [path_ohm mo VOUT]]
 puts [format "wire ML drain to VOUT pin: %.1f Ohm" [path_ohm ml VOUT]]
 puts [format "wire VOUT pin to divider top (RD1): %.1f Ohm" [expr {$strap_ohm + [path_ohm rd1 VOUT_SENSE]}]]
